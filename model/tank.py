@@ -20,6 +20,7 @@ DECK = """* tank admittance of stage 1, pairs off
 {header}
 .include {root}/spice/wq_stage.spice
 .include {root}/spice/wq_core.spice
+.include {root}/spice/wq_tank.spice
 .include {root}/spice/wq_buf.spice
 vdd vdd 0 {{vdd}}
 ven en 0 {{vdd}}
@@ -42,7 +43,9 @@ rin in vdd 1e9
 rqp qp vdd 1e9
 rqn qn vdd 1e9
 iac ip in dc 0 ac 1
-xc vdd 0 en ip in qp qn vtune vvar vsw nb_gm nb_gmc b2 b1 b0 t1 t0 t0 t0 t0 t1 t1 t1 wq_core
+xc vdd 0 en ip in qp qn nb_gm nb_gmc t1 t0 t0 t0 t0 t1 t1 t1 wq_core
+xt1 vdd 0 en ip in vtune vvar vsw b2 b1 b0 wq_tank
+xt2 vdd 0 en qp qn vtune vvar vsw b2 b1 b0 wq_tank
 xbi vdd 0 ip in oip oin nb_buf en wq_buf
 xbq vdd 0 qp qn oqp oqn nb_buf en wq_buf
 col1 oip 0 150f
