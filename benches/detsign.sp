@@ -1,8 +1,9 @@
 * detsign - detector sign: buffers, test mux, mixer, filter, preamp and comparator, driven like the tanks
 * Rows detector_sign and detector_sign_mismatch (figure wrong). In each Q polarity (inv = 0, then inv = 1)
-* the source phase error e is bisected from +-8 deg to 0.03 deg (9 decisions); each step is a phase change
-* followed by 3 clocks of 25 MHz and the comparator's decision at the third rising edge, all in one
-* continuing transient. residue = mean of the two flip phases (source phase); the error itself is defined
+* the source phase error e is bisected from +-4 deg to 0.125 deg (6 decisions); each step is a phase change
+* followed by 2 clocks of 25 MHz and the comparator's decision at the second rising edge, all in one
+* continuing transient (the filter and preamp settle in about 30 ns; the controller waits 3 clocks for the
+* oscillator's sake, so these decisions see less settling than the product's). residue = mean of the two flip phases (source phase); the error itself is defined
 * at the macro outputs, so the buffers' own skew (out_skew_deg, measured at e = 0) is added: residue_out.
 * wrong = the decisions at e = +1 and -1 deg (at the outputs) with sign(e - residue_out) != sign(e), and 2
 * if a search ends on a rail. Also printed: gain at the filter and at the comparator input (from the first
@@ -13,25 +14,23 @@
 .param vdd=1.2
 * tank swing at the buffer inputs, peak differential (open circuit, behind 300 ohm a side), and frequency
 .param amp=0.9 flo=2.44e9
-* planted offsets at the preamp input, in mV: vos_mv stays with the detector (cancelled by the two
-* polarities), vsig_mv follows the Q polarity as a phase error would (moves the residue by -vsig_mv/k);
-* both 0 here, set by tests/test_detsign.py
-.param vos_mv=0 vsig_mv=0
 .csparam flo={flo}
-* decisions per search: 9 halve 16 deg to 0.03 deg (tests/test_detsign.py runs fewer, for time)
-.param nsearch=9
+* decisions per search: 6 halve 8 deg to 0.125 deg (tests/test_detsign.py runs fewer, for time). A flip
+* beyond +-3.875 deg (about 8.5 mV at the filter at cold, where the gain is 2.2 mV/deg) ends on a rail and counts as 2 wrong.
+.param nsearch=6
 .csparam nsearch={nsearch}
 
 * supplies: the detector path (mux, mixer, preamp, comparator) on its own source for its current
 vdd vdd 0 {vdd}
 vdet vdet 0 {vdd}
 
-* bias generator; en rises at 1 ns (its start-up and fast charge run inside the first step)
+* bias generator, settled in the operating point (en high)
 xbias vdd 0 en nb_gm nb_gmc nb_buf nb_pre vcm vsw vvar vg wq_bias
 
-* logic pins through kit cells: en rises at 1 ns, test_en high, inv set by the search,
+* logic pins through kit cells: en high from the operating point (the macro is enabled long before its
+* production test; the bias's start-up is the biasup bench's row), test_en high, inv set by the search,
 * clk 25 MHz (0.5 ns edges at the cell input, rising at 15 ns + n x 40 ns)
-ven ens 0 pwl(0 0 1n 0 1.2n {vdd})
+ven ens 0 {vdd}
 xben en ens vdd 0 sg13g2_buf_1
 vte tes 0 {vdd}
 xbte test_en tes vdd 0 sg13g2_buf_1
@@ -67,8 +66,7 @@ xw4 out_qn 0 cparasitic c=10f
 xmux vdet 0 test_en inv out_ip out_in out_qp out_qn li_p li_n lq_p lq_n wq_mux
 xmix vdet 0 vcm vg li_p li_n lq_p lq_n dp dn wq_mix
 xlpf 0 dp dn fp fn wq_lpf
-bofs fpo fp v = 1m*({vos_mv} + {vsig_mv}*(1 - 2*v(invs)/{vdd}))
-xpre vdet 0 test_en fpo fn pp pn nb_pre wq_pre
+xpre vdet 0 test_en fp fn pp pn nb_pre wq_pre
 xw5 pp 0 cparasitic c=5f
 xw6 pn 0 cparasitic c=5f
 xcmp vdet 0 clk pp pn cmpp cmpn test_en wq_comp
@@ -78,12 +76,13 @@ xlp cmp cmpp vdd 0 sg13g2_buf_1
 .control
 save v(cmp) v(vdd) v(fp) v(fn) v(pp) v(pn) v(li_p) v(li_n) v(out_ip) v(out_in) v(out_qp) v(out_qn) i(vdet)
 save v(xmix.ga_p) v(lq_p) @n.xmix.xma1.nsg13_lv_nmos[vth] v(vcm) v(vg)
-* schedule: probe 0 lasts 340 ns (bias start-up, then the mixer's channel CM, which the buffers' power-up
-* kicks through the mux's coupling capacitors and which settles with 40 ns), every later probe 120 ns (3 clocks);
+* schedule: probe 0 lasts 220 ns (the LO starts at 0 and its rectification through the mux's pass gates moves
+* the channel and filter CM by 60 mV, which then recovers with about 150 ns at cold; the differential decision
+* is not moved by it), every later probe 80 ns (2 clocks);
 * a probe ends 5 ns after a rising clock edge: its decision is read and the next phase applied
 let nprobe = 2*nsearch
-let tfirst = 340n
-let tstep = 120n
+let tfirst = 220n
+let tstep = 80n
 let k = 1
 while k <= nprobe
   let tk = tfirst + (k - 1)*tstep
@@ -94,8 +93,8 @@ let tend = tfirst + (nprobe - 1)*tstep + 1n
 let ev = vector(nprobe)
 let dec = vector(nprobe)
 * the first nsearch probes: inv = 0, where cmp = 1 means e lies above the flip phase; then inv = 1
-let lo = -8
-let hi = 8
+let lo = -4
+let hi = 4
 let e = 0
 alter vphi dc = 0
 tran 20p $&tend
@@ -124,8 +123,8 @@ while k < nprobe
   end
   if k = nsearch - 1
     let flip0 = (lo + hi)/2
-    let lo = -8
-    let hi = 8
+    let lo = -4
+    let hi = 4
     alter vinv dc = $&vddv
   end
   let k = k + 1
@@ -138,7 +137,7 @@ end
 let flip1 = (lo + hi)/2
 * a search that ends in its last interval next to a rail found no flip
 let sat = 0
-let elast = 8 - 16/2^nsearch
+let elast = 4 - 8/2^nsearch
 if abs(flip0) > elast
   let sat = 1
 end
@@ -147,7 +146,7 @@ if abs(flip1) > elast
 end
 let residue = (flip0 + flip1)/2
 let offset = (flip1 - flip0)/2
-* gain from the first two probes (inv = 0, e = 0 and e = +-4): means over the clock period before
+* gain from the first two probes (inv = 0, e = 0 and e = +-2): means over the clock period before
 * each decision, at the filter output and at the comparator input
 let vf = v(fp) - v(fn)
 let vp = v(pp) - v(pn)

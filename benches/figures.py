@@ -118,6 +118,29 @@ def quad(text: str) -> dict[str, float]:
     return {"err_deg": err, "abs_err_deg": abs(err), "f_mhz": 1e-6 / period}
 
 
+def settled(phase_a: float, phase_b: float, amps_a: tuple[float, ...], amps_b: tuple[float, ...],
+            what: str) -> None:
+    """Two later windows agree: phase within 0.05 deg and every amplitude within 2% (design review D2);
+    a record that has not settled is an error, never a figure."""
+    if abs(phase_a - phase_b) > 0.05:
+        raise BenchError(f"{what}: not settled, phase {phase_a:.3f} then {phase_b:.3f} deg")
+    for a, b in zip(amps_a, amps_b):
+        if b <= 0 or abs(a - b) > 0.02 * b:
+            raise BenchError(f"{what}: not settled, amplitude {a:.4g} then {b:.4g}")
+
+
+def corequad(text: str) -> dict[str, float]:
+    recs = records(text, "corequad")
+    need(recs, ("da1", "da2", "spana", "db1", "db2", "spanb", "ncyc", "ampia", "ampib", "ampqa", "ampqb"),
+         1, "corequad")
+    r = recs[0]
+    err_a, _ = error_deg(r["da1"], r["da2"], r["spana"], r["ncyc"])
+    err_b, period = error_deg(r["db1"], r["db2"], r["spanb"], r["ncyc"])
+    settled(err_a, err_b, (r["ampia"], r["ampqa"]), (r["ampib"], r["ampqb"]), "corequad")
+    return {"err_deg": err_b, "abs_err_deg": abs(err_b), "f_mhz": 1e-6 / period,
+            "swing_i_mv": 1000 * r["ampib"], "swing_q_mv": 1000 * r["ampqb"]}
+
+
 def idle(text: str) -> dict[str, float]:
     recs = records(text, "idle")
     need(recs, ("band", "i_off_ua"), 2, "idle")
@@ -145,7 +168,7 @@ def stress(text: str) -> dict[str, float]:
     return {"vmax_v": max(r["v"] for r in pairs), "vjunc_v": max(r["v"] for r in nodes)}
 
 
-BENCHES = {"tune": tune, "swing": swing, "startup": startup, "quad": quad, "idle": idle, "top": top, "stress": stress}
+BENCHES = {"corequad": corequad, "tune": tune, "swing": swing, "startup": startup, "quad": quad, "idle": idle, "top": top, "stress": stress}
 
 
 def main(argv: list[str]) -> int:

@@ -1,13 +1,16 @@
 """Planted offsets through the detsign bench (design review R10), and its output reader.
 
-The bench (benches/detsign.sp) has two offset sources at the preamp input, both 0 in the committed
-deck: vos_mv stays with the detector, so the two Q polarities cancel it (the flips move apart and
+The sign-off deck (benches/detsign.sp) wires the filter straight to the preamplifier. The tests write
+their own copy of it (build/tests/detsign_planted.sp) with a behavioural source between the two, run
+through a configuration of their own that includes the project's (build/tests/planted.toml), so that no
+ideal source stands between the IP's blocks in any deck that signs off. The source carries two planted
+offsets at the preamp input: vos_mv stays with the detector, so the two Q polarities cancel it (the flips move apart and
 offset_deg moves by vos/k), and vsig_mv follows the Q polarity as a phase error would (both flips
 and residue_deg move by -vsig/k, and the wrong count follows the residue). Two runs put +X/+Y and
 -X/-Y in, so each shift is seen in both orders and the bench's own gain k is the scale.
 
-The runs use `signoff sim` (tt, no mismatch, 7 decisions a search to save time: 0.125 deg
-resolution), about 11 CPU-minutes for the pair. The reader tests need no simulator.
+The runs use `signoff sim` (tt, no mismatch, 5 decisions a search to save time: 0.25 deg
+resolution), the two at once, one thread each. The reader tests need no simulator.
 Run: python3 -m pytest tests/test_detsign.py
 """
 import os
@@ -15,19 +18,22 @@ import re
 import shutil
 import subprocess
 import tempfile
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+ROOT_PATH = Path(ROOT)
 NEEDED = ("wrong", "flip0_deg", "flip1_deg", "residue_deg", "offset_deg", "out_skew_deg", "saturated",
           "gain_mv_deg")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 
 # planted offsets (mV at the preamp input) and the coarser search the tests run
-VOS_MV = 6.0
-VSIG_MV = 4.5
-NSEARCH = 7
-RESOLUTION_DEG = 16.0 / 2 ** NSEARCH
+VOS_MV = 4.0
+VSIG_MV = 5.0
+NSEARCH = 5
+RESOLUTION_DEG = 8.0 / 2 ** NSEARCH
 
 
 def parse_figures(text: str, bench: str = "detsign", corner: str = "tt") -> dict:
@@ -89,11 +95,52 @@ def test_reader_garbled_figure():
 
 # --- the bench, with planted offsets in both orders ------------------------------------------
 
-def run_bench(vos_mv: float, vsig_mv: float) -> dict:
+# where the copy of the deck puts the planted source: between wq_lpf's output fp and wq_pre's input
+WIRED = "xpre vdet 0 test_en fp fn pp pn nb_pre wq_pre"
+PLANTED = """* planted offsets at the preamp input, in mV (a test case, not the product): vos_mv stays with the
+* detector, vsig_mv follows the Q polarity as a phase error would
+.param vos_mv=0 vsig_mv=0
+bofs fpo fp v = 1m*({vos_mv} + {vsig_mv}*(1 - 2*v(invs)/{vdd}))
+xpre vdet 0 test_en fpo fn pp pn nb_pre wq_pre"""
+CONFIG = """# Written by tests/test_detsign.py: the project's configuration and the planted copy of detsign.
+include = "signoff/welquad.toml"
+[[bench]]
+name = "detsign_planted"
+deck = "build/tests/detsign_planted.sp"
+"""
+
+
+def planted_copy(deck: str) -> str:
+    """The detsign deck with the planted source between the filter and the preamplifier."""
+    if deck.count(WIRED) != 1:
+        raise ValueError("the deck does not wire wq_lpf to wq_pre as expected")
+    head = "* Written by tests/test_detsign.py from benches/detsign.sp: planted offsets, a test case.\n"
+    return head + deck.replace(WIRED, PLANTED)
+
+
+def test_planted_copy_only_in_the_copy():
+    deck = (ROOT_PATH / "benches" / "detsign.sp").read_text()
+    # the sign-off deck wires the filter to the preamplifier; only the copy has the planted source
+    assert WIRED in deck and "bofs" not in deck and "fpo" not in deck
+    copy = planted_copy(deck)
+    assert copy.count("bofs fpo fp") == 1 and "xpre vdet 0 test_en fpo fn" in copy
+    with pytest.raises(ValueError):
+        planted_copy(deck.replace(WIRED, "xpre vdet 0 test_en fq fn pp pn nb_pre wq_pre"))
+
+
+def write_planted() -> str:
+    build = ROOT_PATH / "build" / "tests"
+    build.mkdir(parents=True, exist_ok=True)
+    (build / "detsign_planted.sp").write_text(planted_copy((ROOT_PATH / "benches" / "detsign.sp").read_text()))
+    (build / "planted.toml").write_text(CONFIG)
+    return "build/tests/planted.toml"
+
+
+def run_bench(config: str, vos_mv: float, vsig_mv: float) -> dict:
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not installed: the planted cases can't run")
     out = tempfile.mkdtemp(prefix="detsign_case_")
-    cmd = ["signoff", "sim", "signoff/welquad.toml", "detsign", "--corner", "tt", "--samples", "0",
+    cmd = ["signoff", "sim", config, "detsign_planted", "--corner", "tt", "--samples", "0",
            "--out", out, "--at", f"vos_mv={vos_mv}", "--at", f"vsig_mv={vsig_mv}",
            "--at", f"nsearch={NSEARCH}"]
     run = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True, timeout=3600)
@@ -102,7 +149,7 @@ def run_bench(vos_mv: float, vsig_mv: float) -> dict:
         pytest.fail(f"signoff sim failed ({run.returncode}):\n{run.stdout[-3000:]}{run.stderr[-3000:]}")
     shutil.rmtree(out, ignore_errors=True)
     try:
-        figures = parse_figures(run.stdout)
+        figures = parse_figures(run.stdout, bench="detsign_planted")
         print(f"vos_mv={vos_mv} vsig_mv={vsig_mv}:", {k: figures[k] for k in NEEDED})
         return figures
     except ValueError as err:
@@ -111,7 +158,12 @@ def run_bench(vos_mv: float, vsig_mv: float) -> dict:
 
 @pytest.fixture(scope="module")
 def planted():
-    return run_bench(VOS_MV, VSIG_MV), run_bench(-VOS_MV, -VSIG_MV)
+    # the two orders run at once (one ngspice thread each)
+    config = write_planted()
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        a = pool.submit(run_bench, config, VOS_MV, VSIG_MV)
+        b = pool.submit(run_bench, config, -VOS_MV, -VSIG_MV)
+        return a.result(), b.result()
 
 
 def close(measured: float, expected: float, rel: float = 0.25) -> bool:

@@ -1,0 +1,83 @@
+* corequad — quadrature error of the drawn core at its tanks, before trim (row core_quad_error of wq_core).
+* The core (wq_core, extracted from its layout in the wq_core configuration) with the blocks around it as
+* schematics, included here: its tanks (wq_tank), coils (wq_ind), the two output buffers as its load
+* (wq_buf, 150 fF a side on their outputs) and its bias (wq_bias). Middle trim codes (8/8), band 3,
+* vtune 0.6 V. Phase of Q against I at the tanks (ip - in against qp - qn), read in two windows after
+* start-up; benches/figures.py (post) takes |lag - 90 deg| from the later one and fails a record whose
+* two windows differ by more than 0.05 deg or 2% of amplitude (not settled). Not measured here: the
+* detector path and the buffers' own skew (the welquad quad bench reads the error at the macro outputs).
+.include spice/wq_tank.spice
+.include spice/wq_ind.spice
+.include spice/wq_buf.spice
+.include spice/wq_bias.spice
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+* static CMOS pins through 1 kohm (a tester's driver): band 3 (011), trims 8 (1000) for both stages
+vhi phi 0 {vdd}
+vlo plo 0 0
+rb2 plo b2 1k
+rb1 phi b1 1k
+rb0 phi b0 1k
+ra3 phi t13 1k
+ra2 plo t12 1k
+ra1 plo t11 1k
+ra0 plo t10 1k
+rq3 phi t23 1k
+rq2 plo t22 1k
+rq1 plo t21 1k
+rq0 plo t20 1k
+* vtune 0.6 V through 10 kohm (high-impedance input)
+vvt pvt 0 0.6
+rvt pvt vtune 10k
+xbias vdd 0 en nb_gm nb_gmc nb_buf nb_pre vcm vsw vvar vg wq_bias
+xcore vdd 0 en ip in qp qn nb_gm nb_gmc t13 t12 t11 t10 t23 t22 t21 t20 wq_core
+xtank1 vdd 0 en ip in vtune vvar vsw b2 b1 b0 wq_tank
+xtank2 vdd 0 en qp qn vtune vvar vsw b2 b1 b0 wq_tank
+xli ip in vdd wq_ind
+xlq qp qn vdd wq_ind
+* load: the two buffers, each output with the macro's 150 fF
+xbi vdd 0 ip in oip oin nb_buf en wq_buf
+xbq vdd 0 qp qn oqp oqn nb_buf en wq_buf
+cl1 oip 0 150f
+cl2 oin 0 150f
+cl3 oqp 0 150f
+cl4 oqn 0 150f
+* a small deterministic kick (100 uA for 0.1 ns, about 10 mV on the tank) starts the oscillator;
+* this bench does not measure start-up (the startup bench starts it from seeded noise)
+ikick ip in pulse(0 100u 0.1n 50p 50p 100p 1)
+.control
+save ip in qp qn
+tran 4p 80n 35n 4p
+let vi = v(ip) - v(in)
+let vq = v(qp) - v(qn)
+* window a: 40 cycles from 40 ns; window b: 40 cycles from 60 ns (start-up takes up to 50 ns at cold from
+* noise, less from this kick). Crossing times relative to I's: echo prints 6 digits
+meas tran ta1 when vi=0 rise=1 td=40n
+meas tran ta2 when vi=0 rise=41 td=40n
+meas tran qa1 when vq=0 rise=1 td=$&ta1
+meas tran qa2 when vq=0 rise=1 td=$&ta2
+meas tran tb1 when vi=0 rise=1 td=58n
+meas tran tb2 when vi=0 rise=41 td=58n
+meas tran qb1 when vq=0 rise=1 td=$&tb1
+meas tran qb2 when vq=0 rise=1 td=$&tb2
+meas tran ia1 max vi from=40n to=58n
+meas tran ia2 min vi from=40n to=58n
+meas tran ib1 max vi from=62n to=80n
+meas tran ib2 min vi from=62n to=80n
+meas tran ga1 max vq from=40n to=58n
+meas tran ga2 min vq from=40n to=58n
+meas tran gb1 max vq from=62n to=80n
+meas tran gb2 min vq from=62n to=80n
+let da1 = qa1 - ta1
+let da2 = qa2 - ta2
+let spa = ta2 - ta1
+let db1 = qb1 - tb1
+let db2 = qb2 - tb2
+let spb = tb2 - tb1
+let ampia = (ia1 - ia2)/2
+let ampib = (ib1 - ib2)/2
+let ampqa = (ga1 - ga2)/2
+let ampqb = (gb1 - gb2)/2
+echo "corequad da1 $&da1 da2 $&da2 spana $&spa db1 $&db1 db2 $&db2 spanb $&spb ncyc 40 ampia $&ampia ampib $&ampib ampqa $&ampqa ampqb $&ampqb"
+.endc
+.end
