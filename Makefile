@@ -5,7 +5,7 @@ BENCH ?= top
 CORNER ?= tt
 VVP := build/wq_ctrl_cosim.vvp
 
-.PHONY: setup build test demo sim logic pytest signoff clean
+.PHONY: setup build test demo sim logic pytest signoff crossings crossing-runs clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -37,6 +37,34 @@ demo: build
 # one bench at one corner while designing: make sim BENCH=tune CORNER=slow
 sim: build
 	signoff sim signoff/welquad.toml $(BENCH) --corner $(CORNER)
+
+# Crossings (outside CI; the specification, section 6, last paragraph): each block's bench once at each
+# crossing of the specification's ranges in benches/crossings.toml, no mismatch, CROSS_JOBS at once.
+# Each run is build/crossings/BENCH/CORNER (signoff's folder), its printout BENCH.CORNER.log and its
+# exit status BENCH.CORNER.rc; the last step prints every run's table and fails if any run failed.
+# docs/crossings.md records the figures. make crossings CROSS_BENCHES=idle CROSS_CORNERS=ff_wcs runs one.
+CROSS_JOBS ?= 3
+CROSS_CORNERS ?= slow_cold fast_hot_low ss_bcs ff_wcs ss_bcs_high ff_wcs_low
+# longest first, so that the three jobs end together
+CROSS_BENCHES ?= detsign startup biasup tune swing power quad stress idle
+CROSS_RUNS := $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSS_CORNERS),cross.$(b).$(c)))
+
+crossings:
+	@mkdir -p build/crossings
+	$(MAKE) -j$(CROSS_JOBS) crossing-runs
+	@fail=0; for r in $(CROSS_RUNS); do b=$$(echo $$r | cut -d. -f2); c=$$(echo $$r | cut -d. -f3); \
+	  echo "== $$b at $$c (exit $$(cat build/crossings/$$b.$$c.rc))"; \
+	  grep -h '^|' build/crossings/$$b/$$c/spec/table.md 2>/dev/null | tail -n +3; \
+	  grep -h "^$$b " build/crossings/$$b.$$c.log; \
+	  [ "$$(cat build/crossings/$$b.$$c.rc)" = 0 ] || fail=1; done; exit $$fail
+
+crossing-runs: $(CROSS_RUNS)
+
+.PHONY: $(CROSS_RUNS)
+$(CROSS_RUNS):
+	@b=$(word 2,$(subst ., ,$@)); c=$(word 3,$(subst ., ,$@)); echo "crossing: $$b at $$c"; \
+	signoff sim benches/crossings.toml $$b --corner $$c --samples 0 --out build/crossings/$$b/$$c \
+	  > build/crossings/$$b.$$c.log 2>&1; echo $$? > build/crossings/$$b.$$c.rc
 
 clean:
 	rm -rf build spec
