@@ -5,17 +5,31 @@ BENCH ?= top
 CORNER ?= tt
 VVP := build/wq_ctrl_cosim.vvp
 
-.PHONY: setup build test demo sim logic pytest signoff clean
+.PHONY: setup build test demo sim logic pytest signoff clean layout caps layout-plot
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
 # everything the benches need that is built from source
-build: $(VVP)
+build: $(VVP) layout
 
 $(VVP): benches/wq_ctrl_cosim.v rtl/wq_ctrl.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ benches/wq_ctrl_cosim.v rtl/wq_ctrl.sv
+
+# the drawn core (build/layout/wq_core.gds): kit PCells made by KLayout, placed and wired by gdstk
+layout:
+	@mkdir -p build/layout
+	$(PYTHON) layout/wq_core.py build/layout/wq_core.gds
+
+# extracted capacitance of the tank nets and the quadrature error it implies (design review D8)
+caps: layout
+	signoff extract signoff/wq_core.toml wq_core
+	$(PYTHON) layout/caps.py build/extracted/wq_core.spice
+
+# picture of the drawn core, from its GDS
+layout-plot: layout
+	$(PYTHON) layout/plot.py build/layout/wq_core.gds docs/plots/wq_core_layout.png
 
 # the README's test command: own tests, then the sign-off, whole
 test: build logic pytest signoff

@@ -187,11 +187,11 @@ def main(out):
         whole.rect(METAL[4], -U_P - 1.0, Y_BUS[i] - 0.3, U_P + 1.0, Y_BUS[i] + 0.3)
     bus = {"qp": Y_BUS[1], "in": Y_BUS[3], "ip": Y_BUS[5], "qn": Y_BUS[7]}
 
-    stages = [
-        dict(sx=-1, p="ip", n="in", cp="qp", cn="qn", half="vss", t=["t1_3", "t1_2", "t1_1", "t1_0"]),
-        dict(sx=1, p="qp", n="qn", cp="in", cn="ip", half="vdd", t=["t2_3", "t2_2", "t2_1", "t2_0"]),
-    ]
-    for st in stages:
+    # stage 1 (I): its Gmc pair driven straight by Q (device A, drain on ip, by qp); half-LSB slice off
+    s1 = dict(sx=-1, p="ip", n="in", cp="qp", cn="qn", half="vss", t=["t1_3", "t1_2", "t1_1", "t1_0"])
+    # stage 2 (Q): stage 1 mirrored, its Gmc pair driven crossed by I (device A, drain on qp, by in)
+    s2 = dict(sx=1, p="qp", n="qn", cp=s1["n"], cn=s1["p"], half="vdd", t=["t2_3", "t2_2", "t2_1", "t2_0"])
+    for st in (s1, s2):
         f = Frame(top, st["sx"])
         # vss trunk at the outer end: every substrate tie and every shield
         f.rect(METAL[3], UOUT - 0.3, TIE_Y[0] - 0.3, UOUT + 0.3, TIE_Y[-1] + 0.3)
