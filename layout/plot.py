@@ -4,6 +4,7 @@ Usage: python layout/plot.py build/layout/wq_core.gds docs/plots/wq_core_layout.
 """
 import subprocess
 import sys
+from datetime import date
 
 import gdstk
 import matplotlib
@@ -43,9 +44,10 @@ def main(gds, png):
     ax.set_aspect("equal")
     ax.set_xlabel("x (um)")
     ax.set_ylabel("y (um)")
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    commit = subprocess.run(["git", "log", "-1", "--format=%h", "--", "layout/wq_core.py"],
+                            capture_output=True, text=True).stdout.strip()
     ax.set_title(f"wq_core, drawn ({x1 - x0:.0f} x {y1 - y0:.0f} um): stage 1 (I) left, stage 2 (Q) mirrored right\n"
-                 f"make plot, from build/layout/wq_core.gds of commit {commit or 'unknown'}", fontsize=9)
+                 f"make layout-plot: layout/wq_core.py of commit {commit or 'unknown'}, {date.today()}", fontsize=9)
     ax.legend(loc="upper left", fontsize=6, ncol=4, framealpha=0.9)
     fig.tight_layout()
     fig.savefig(png)
