@@ -3,7 +3,9 @@
 Reads the flat netlist that `signoff extract signoff/wq_core.toml wq_core` writes, sums every
 capacitor on ip, in, qp and qn (to ground and to other nets: a capacitor between two of them
 counts on both), and prints each net, each tank's p - n difference and the difference between
-the tanks, side for side.
+the tanks, side for side. As a check it also prints each tank's differential capacitance, in
+which the p - n capacitor counts whole and the rest in series: C_pn + C_p' C_n' / (C_p' + C_n'),
+with C_p' = C_p - C_pn, against 0.92 pF.
 
 The error is the project's measured sensitivity (design review D5 and D8): a -2.66% coil error on
 stage 1 (I) moved the quadrature error by +3.08 deg at tt, so dL/L or dC/C of -1% on the I tank
@@ -17,7 +19,8 @@ import re
 import sys
 
 NETS = ("ip", "in", "qp", "qn")
-C_SIDE = 1.85e-12               # tank capacitance a side, single-ended (0.92 pF differential)
+C_SIDE = 1.85e-12               # tank capacitance a side, single-ended
+C_DIFF = 0.92e-12               # the same tank, differential
 DEG_PER_PCT = 3.08 / 2.66       # quadrature error per 1% of C (or L) on the I tank, deg (sign below)
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18, "": 1.0}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnuma])?[a-zA-Z]*$", re.I)
@@ -46,7 +49,7 @@ def lines(text):
 
 
 def tank_caps(text):
-    caps = dict.fromkeys(NETS, 0.0)
+    caps = dict.fromkeys(NETS + ("ip-in", "qp-qn"), 0.0)
     found = dict.fromkeys(NETS, False)
     for line in lines(text):
         if line[0] not in "cC":
@@ -58,6 +61,9 @@ def tank_caps(text):
         for net in {a, b} & set(NETS):
             caps[net] += c
             found[net] = True
+        for pair in ("ip-in", "qp-qn"):
+            if {a, b} == set(pair.split("-")):
+                caps[pair] += c
     missing = [net for net in NETS if not found[net]]
     if missing:
         raise ValueError(f"no capacitor on {', '.join(missing)}: not wq_core's extracted netlist?")
@@ -70,12 +76,21 @@ def report(caps):
     side_q = (caps["qp"] + caps["qn"]) / 2
     rel = (side_i - side_q) / C_SIDE
     err = -DEG_PER_PCT * rel * 100
+
+    def diff(p, n):
+        cpn = caps[f"{p}-{n}"]
+        a, b = caps[p] - cpn, caps[n] - cpn
+        return cpn + a * b / (a + b)
+    diff_i, diff_q = diff("ip", "in"), diff("qp", "qn")
+    rel_d = (diff_i - diff_q) / C_DIFF
     out = [f"C_{net} = {caps[net] * f:.2f} fF" for net in NETS]
     out += [f"I tank p - n = {(caps['ip'] - caps['in']) * f:.2f} fF",
             f"Q tank p - n = {(caps['qp'] - caps['qn']) * f:.2f} fF",
             f"I - Q a side = {(side_i - side_q) * f:.3f} fF",
             f"dC/C = {rel * 100:.4f} % of {C_SIDE * 1e12:.2f} pF a side",
-            f"implied quadrature error = {err:.4f} deg"]
+            f"implied quadrature error = {err:.4f} deg",
+            f"check, differential: I {diff_i * f:.2f} fF, Q {diff_q * f:.2f} fF, dC/C = {rel_d * 100:.4f} % "
+            f"of {C_DIFF * 1e12:.2f} pF, {-DEG_PER_PCT * rel_d * 100:.4f} deg"]
     return "\n".join(out)
 
 

@@ -8,12 +8,13 @@ stage 2 is stage 1's mirror image, except where the schematic differs: its Gmc g
 
 From the bottom: the trim switches (NMOS row, PMOS row in an NWell), the footer, four rows of
 tail slices (unit 4u/0.5u, two fingers a slot, point-symmetric about the array's centre), the
-Gmc pair, the coupling bus (four M4 lines between vss shields), the Gm pair, and the tank nets
-on TopMetal1 to the pins at the top. Each pair: every device in four groups of two fingers,
+Gmc pair, the coupling bus (four TopMetal2 lines and three vss shields), the Gm pair, and
+the tank nets on TopMetal1 to the pins at the top. Each pair: every device in four groups of two fingers,
 ABBAABBA, a dummy at each end.
 
 Usage: python layout/wq_core.py OUT.gds
 """
+import datetime
 import os
 import subprocess
 import sys
@@ -26,8 +27,8 @@ KLAYOUT_PATH = f"{PDK}/ihp-sg13g2/libs.tech/klayout"
 
 # GDS layers of SG13G2
 ACTIV, POLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
-METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
-VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}  # via n joins metal n and n+1
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0), 7: (134, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0), 6: (133, 0)}  # via n: metal n to n+1
 
 PCELL_SCRIPT = """
 import pya
@@ -93,10 +94,14 @@ class Frame:
                 for m in (n, n + 1):
                     e = 0.145 if m == 1 else 0.19
                     self.rect(METAL[m], u - e, y - e, u + e, y + e)
-            else:  # TopVia1 0.42: Metal5 0.1 around, TopMetal1 at least 1.64 wide
+            elif n == 5:  # TopVia1 0.42: Metal5 0.1 around, TopMetal1 at least 1.64 wide
                 self.rect(VIA[5], u - 0.21, y - 0.21, u + 0.21, y + 0.21)
                 self.rect(METAL[5], u - 0.31, y - 0.31, u + 0.31, y + 0.31)
                 self.rect(METAL[6], u - 0.82, y - 0.82, u + 0.82, y + 0.82)
+            else:  # TopVia2 0.9: TopMetal1 0.5 around, TopMetal2 at least 2 wide
+                self.rect(VIA[6], u - 0.45, y - 0.45, u + 0.45, y + 0.45)
+                self.rect(METAL[6], u - 0.95, y - 0.95, u + 0.95, y + 0.95)
+                self.rect(METAL[7], u - 1.0, y - 1.0, u + 1.0, y + 1.0)
 
     def label(self, metal, text, u, y):
         x = self.sx * u
@@ -147,9 +152,9 @@ def main(out):
     UOUT = 68.0                  # vss trunk
     Y_SW, Y_FOOT = 0.0, 11.0     # switch row (its substrate tie at y = 0), footer
     Y_TAIL = [18.5 + 10.7 * r for r in range(4)]
-    Y_GMC, Y_GM = 61.5, 79.5
-    Y_BUS = [67.2 + 1.2 * i + 0.3 for i in range(9)]   # centres: vss, qp, vss, in, vss, ip, vss, qn, vss
-    Y_TOP, Y_BOT = 87.0, -2.0
+    Y_GMC, Y_GM = 61.5, 95.0
+    Y_BUS = [68.0 + 4.0 * i for i in range(7)]   # TopMetal2 line centres: vss, qp, in, vss, ip, qn, vss
+    Y_TOP, Y_BOT = 102.5, -2.0
     U_TAPA, U_TAPB, U_TC, U_TG, U_TS = U0 - 0.9, U0 - 1.9, U0 - 2.9, U0 - 3.9, U0 - 4.9
     U_P, U_N = U0 + 13.0, U0 + 5.0       # TopMetal1 tank lines over the pairs
     SW0 = 10.0                           # first trim switch cell
@@ -179,13 +184,14 @@ def main(out):
     whole.label(1, "vdd", 0, Y_VDD)
     whole.label(2, "nb_gm", 0, Y_NBGM)
     whole.label(2, "nb_gmc", 0, Y_NBGMC)
-    # coupling bus shields (vss), full width
-    for i in (0, 2, 4, 6, 8):
-        whole.rect(METAL[4], -UOUT - 0.3, Y_BUS[i] - 0.3, UOUT + 0.3, Y_BUS[i] + 0.3)
-    # coupling lines, each net's own, equal length
-    for i in (1, 3, 5, 7):
-        whole.rect(METAL[4], -U_P - 1.0, Y_BUS[i] - 0.3, U_P + 1.0, Y_BUS[i] + 0.3)
-    bus = {"qp": Y_BUS[1], "in": Y_BUS[3], "ip": Y_BUS[5], "qn": Y_BUS[7]}
+    # coupling bus on TopMetal2: one line a tank net, all of one length, each between a vss
+    # shield and a line of the other tank (a tank's p and n never side by side); the taps of
+    # either stage add up to one length
+    for i in (0, 3, 6):
+        whole.rect(METAL[7], -UOUT - 1.0, Y_BUS[i] - 1.0, UOUT + 1.0, Y_BUS[i] + 1.0)
+    for i in (1, 2, 4, 5):
+        whole.rect(METAL[7], -U_P - 2.0, Y_BUS[i] - 1.0, U_P + 2.0, Y_BUS[i] + 1.0)
+    bus = {"qp": Y_BUS[1], "in": Y_BUS[2], "ip": Y_BUS[4], "qn": Y_BUS[5]}
 
     # stage 1 (I): its Gmc pair driven straight by Q (device A, drain on ip, by qp); half-LSB slice off
     s1 = dict(sx=-1, p="ip", n="in", cp="qp", cn="qn", half="vss", t=["t1_3", "t1_2", "t1_1", "t1_0"])
@@ -197,8 +203,8 @@ def main(out):
         f.rect(METAL[3], UOUT - 0.3, TIE_Y[0] - 0.3, UOUT + 0.3, TIE_Y[-1] + 0.3)
         for ty in TIE_Y:
             f.via(UOUT, ty, 1, 3)
-        for i in (0, 2, 4, 6, 8):
-            f.via(UOUT, Y_BUS[i], 3, 4)
+        for i in (0, 3, 6):
+            f.via(UOUT, Y_BUS[i], 3, 7)
 
         # Gm and Gmc pairs: A = device with drain p, B = drain n
         pitch = 1.8
@@ -227,13 +233,13 @@ def main(out):
                     f.rect(METAL[2], tap - 0.3, gate[d] - 0.15, end, gate[d] + 0.15)
                     f.via(tap, gate[d], 2, 3)
                     f.rect(METAL[3], tap - 0.2, gate[d], tap + 0.2, bus[net])
-                    f.via(tap, bus[net], 3, 4)
+                    f.via(tap, bus[net], 3, 7)
                 f.via(U_P, stripes["A"], 2, 6)
                 f.via(U_N, stripes["B"], 2, 6)
         # tank lines on TopMetal1, to the pins at the top; each joins its own coupling line
         for net, u in ((st["p"], U_P), (st["n"], U_N)):
             f.rect(METAL[6], u - 1.5, Y_GMC - 0.5, u + 1.5, Y_TOP)
-            f.via(u, bus[net], 4, 6)
+            f.via(u, bus[net], 6, 7)
             f.label(6, net, u, Y_TOP - 1.0)
 
         # tail slices: 4 rows x 21 slots, each slice point-symmetric about the array's centre
@@ -345,7 +351,7 @@ def main(out):
             for y0 in Y_TAIL:
                 f.via(u, y0 + 5.05 + 0.6 * lines.index(net), 2, 3)
 
-    lib.write_gds(out)
+    lib.write_gds(out, timestamp=datetime.datetime(2026, 1, 1))  # the same GDS from the same source
 
 
 if __name__ == "__main__":

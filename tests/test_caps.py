@@ -27,6 +27,14 @@ def test_implied_error():
     assert "implied quadrature error = -0.0156 deg" in text
 
 
+def test_differential_check():
+    got = caps.tank_caps(CASE.read_text())
+    assert got["ip-in"] == pytest.approx(2e-15)
+    assert got["qp-qn"] == 0.0
+    # I: 2 + 11 x 11 / 22 = 7.5 fF; Q: 13 x 12.5 / 25.5 = 6.37 fF
+    assert "check, differential: I 7.50 fF, Q 6.37 fF" in caps.report(got)
+
+
 def test_missing_net_fails():
     text = CASE.read_text().replace("Cw6 qn vss 0.0125p\n", "")
     with pytest.raises(ValueError, match="qn"):
