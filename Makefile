@@ -4,10 +4,9 @@ PYTHON ?= python3
 BENCH ?= top
 CORNER ?= tt
 VVP := build/wq_ctrl_cosim.vvp
-
+JOBS ?= 8
 
 .PHONY: setup build test demo sim logic pytest signoff crossings crossing-runs clean layout caps layout-plot
-.PHONY: setup build test demo sim logic pytest signoff clean layout caps layout-plot
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -33,8 +32,9 @@ caps: layout
 layout-plot: layout
 	$(PYTHON) layout/plot.py build/layout/wq_core.gds docs/plots/wq_core_layout.png
 
-# the README's test command: own tests, then the sign-off, whole
-test: build logic pytest signoff
+# the README's test command: own tests, the drawn core's tank-net capacitances, then the sign-off of
+# each configuration in signoff/, whole
+test: build logic pytest caps signoff
 
 logic:
 	bash tests/logic/run.sh
@@ -43,7 +43,8 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
-	signoff run signoff/welquad.toml
+	signoff run signoff/welquad.toml -j $(JOBS)
+	signoff run signoff/wq_core.toml -j $(JOBS)
 
 # the whole circuit at tt with its controller, and a plot of the outputs and the search
 demo: build
