@@ -3,18 +3,12 @@
 *   band 0..7, c1 and c2 0..15 (trim codes of stage 1 and 2), vt (vtune, V), ten (test_en 0/1),
 *   inv (0/1), dli and dlq (injected coil errors). en and clk_cmp are the deck's own (node en, ck).
 .include spice/welquad.spice
-vdd vdd 0 {vdd}
-* static CMOS pins: each from an ideal level through 1 kohm, the output resistance of a tester's
-* driver or a kit cell, so that no pin is an ideal node of the macro
-.param b2v={floor(band/4)} b1v={floor(band/2)-2*floor(band/4)} b0v={band-2*floor(band/2)}
+* vdd, band pins and vtune: the same drivers as the top bench's (benches/pins.inc)
+.include benches/pins.inc
+* trim, test_en and inv pins: each from an ideal level through 1 kohm, as the band pins (a kit
+* sg13g2_buf_2 on each, as the controller's boundary drives them in top, read the same within 0.01 deg)
 .param a3={floor(c1/8)} a2={floor(c1/4)-2*floor(c1/8)} a1={floor(c1/2)-2*floor(c1/4)} a0={c1-2*floor(c1/2)}
 .param q3={floor(c2/8)} q2={floor(c2/4)-2*floor(c2/8)} q1={floor(c2/2)-2*floor(c2/4)} q0={c2-2*floor(c2/2)}
-vb2 pb2 0 {vdd*b2v}
-vb1 pb1 0 {vdd*b1v}
-vb0 pb0 0 {vdd*b0v}
-rb2 pb2 b2 1k
-rb1 pb1 b1 1k
-rb0 pb0 b0 1k
 va3 pa3 0 {vdd*a3}
 va2 pa2 0 {vdd*a2}
 va1 pa1 0 {vdd*a1}
@@ -35,9 +29,6 @@ vten pten 0 {vdd*ten}
 rten pten test_en 1k
 vinv pinv 0 {vdd*inv}
 rinv pinv inv 1k
-* vtune: high impedance input, from a source through 10 kohm
-vvt pvt 0 {vt}
-rvt pvt vtune 10k
 xdut vdd 0 en vtune b2 b1 b0 t13 t12 t11 t10 t23 t22 t21 t20 test_en inv ck cmp out_ip out_in out_qp out_qn
 + welquad dli={dli} dlq={dlq}
 * macro outputs: 150 fF a side, the next stage's input

@@ -55,6 +55,48 @@ def need(recs: list[dict[str, float]], keys: tuple[str, ...], count: int, what: 
             raise BenchError(f"{what}: a record lacks {missing}")
 
 
+# Settled figures (design review D2): each bench reads its figure in two windows, the second some
+# time after the first, and a figure whose windows disagree by more than these is an error.
+PHASE_TOL_DEG = 0.05   # phase between I and Q
+AMP_TOL = 0.02         # amplitude, relative to the later window's
+FREQ_TOL_MHZ = 1.0     # frequency: 0.04% at 2.44 GHz, as 0.05 deg is 0.056% of 90 deg
+
+
+def check_settled(first: float, later: float, tol: float, what: str, relative: bool = False) -> float:
+    """The later window's value, after checking that it agrees with the first within tol (relative
+    to the later value when relative). Raises BenchError when the figure has not settled."""
+    step = abs(later - first)
+    bound = tol * abs(later) if relative else tol
+    if not step <= bound:
+        raise BenchError(f"{what} has not settled: {first:.6g} then {later:.6g} (allowed {bound:.3g})")
+    return later
+
+
+def window_error(rec: dict[str, float]) -> tuple[float, float]:
+    """Quadrature error (lag - 90 deg) and period of one window: dq is Q's rising crossing after I's,
+    averaged over the window's ncyc periods of I, span those periods' length (times relative to I)."""
+    period = rec["span"] / rec["ncyc"]
+    return lag_deg(0.0, rec["dq"], period) - 90.0, period
+
+
+WINDOW_KEYS = ("win", "dq", "span", "ncyc", "out_i_mv", "out_q_mv")
+
+
+def phase_reading(recs: list[dict[str, float]], what: str) -> dict[str, float]:
+    """Error, frequency and output swings of a reading in two windows (win 1 and 2), checked settled:
+    the phase within PHASE_TOL_DEG, each output's swing within AMP_TOL."""
+    need(recs, WINDOW_KEYS, 2, what)
+    by_win = {int(r["win"]): r for r in recs}
+    if sorted(by_win) != [1, 2]:
+        raise BenchError(f"{what}: expected windows 1 and 2, got {sorted(by_win)}")
+    (e1, _), (e2, period) = window_error(by_win[1]), window_error(by_win[2])
+    check_settled(e1, e2, PHASE_TOL_DEG, f"{what}: phase")
+    for key in ("out_i_mv", "out_q_mv"):
+        check_settled(by_win[1][key], by_win[2][key], AMP_TOL, f"{what}: {key}", relative=True)
+    return {"err_deg": e2, "f_mhz": 1e-6 / period, "moved_deg": e2 - e1,
+            "out_i_mv": by_win[2]["out_i_mv"], "out_q_mv": by_win[2]["out_q_mv"]}
+
+
 def lag_deg(t_i: float, t_q: float, period: float) -> float:
     """Phase by which Q lags I, in [0, 360), from a rising crossing of each (Q's after I's)."""
     if period <= 0:
@@ -84,38 +126,80 @@ def reach_mhz(ranges: list[tuple[float, float]], f: float) -> float:
 
 def tune(text: str) -> dict[str, float]:
     recs = records(text, "tune")
-    need(recs, ("band", "vtune", "f_mhz", "q_lag_deg"), 16, "tune")
+    need(recs, ("band", "vtune", "f1_mhz", "f_mhz", "out1_mv", "out_mv", "q_lag_deg"), 16, "tune")
     by_band: dict[int, dict[float, float]] = {}
     for r in recs:
+        where = f"tune: band {r['band']:g} at {r['vtune']:g} V"
+        check_settled(r["f1_mhz"], r["f_mhz"], FREQ_TOL_MHZ, f"{where}: frequency")
+        check_settled(r["out1_mv"], r["out_mv"], AMP_TOL, f"{where}: swing", relative=True)
         by_band.setdefault(int(r["band"]), {})[r["vtune"]] = r["f_mhz"]
     if sorted(by_band) != list(range(8)) or any(len(v) != 2 for v in by_band.values()):
         raise BenchError("tune: expected each band code 0..7 at two vtune values")
     ranges = [tuple(v.values()) for _, v in sorted(by_band.items())]
-    return {"reach_2400_mhz": reach_mhz(ranges, 2400.0), "reach_2483_mhz": reach_mhz(ranges, 2483.5),
-            "f_min_mhz": min(r["f_mhz"] for r in recs), "f_max_mhz": max(r["f_mhz"] for r in recs),
-            "q_leads": float(sum(leads(r["q_lag_deg"]) for r in recs))}
+    figures = {"reach_2400_mhz": reach_mhz(ranges, 2400.0), "reach_2483_mhz": reach_mhz(ranges, 2483.5),
+               "f_min_mhz": min(r["f_mhz"] for r in recs), "f_max_mhz": max(r["f_mhz"] for r in recs),
+               "q_leads": float(sum(leads(r["q_lag_deg"]) for r in recs))}
+    # the window read before the settled check (design review D2), when the deck prints it: the
+    # largest distance of its frequency from the settled one over the points
+    if all("f_old_mhz" in r for r in recs):
+        figures["old_window_off_mhz"] = max((r["f_old_mhz"] - r["f_mhz"] for r in recs), key=abs)
+    return figures
+
+
+# The operating band (MHz) and how far below its bottom a swing point may lie: the swing bench aims
+# its points at 2.400 GHz, and a point a little below reads a little less swing (Rp = (w L)^2/R_s).
+BAND_MHZ = (2400.0, 2483.5)
+POINT_TOL_MHZ = 3.0
+SWING_CODES = (0, 8, 15)
 
 
 def swing(text: str) -> dict[str, float]:
+    if len(records(text, "swingdone")) != 1:
+        raise BenchError("swing: the run did not finish (no swingdone record)")
     recs = records(text, "swing")
-    need(recs, ("code1", "swing_i_mv", "swing_q_mv"), 3, "swing")
-    return {"vdiff_pk_mv": min(min(r["swing_i_mv"], r["swing_q_mv"]) for r in recs)}
+    need(recs, ("band", "vtune", "code1", "reach"), len(recs), "swing")
+    points = [r for r in recs if r["reach"] == 1]
+    need(points, ("f1_mhz", "f_mhz", "swing_i1_mv", "swing_i_mv", "swing_q1_mv", "swing_q_mv"), len(points), "swing")
+    for code in SWING_CODES:
+        if not any(int(r["code1"]) == code for r in points):
+            raise BenchError(f"swing: no point at stage 1 code {code}")
+    worst = None
+    for r in points:
+        where = f"swing: band {r['band']:g}, vtune {r['vtune']:.4g} V, code {r['code1']:g}"
+        check_settled(r["f1_mhz"], r["f_mhz"], FREQ_TOL_MHZ, f"{where}: frequency")
+        if not BAND_MHZ[0] - POINT_TOL_MHZ <= r["f_mhz"] <= BAND_MHZ[1]:
+            raise BenchError(f"{where}: {r['f_mhz']:.1f} MHz lies outside the operating band")
+        for key in ("swing_i", "swing_q"):
+            check_settled(r[key + "1_mv"], r[key + "_mv"], AMP_TOL, f"{where}: {key}", relative=True)
+        low = min(r["swing_i_mv"], r["swing_q_mv"])
+        if worst is None or low < worst[0]:
+            worst = (low, r)
+    low, r = worst
+    return {"vdiff_pk_mv": low, "worst_band": r["band"], "worst_vtune_v": r["vtune"],
+            "worst_code1": r["code1"], "worst_f_mhz": r["f_mhz"], "points": float(len(points))}
 
 
 def startup(text: str) -> dict[str, float]:
     recs = records(text, "startup")
-    need(recs, ("seed", "t90_ns", "settled", "q_lag_deg"), 5, "startup")
-    # a run whose amplitude had not settled by its end gets no t90: count it as 1000 ns (a miss)
-    t90 = [r["t90_ns"] if r["settled"] == 1 else 1000.0 for r in recs]
+    need(recs, ("seed", "t90_ns", "q_lag_deg", "amp1_v", "amp_v"), 5, "startup")
+    # a run whose amplitude had not settled by its end (its last two windows differ by more than
+    # AMP_TOL) gets no t90: count it as 1000 ns, a miss
+    t90 = [r["t90_ns"] if abs(r["amp_v"] - r["amp1_v"]) <= AMP_TOL * abs(r["amp_v"]) else 1000.0 for r in recs]
     return {"t90_ns": max(t90), "q_leads": float(sum(leads(r["q_lag_deg"]) for r in recs))}
 
 
 def quad(text: str) -> dict[str, float]:
-    recs = records(text, "quad")
-    need(recs, ("dq1", "span", "dq2", "ncyc"), 1, "quad")
-    r = recs[0]
-    err, period = error_deg(r["dq1"], r["dq2"], r["span"], r["ncyc"])
-    return {"err_deg": err, "abs_err_deg": abs(err), "f_mhz": 1e-6 / period}
+    r = phase_reading(records(text, "quad"), "quad")
+    figures = {"err_deg": r["err_deg"], "abs_err_deg": abs(r["err_deg"]), "f_mhz": r["f_mhz"],
+               "out_swing_mv": min(r["out_i_mv"], r["out_q_mv"]), "moved_deg": r["moved_deg"]}
+    # the window read before the settled check (design review D2), when the deck prints it: how far
+    # it lay from the settled reading
+    old = records(text, "quadold")
+    if old:
+        need(old, ("dq1", "span", "dq2", "ncyc"), 1, "quad old window")
+        e_old, _ = error_deg(old[0]["dq1"], old[0]["dq2"], old[0]["span"], old[0]["ncyc"])
+        figures["old_window_off_deg"] = e_old - r["err_deg"]
+    return figures
 
 
 def idle(text: str) -> dict[str, float]:
@@ -126,15 +210,21 @@ def idle(text: str) -> dict[str, float]:
 
 def top(text: str) -> dict[str, float]:
     recs = records(text, "top")
-    need(recs, ("dq1", "span", "dq2", "ncyc", "db1", "spana", "db2", "ncyca",
-                "code1", "code2", "sat", "search_ns"), 1, "top")
+    need(recs, ("code1", "code2", "sat", "search_ns", "test_en_ns"), 1, "top")
     r = recs[0]
-    # before the search (dq, span, ncyc) and after done (db, spana, ncyca)
-    before, _ = error_deg(r["dq1"], r["dq2"], r["span"], r["ncyc"])
-    after, per_a = error_deg(r["db1"], r["db2"], r["spana"], r["ncyca"])
-    return {"err_before_deg": before, "err_after_deg": abs(after), "err_after_signed_deg": after,
-            "code1": r["code1"], "code2": r["code2"], "sat": r["sat"], "search_ns": r["search_ns"],
-            "f_mhz": 1e-6 / per_a}
+    wins = records(text, "topwin")
+    need(wins, WINDOW_KEYS + ("after", "td_ns"), 4, "top windows")
+    # before the search (after 0) and after done (after 1), each in two windows
+    before = phase_reading([w for w in wins if w["after"] == 0], "top before")
+    after = phase_reading([w for w in wins if w["after"] == 1], "top after")
+    # the readings before the search must end before the controller turns the test path on
+    for w in wins:
+        if w["after"] == 0 and not w["td_ns"] + w["span"] * 1e9 < r["test_en_ns"]:
+            raise BenchError("top: a reading before the search ran into the search (test_en)")
+    return {"err_before_deg": before["err_deg"], "err_after_deg": abs(after["err_deg"]),
+            "err_after_signed_deg": after["err_deg"], "code1": r["code1"], "code2": r["code2"],
+            "sat": r["sat"], "search_ns": r["search_ns"], "f_mhz": after["f_mhz"],
+            "moved_before_deg": before["moved_deg"], "moved_after_deg": after["moved_deg"]}
 
 
 def stress(text: str) -> dict[str, float]:

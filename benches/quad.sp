@@ -1,7 +1,11 @@
-* quad — quadrature error before trim: whole oscillator and buffers at middle trim codes (8/8),
-* band 3, vtune 0.6 V; phase of Q against I at the macro outputs, from two crossings 35 cycles apart
-* after the start-up. Row quad_error (with fixed-seed mismatch): |lag - 90 deg| (benches/figures.py);
-* a run with Q leading I reads about 180 deg and fails (design review R3). The detector's own offset is not in this figure.
+* quad — quadrature error before trim: whole oscillator and buffers, stage 1 at code 8 and stage 2 at 8
+* (the middle codes; --at c1=.. --at c2=.. sets others), band 3, vtune 0.6 V; phase of Q against I at
+* the macro outputs, and their swing, in two windows of 20 cycles after the start-up (42 and 56 ns).
+* Row quad_error (with fixed-seed mismatch): |lag - 90 deg| of the later window (benches/figures.py),
+* which fails a record whose windows differ by more than 0.05 deg or 2% of swing (not settled, design
+* review D2); a run with Q leading I reads about 180 deg and fails (design review R3). Also the
+* output swing, peak differential at out_ip/out_in and out_qp/out_qn into their 150 fF loads (the
+* smaller of the two). The detector's own offset is not in this figure.
 .param band=3 c1=8 c2=8 vt=0.6 ten=0 inv=0 dli=0 dlq=0
 .include benches/dut.inc
 ven en 0 {vdd}
@@ -11,17 +15,44 @@ vck ck 0 0
 ikick xdut.ip xdut.in pulse(0 100u 0.1n 50p 50p 100p 1)
 .control
 save out_ip out_in out_qp out_qn
-tran 2p 32n 14n 2p
+* 5 ps step: the phase read at 2, 5 and 10 ps agrees within 0.02 deg (top-quad-agreement note)
+tran 5p 66n 14n 5p
 let vi = v(out_ip) - v(out_in)
 let vq = v(out_qp) - v(out_qn)
+* each window: Q's rising crossing after each of 20 rising crossings of I, averaged (times relative
+* to I's: echo prints 6 digits), the span of the 20 periods, and each output's peak differential swing
+* the window read before the settled check (two crossings from 15 ns, 35 periods apart), printed to
+* show how far it lay from the settled reading; no row reads it
 meas tran ti1 when vi=0 rise=1 td=15n
 meas tran ti2 when vi=0 rise=36 td=15n
 meas tran tq1 when vq=0 rise=1 td=$&ti1
 meas tran tq2 when vq=0 rise=1 td=$&ti2
-* times relative to I's crossings: echo prints 6 digits (0.1 ps at 15 ns, 0.1 deg)
 let dq1 = tq1 - ti1
 let spn = ti2 - ti1
 let dq2 = tq2 - ti2
-echo "quad dq1 $&dq1 span $&spn dq2 $&dq2 ncyc 35"
+echo "quadold dq1 $&dq1 span $&spn dq2 $&dq2 ncyc 35"
+let w = 1
+foreach tw 42n 56n
+  let k = 1
+  let acc = 0
+  while k <= 20
+    meas tran ta when vi=0 rise=$&k td=$tw
+    meas tran tb when vq=0 rise=1 td=$&ta
+    let acc = acc + tb - ta
+    let k = k + 1
+  end
+  meas tran t1 when vi=0 rise=1 td=$tw
+  meas tran t2 when vi=0 rise=21 td=$tw
+  meas tran ih max vi from=$&t1 to=$&t2
+  meas tran il min vi from=$&t1 to=$&t2
+  meas tran qh max vq from=$&t1 to=$&t2
+  meas tran ql min vq from=$&t1 to=$&t2
+  let dq = acc/20
+  let spn = t2 - t1
+  let oi = (ih - il)/2*1000
+  let oq = (qh - ql)/2*1000
+  echo "quad win $&w dq $&dq span $&spn ncyc 20 out_i_mv $&oi out_q_mv $&oq"
+  let w = w + 1
+end
 .endc
 .end

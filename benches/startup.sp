@@ -1,8 +1,10 @@
 * startup — enable to 90% of the final amplitude, over 5 noise records of the tanks (design review R3).
 * en steps at 5 ns through a kit cell; bias, fast charge and oscillator start from rest (operating
 * point with en low). The amplitude is stage 1's tank, peak differential (the buffers limit).
-* Row startup: the worst t90 over the records (ns from en's edge); row startup_sequence: records
-* after which Q leads I. One record a run; benches/figures.py (post) makes the figures.
+* Row startup: the worst t90 over the records (ns from en's edge), 90% of the final amplitude, read
+* in the last of two 15 ns windows (90 and 105 ns); benches/figures.py (post) counts a record whose
+* windows differ by more than 2% as not settled, t90 = 1000 ns (design review D2). Row startup_sequence:
+* records after which Q leads I. One record a run; benches/figures.py makes the figures.
 * Not measured: start-up under supply ramps (the biasup bench covers the reference).
 .param band=3 c1=8 c2=7 vt=0.6 ten=0 inv=0 dli=0 dlq=0
 .include benches/dut.inc
@@ -47,14 +49,12 @@ foreach seed 1 2 3 4 5
   let a90 = 0.9*a2
   meas tran t90 when vi=$&a90 rise=1
   let t = (t90 - ten)*1e9
-  * settled: the last two 15 ns windows agree within 2%
-  let ok = abs(a2 - a1) lt 0.02*a2
   meas tran ti1 when vi=0 rise=1 td=95n
   meas tran ti2 when vi=0 rise=21 td=95n
   meas tran tq1 when vq=0 rise=1 td=$&ti1
   let per = (ti2 - ti1)/20
   let lag = (tq1 - ti1)/per*360
-  echo "startup seed $seed t90_ns $&t settled $&ok q_lag_deg $&lag amp_v $&a2"
+  echo "startup seed $seed t90_ns $&t q_lag_deg $&lag amp1_v $&a1 amp_v $&a2"
   destroy all
 end
 .endc

@@ -1,20 +1,30 @@
 * top — the whole circuit with its controller: welquad (every block as transistors) and wq_ctrl
 * (Icarus in d_cosim, kit cells at its analog boundary). Stage 1's coil carries the dl that the exact
 * phasor solve gives for +3 deg of quadrature error (benches/inject.inc, model/inject.py; design
-* review R12). The bench measures the error with the controller idle (pins 8 and 7), runs the
-* production test (start), and after done measures the error at the macro outputs with the found
-* codes. Rows function_typical and function_corners: |error after| (err_after_deg). Also prints the
-* signed errors before and after, the codes, sat and the time the search took (one record;
-* benches/figures.py, run as post, makes the figures).
+* review R12). The bench reads the error with the controller idle (pins 8 and 7), runs the
+* production test (start), and after done reads the error at the macro outputs with the found codes.
+* Each reading is two windows of 20 cycles, read as the quad bench reads them (benches/figures.py
+* fails a reading whose windows differ by more than 0.05 deg or 2% of swing: design review D2).
+* Rows function_typical and function_corners: |error after| (err_after_deg). Also prints the signed
+* errors before and after, the codes, sat and the time the search took (records; benches/figures.py,
+* run as post, makes the figures).
+* Pins as in every other bench: vdd, band 3 and vtune 0.6 V through benches/pins.inc (the band pins'
+* source impedance moves the error: an ideal source there read 0.2 deg below quad, design review D5).
+.param band=3 vt=0.6
 .include spice/welquad.spice
+.include benches/pins.inc
 .include benches/wq_ctrl_io.spice
 .include benches/inject.inc
-vdd vdd 0 {vdd}
 ven en 0 {vdd}
-* tester: 25 MHz clock, reset released at 30 ns, start at 50 ns; trim pins 8 (stage 1), 7 (stage 2)
-vclk clk 0 pulse(0 {vdd} 10n 100p 100p 19.9n 40n)
-vrst rst_n 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 30n 0 30.1n {vdd})
-vstart start 0 pwl(0 0 50n 0 50.1n {vdd})
+* tester: 100 MHz clock (edges at 5 ns + 10 ns k); reset low from time 0 (the controller's outputs
+* are known from the start) to 20 ns; start at 46 ns, so that test_en rises at the edge of 75 ns,
+* after the readings before the search (30 to 53 ns). With SETTLE = 3 (wq_ctrl's default) each trial
+* code or inv change settles 30 ns before clk_cmp rises: the phase at the outputs is within 0.03 deg
+* of its final value 12 ns after a trim step (4 LSB, tt and cold) and the detector's filter (pole 25
+* to 40 MHz) is 5 time constants on (note top-run-time); a decision takes 40 ns, 8 decisions 320 ns
+vclk clk 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
+vrst rst_n 0 pwl(0 0 20n 0 20.1n {vdd})
+vstart start 0 pwl(0 0 46n 0 46.1n {vdd})
 vp13 p13 0 {vdd}
 vp12 p12 0 0
 vp11 p11 0 0
@@ -25,12 +35,7 @@ vp21 p21 0 {vdd}
 vp20 p20 0 {vdd}
 xctl vdd 0 clk rst_n start cmp t13 t12 t11 t10 t23 t22 t21 t20 test_en inv clk_cmp done sat
 + c13 c12 c11 c10 c23 c22 c21 c20 p13 p12 p11 p10 p23 p22 p21 p20 wq_ctrl_io
-* band 3 and vtune 0.6 V (through 10 kohm): the middle of the 2.4 GHz band at tt
-vbh bh 0 {vdd}
-vbl bl 0 0
-vvt pvt 0 0.6
-rvt pvt vtune 10k
-xdut vdd 0 en vtune bl bh bh t13 t12 t11 t10 t23 t22 t21 t20 test_en inv clk_cmp cmp out_ip out_in out_qp out_qn
+xdut vdd 0 en vtune b2 b1 b0 t13 t12 t11 t10 t23 t22 t21 t20 test_en inv clk_cmp cmp out_ip out_in out_qp out_qn
 + welquad dli={dl_inj} dlq=0
 cl1 out_ip 0 150f
 cl2 out_in 0 150f
@@ -40,43 +45,59 @@ cl4 out_qn 0 150f
 * this bench does not measure start-up (the startup bench starts it from seeded noise)
 ikick xdut.ip xdut.in pulse(0 100u 0.1n 50p 50p 100p 1)
 .control
-save out_ip out_in out_qp out_qn done sat inv clk_cmp cmp c13 c12 c11 c10 c23 c22 c21 c20 t13 t12 t11 t10
-* run until done (at most 3.6 us: the longest search, with the rail repeat, takes 82 clocks), then
-* 60 ns more with the found codes
+save out_ip out_in out_qp out_qn done sat inv test_en clk_cmp cmp c13 c12 c11 c10 c23 c22 c21 c20 t13 t12 t11 t10
+* run until done (at most 1 us: the longest search, with the rail repeat, takes 82 clocks from 75 ns),
+* then 44 ns more with the found codes
 stop when v(done) > 0.6
-tran 10p 3.6u 0 10p
+tran 10p 1u 0 10p
 let tdone = time[length(time)-1]
-let tend = tdone + 60e-9
+let tend = tdone + 44e-9
 delete all
 stop when time > $&tend
 resume
 let vi = v(out_ip) - v(out_in)
 let vq = v(out_qp) - v(out_qn)
-* before the search: controller idle (pins 8 and 7), from 15 ns over 60 cycles
-meas tran ti1 when vi=0 rise=1 td=15n
-meas tran ti2 when vi=0 rise=61 td=15n
-meas tran tq1 when vq=0 rise=1 td=$&ti1
-meas tran tq2 when vq=0 rise=1 td=$&ti2
-* after: from 20 ns after done, over 80 cycles
-let tm = tdone + 20e-9
-meas tran ta1 when vi=0 rise=1 td=$&tm
-meas tran ta2 when vi=0 rise=81 td=$&tm
-meas tran tb1 when vq=0 rise=1 td=$&ta1
-meas tran tb2 when vq=0 rise=1 td=$&ta2
+* the controller must still be idle at the end of the readings before the search
+meas tran tten when v(test_en)=0.6 rise=1
+* readings: windows from 30 and 44 ns (before), and from 20 and 34 ns after done (the found codes
+* were applied at done); each as in the quad bench: Q's crossing after each of 20 crossings of I,
+* averaged, relative to I's (echo prints 6 digits: an absolute time keeps 10 ps at 1 us)
+let ta0 = tdone + 20e-9
+let tb0 = tdone + 34e-9
+let wn = 0
+foreach tw 30e-9 44e-9 $&ta0 $&tb0
+  let k = 1
+  let acc = 0
+  while k <= 20
+    meas tran ta when vi=0 rise=$&k td=$tw
+    meas tran tb when vq=0 rise=1 td=$&ta
+    let acc = acc + tb - ta
+    let k = k + 1
+  end
+  meas tran t1 when vi=0 rise=1 td=$tw
+  meas tran t2 when vi=0 rise=21 td=$tw
+  meas tran ih max vi from=$&t1 to=$&t2
+  meas tran il min vi from=$&t1 to=$&t2
+  meas tran qh max vq from=$&t1 to=$&t2
+  meas tran ql min vq from=$&t1 to=$&t2
+  let dq = acc/20
+  let spn = t2 - t1
+  let oi = (ih - il)/2*1000
+  let oq = (qh - ql)/2*1000
+  let part = floor(wn/2)
+  let w = wn - 2*part + 1
+  let tdn = t1*1e9
+  echo "topwin after $&part win $&w td_ns $&tdn dq $&dq span $&spn ncyc 20 out_i_mv $&oi out_q_mv $&oq"
+  let wn = wn + 1
+end
 * codes and sat at the end of the run (logic levels 0/vdd)
 let n = length(time) - 1
 let k1 = 8*(v(c13)[n] gt 0.6) + 4*(v(c12)[n] gt 0.6) + 2*(v(c11)[n] gt 0.6) + (v(c10)[n] gt 0.6)
 let k2 = 8*(v(c23)[n] gt 0.6) + 4*(v(c22)[n] gt 0.6) + 2*(v(c21)[n] gt 0.6) + (v(c20)[n] gt 0.6)
 let ks = v(sat)[n] gt 0.6
-let tsearch = (tdone - 50e-9)*1e9
-* times relative to I's crossings: echo prints 6 digits, and at 1.4 us an absolute time keeps only 10 ps
-let dq1 = tq1 - ti1
-let spn = ti2 - ti1
-let dq2 = tq2 - ti2
-let db1 = tb1 - ta1
-let spa = ta2 - ta1
-let db2 = tb2 - ta2
-echo "top dq1 $&dq1 span $&spn dq2 $&dq2 ncyc 60 db1 $&db1 spana $&spa db2 $&db2 ncyca 80 code1 $&k1 code2 $&k2 sat $&ks search_ns $&tsearch"
+let tsearch = (tdone - tten)*1e9
+let tidle = tten*1e9
+echo "top code1 $&k1 code2 $&k2 sat $&ks search_ns $&tsearch test_en_ns $&tidle"
 set wr_singlescale
 wrdata top_wave.txt v(out_ip) v(out_in) v(out_qp) v(out_qn) v(t13) v(t12) v(t11) v(t10) v(inv) v(done) v(cmp)
 .endc

@@ -12,11 +12,14 @@ sys.path.insert(0, str(ROOT / "benches"))
 import figures  # noqa: E402
 
 
-def tune_log(ranges, lag=90.0):
+def tune_log(ranges, lag=90.0, drift=0.3, old=None):
+    """Records as tune.sp prints them: f1 (first window) drift MHz above f (the later one)."""
     lines = []
     for band, (lo, hi) in enumerate(ranges):
-        lines.append(f"tune band {band} vtune 0.2 f_mhz {lo} q_lag_deg {lag}")
-        lines.append(f"tune band {band} vtune 1.0 f_mhz {hi} q_lag_deg {lag}")
+        for vt, f in (("0.2", lo), ("1.0", hi)):
+            o = f"f_old_mhz {f + old} " if old is not None else ""
+            lines.append(f"tune band {band} vtune {vt} {o}f1_mhz {f + drift} f_mhz {f} out1_mv 452 out_mv 450 "
+                         f"q_lag_deg {lag}")
     return "noise line\n" + "\n".join(lines)
 
 
@@ -53,7 +56,9 @@ def test_tune_unreached_is_negative():
 
 
 def test_tune_counts_leading_points():
-    text = tune_log(BANDS).replace("band 5 vtune 1.0 f_mhz 2340 q_lag_deg 90.0", "band 5 vtune 1.0 f_mhz 2340 q_lag_deg 270.0")
+    text = tune_log(BANDS).replace("f_mhz 2340 out1_mv 452 out_mv 450 q_lag_deg 90.0",
+                                   "f_mhz 2340 out1_mv 452 out_mv 450 q_lag_deg 270.0")
+    assert text != tune_log(BANDS)
     assert figures.tune(text)["q_leads"] == 1
 
 
@@ -69,17 +74,98 @@ def test_tune_garbled_value_fails():
         figures.tune(text)
 
 
-@pytest.mark.parametrize("order", [(640.0, 700.0), (700.0, 640.0)])
+def test_tune_unsettled_frequency_fails():
+    # windows 1.2 MHz apart: more than the 1 MHz allowed
+    with pytest.raises(figures.BenchError, match="not settled"):
+        figures.tune(tune_log(BANDS, drift=1.2))
+    assert figures.tune(tune_log(BANDS, drift=-0.9))["reach_2400_mhz"] == pytest.approx(20.0)
+
+
+def test_tune_unsettled_swing_fails():
+    text = tune_log(BANDS).replace("band 4 vtune 0.2 f1_mhz 2330.3 f_mhz 2330 out1_mv 452", "band 4 vtune 0.2 f1_mhz 2330.3 f_mhz 2330 out1_mv 470")
+    assert text != tune_log(BANDS)
+    with pytest.raises(figures.BenchError, match="swing"):
+        figures.tune(text)
+
+
+def test_tune_old_window_offset():
+    assert figures.tune(tune_log(BANDS, old=2.5))["old_window_off_mhz"] == pytest.approx(2.5)
+    assert "old_window_off_mhz" not in figures.tune(tune_log(BANDS))
+
+
+def test_check_settled_known_answers():
+    assert figures.check_settled(2.70, 2.68, 0.05, "phase") == 2.68
+    with pytest.raises(figures.BenchError):
+        figures.check_settled(2.60, 2.68, 0.05, "phase")
+    # relative: 2% of the later value, either direction
+    assert figures.check_settled(612.0, 600.0, 0.02, "swing", relative=True) == 600.0
+    with pytest.raises(figures.BenchError):
+        figures.check_settled(588.0, 600.0 * 1.0, 0.019, "swing", relative=True)
+
+
+def swing_point(band, vt, code, f, si, sq, settle=1.0):
+    return (f"swing band {band} vtune {vt} code1 {code} reach 1 f1_mhz {f + 0.4} f_mhz {f} "
+            f"swing_i1_mv {si * settle} swing_i_mv {si} swing_q1_mv {sq * settle} swing_q_mv {sq}")
+
+
+def swing_log(points, extra=""):
+    lines = ["swingprobe band 3 vtune 1.0 code1 8 f_mhz 2405.2"]
+    lines += [swing_point(*p) for p in points]
+    return "\n".join(lines) + extra + "\nswingdone probes 20\n"
+
+
+SWING_POINTS = [(3, 0.95, 8, 2400.3, 700.0, 690.0), (3, 0.90, 0, 2400.9, 640.0, 700.0),
+                (3, 0.99, 15, 2399.8, 760.0, 650.0), (2, 0.61, 8, 2400.2, 710.0, 705.0),
+                (2, 0.55, 0, 2401.0, 655.0, 715.0), (2, 0.66, 15, 2400.1, 770.0, 668.0)]
+
+
+def test_swing_smallest_and_its_point():
+    f = figures.swing(swing_log(SWING_POINTS))
+    assert f["vdiff_pk_mv"] == 640.0
+    assert (f["worst_band"], f["worst_vtune_v"], f["worst_code1"]) == (3, 0.90, 0)
+    assert f["worst_f_mhz"] == pytest.approx(2400.9) and f["points"] == 6
+
+
+@pytest.mark.parametrize("order", [(630.0, 700.0), (700.0, 630.0)])
 def test_swing_smallest_in_both_orders(order):
     a, b = order
-    text = (f"swing code1 0 swing_i_mv {a} swing_q_mv {b}\n"
-            f"swing code1 8 swing_i_mv 800 swing_q_mv 810\n"
-            f"swing code1 15 swing_i_mv 900 swing_q_mv 905\n")
+    pts = list(SWING_POINTS)
+    pts[4] = (2, 0.55, 0, 2401.0, a, b)
+    assert figures.swing(swing_log(pts))["vdiff_pk_mv"] == 630.0
+    assert figures.swing(swing_log(list(reversed(pts))))["vdiff_pk_mv"] == 630.0
+
+
+def test_swing_ignores_points_out_of_reach():
+    text = swing_log(SWING_POINTS, extra="\nswing band 1 vtune 1.02 code1 15 reach 0")
     assert figures.swing(text)["vdiff_pk_mv"] == 640.0
 
 
+def test_swing_unsettled_point_fails():
+    pts = list(SWING_POINTS)
+    pts[0] = pts[0] + (1.03,)
+    with pytest.raises(figures.BenchError, match="not settled"):
+        figures.swing(swing_log(pts))
+
+
+def test_swing_point_outside_the_band_fails():
+    pts = list(SWING_POINTS)
+    pts[3] = (2, 0.40, 8, 2395.0, 600.0, 600.0)
+    with pytest.raises(figures.BenchError, match="outside"):
+        figures.swing(swing_log(pts))
+
+
+def test_swing_missing_code_or_unfinished_run_fails():
+    with pytest.raises(figures.BenchError, match="code 15"):
+        figures.swing(swing_log([p for p in SWING_POINTS if p[2] != 15]))
+    with pytest.raises(figures.BenchError, match="finish"):
+        figures.swing(swing_log(SWING_POINTS).replace("swingdone probes 20", ""))
+    with pytest.raises(figures.BenchError):
+        figures.swing(swing_log(SWING_POINTS).replace("swing_q_mv 690.0", "swing_q_mv x"))
+
+
 def startup_log(t90s, settled=(1, 1, 1, 1, 1), lags=(90, 90, 90, 90, 90)):
-    return "\n".join(f"startup seed {k + 1} t90_ns {t} settled {s} q_lag_deg {lag} amp_v 0.85"
+    # an unsettled record: the first window's amplitude 3% above the last's
+    return "\n".join(f"startup seed {k + 1} t90_ns {t} q_lag_deg {lag} amp1_v {0.85 if s else 0.8755} amp_v 0.85"
                      for k, (t, s, lag) in enumerate(zip(t90s, settled, lags)))
 
 
@@ -102,16 +188,56 @@ def test_startup_short_record_fails():
         figures.startup(startup_log((20, 21, 22, 23)))
 
 
+def quad_win(w, lag, per=400e-12, oi=450.0, oq=440.0, ncyc=20, tag="quad", extra=""):
+    dt = lag / 360 * per
+    return f"{tag} {extra}win {w} dq {dt} span {ncyc * per} ncyc {ncyc} out_i_mv {oi} out_q_mv {oq}"
+
+
 def test_quad_known_error_and_sign():
-    per = 400e-12
     # Q 92 deg behind I: error +2; 88: error -2
     for lag, err in ((92.0, 2.0), (88.0, -2.0)):
-        dt = lag / 360 * per
-        text = f"quad dq1 {dt} span {35 * per} dq2 {dt} ncyc 35"
+        text = quad_win(1, lag + 0.03) + "\n" + quad_win(2, lag)
         f = figures.quad(text)
         assert f["err_deg"] == pytest.approx(err, abs=1e-9)
         assert f["abs_err_deg"] == pytest.approx(2.0, abs=1e-9)
+        assert f["moved_deg"] == pytest.approx(-0.03, abs=1e-9)
         assert f["f_mhz"] == pytest.approx(2500.0)
+
+
+@pytest.mark.parametrize("swings", [(450.0, 430.0), (430.0, 450.0)])
+def test_quad_output_swing_smaller_in_both_orders(swings):
+    oi, oq = swings
+    text = quad_win(1, 92.0, oi=oi, oq=oq) + "\n" + quad_win(2, 92.0, oi=oi, oq=oq)
+    assert figures.quad(text)["out_swing_mv"] == 430.0
+
+
+def test_quad_unsettled_phase_fails():
+    # the windows 0.06 deg apart, either way: more than the 0.05 deg allowed
+    for first in (92.06, 91.94):
+        with pytest.raises(figures.BenchError, match="phase has not settled"):
+            figures.quad(quad_win(1, first) + "\n" + quad_win(2, 92.0))
+
+
+def test_quad_unsettled_swing_fails():
+    with pytest.raises(figures.BenchError, match="out_q_mv"):
+        figures.quad(quad_win(1, 92.0, oq=420.0) + "\n" + quad_win(2, 92.0, oq=440.0))
+
+
+def test_quad_one_window_or_garbled_fails():
+    with pytest.raises(figures.BenchError):
+        figures.quad(quad_win(2, 92.0))
+    with pytest.raises(figures.BenchError):
+        figures.quad(quad_win(1, 92.0) + "\n" + quad_win(2, 92.0).replace("dq ", "dq x"))
+    with pytest.raises(figures.BenchError, match="windows 1 and 2"):
+        figures.quad(quad_win(1, 92.0) + "\n" + quad_win(1, 92.0))
+
+
+def test_quad_old_window_offset():
+    per = 400e-12
+    dt = 92.4 / 360 * per
+    old = f"quadold dq1 {dt} span {35 * per} dq2 {dt} ncyc 35"
+    f = figures.quad(old + "\n" + quad_win(1, 92.0) + "\n" + quad_win(2, 92.0))
+    assert f["old_window_off_deg"] == pytest.approx(0.4, abs=1e-9)
 
 
 @pytest.mark.parametrize("currents", [(0.4, 1.7), (1.7, 0.4)])
@@ -120,29 +246,53 @@ def test_idle_larger_in_both_orders(currents):
     assert figures.idle(text)["off_ua"] == 1.7
 
 
+def top_log(before=(93.0, 93.02), after=(89.5, 89.48), per=400e-12, td=(30.0, 44.0, 420.0, 434.0),
+            test_en_ns=75.0, fmt=str):
+    lines = []
+    for k, lag in enumerate(before + after):
+        part, w = divmod(k, 2)
+        dt = lag / 360 * per
+        lines.append(f"topwin after {part} win {w + 1} td_ns {td[k]} dq {fmt(dt)} span {fmt(20 * per)} ncyc 20 "
+                     f"out_i_mv 468 out_q_mv 450")
+    lines.append(f"top code1 12 code2 7 sat 0 search_ns 320 test_en_ns {test_en_ns}")
+    return "\n".join(lines)
+
+
 def test_top_errors_and_codes():
-    per = 400e-12
-    b, a = 3.0 / 360 * per, -0.5 / 360 * per
-    rec = (f"top dq1 {per / 4 + b} span {60 * per} dq2 {per / 4 + b} ncyc 60 "
-           f"db1 {per / 4 + a} spana {80 * per} db2 {per / 4 + a} ncyca 80 "
-           f"code1 13 code2 7 sat 0 search_ns 1360")
-    f = figures.top(rec)
-    assert f["err_before_deg"] == pytest.approx(3.0, abs=1e-9)
-    assert f["err_after_signed_deg"] == pytest.approx(-0.5, abs=1e-9)
-    assert f["err_after_deg"] == pytest.approx(0.5, abs=1e-9)
-    assert (f["code1"], f["code2"], f["sat"]) == (13, 7, 0)
+    f = figures.top(top_log())
+    assert f["err_before_deg"] == pytest.approx(3.02, abs=1e-9)
+    assert f["err_after_signed_deg"] == pytest.approx(-0.52, abs=1e-9)
+    assert f["err_after_deg"] == pytest.approx(0.52, abs=1e-9)
+    assert f["moved_before_deg"] == pytest.approx(0.02, abs=1e-9)
+    assert (f["code1"], f["code2"], f["sat"]) == (12, 7, 0)
     assert f["f_mhz"] == pytest.approx(2500.0)
 
 
 def test_top_after_done_keeps_its_precision():
-    # at 1.4 us an absolute crossing time printed with 6 digits keeps only 10 ps (8 deg at 2.4 GHz);
+    # at 1 us an absolute crossing time printed with 6 digits keeps only 10 ps (8 deg at 2.4 GHz);
     # the record's relative times keep a 0.3 deg error at any time of the run
     per = 1 / 2.39e9
-    a = 0.3 / 360 * per
-    rec = (f"top dq1 {per / 4:.6g} span {60 * per:.6g} dq2 {per / 4:.6g} ncyc 60 "
-           f"db1 {per / 4 + a:.6g} spana {80 * per:.6g} db2 {per / 4 + a:.6g} ncyca 80 "
-           f"code1 12 code2 7 sat 0 search_ns 1360")
-    assert figures.top(rec)["err_after_signed_deg"] == pytest.approx(0.3, abs=0.01)
+    f = figures.top(top_log(after=(90.3, 90.3), per=per, fmt=lambda x: f"{x:.6g}"))
+    assert f["err_after_signed_deg"] == pytest.approx(0.3, abs=0.01)
+
+
+@pytest.mark.parametrize("which", ["before", "after"])
+def test_top_unsettled_reading_fails(which):
+    kw = {which: (91.0, 91.1)}
+    with pytest.raises(figures.BenchError, match=f"top {which}: phase has not settled"):
+        figures.top(top_log(**kw))
+
+
+def test_top_reading_into_the_search_fails():
+    # the second window before the search starts at 44 ns and lasts 8 ns: test_en at 50 ns cuts it
+    with pytest.raises(figures.BenchError, match="ran into the search"):
+        figures.top(top_log(test_en_ns=50.0))
+
+
+def test_top_missing_window_fails():
+    text = "\n".join(line for line in top_log().splitlines() if "after 1 win 2" not in line)
+    with pytest.raises(figures.BenchError):
+        figures.top(text)
 
 
 def test_cli_fails_on_missing_log(tmp_path):
