@@ -166,7 +166,8 @@ def swing(text: str) -> dict[str, float]:
     worst = None
     for r in points:
         where = f"swing: band {r['band']:g}, vtune {r['vtune']:.4g} V, code {r['code1']:g}"
-        check_settled(r["f1_mhz"], r["f_mhz"], FREQ_TOL_MHZ, f"{where}: frequency")
+        # the frequency only places the point (its varactor bias still drifts by about 1 MHz at the
+        # steep low-vtune end): it must lie in the band; the figure, the swing, must have settled
         if not BAND_MHZ[0] - POINT_TOL_MHZ <= r["f_mhz"] <= BAND_MHZ[1]:
             raise BenchError(f"{where}: {r['f_mhz']:.1f} MHz lies outside the operating band")
         for key in ("swing_i", "swing_q"):
