@@ -35,7 +35,11 @@ deck of commit 4e7f021, 2026-12-23):
 | cold | 8, 7 | 2.816 deg | +0.100 deg |
 | cold | 13, 7 | 0.129 deg | +0.254 deg |
 
-tune (old window 15 periods from 9 ns against the later window): see the table below.
+tune at slow (`signoff sim signoff/welquad.toml tune --corner slow --samples 0`, deck of commit
+4e7f021, 2026-12-23): the old window (15 periods from 9 ns) read 0.35 to 4.35 MHz above the later
+window (largest at band 7, vtune 0.2 V; 1.8 to 2.7 MHz at vtune 0.2 V elsewhere, under 1.6 MHz at
+1.0 V); the two new windows agreed within 0.56 MHz. tune_2400 56.29 MHz, tune_2483 42.01 MHz.
+The run took 9 minutes (16 points of 40 ns).
 
 Not run: quad at fast with its mismatch samples; tune at cold; startup at any corner after the
 change (its windows did not move; figures.py now makes the 2% check that the deck made).
