@@ -5,7 +5,8 @@ capacitor on ip, in, qp and qn (to ground and to other nets: a capacitor between
 counts on both), and prints each net, each tank's p - n difference and the difference between
 the tanks, side for side. As a check it also prints each tank's differential capacitance, in
 which the p - n capacitor counts whole and the rest in series: C_pn + C_p' C_n' / (C_p' + C_n'),
-with C_p' = C_p - C_pn, against 0.92 pF.
+with C_p' = C_p - C_pn, against 0.92 pF; and the capacitive coupling between the tanks,
+(C_ip,qp + C_in,qn) - (C_ip,qn + C_in,qp), which couples them like a Gmc pair and must be near 0.
 
 The error is the project's measured sensitivity (design review D5 and D8): a -2.66% coil error on
 stage 1 (I) moved the quadrature error by +3.08 deg at tt, so dL/L or dC/C of -1% on the I tank
@@ -49,7 +50,8 @@ def lines(text):
 
 
 def tank_caps(text):
-    caps = dict.fromkeys(NETS + ("ip-in", "qp-qn"), 0.0)
+    pairs = ("ip-in", "qp-qn", "ip-qp", "in-qn", "ip-qn", "in-qp")
+    caps = dict.fromkeys(NETS + pairs, 0.0)
     found = dict.fromkeys(NETS, False)
     for line in lines(text):
         if line[0] not in "cC":
@@ -61,7 +63,7 @@ def tank_caps(text):
         for net in {a, b} & set(NETS):
             caps[net] += c
             found[net] = True
-        for pair in ("ip-in", "qp-qn"):
+        for pair in pairs:
             if {a, b} == set(pair.split("-")):
                 caps[pair] += c
     missing = [net for net in NETS if not found[net]]
@@ -90,7 +92,9 @@ def report(caps):
             f"dC/C = {rel * 100:.4f} % of {C_SIDE * 1e12:.2f} pF a side",
             f"implied quadrature error = {err:.4f} deg",
             f"check, differential: I {diff_i * f:.2f} fF, Q {diff_q * f:.2f} fF, dC/C = {rel_d * 100:.4f} % "
-            f"of {C_DIFF * 1e12:.2f} pF, {-DEG_PER_PCT * rel_d * 100:.4f} deg"]
+            f"of {C_DIFF * 1e12:.2f} pF, {-DEG_PER_PCT * rel_d * 100:.4f} deg",
+            f"I-Q coupling (ip,qp + in,qn) - (ip,qn + in,qp) = "
+            f"{(caps['ip-qp'] + caps['in-qn'] - caps['ip-qn'] - caps['in-qp']) * f:.3f} fF"]
     return "\n".join(out)
 
 

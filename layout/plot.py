@@ -22,6 +22,7 @@ LAYERS = [  # (layer, datatype), name, colour, alpha, drawn in this order
     ((30, 0), "Metal3", "#ff7f0e", 0.55),
     ((50, 0), "Metal4", "#17becf", 0.5),
     ((126, 0), "TopMetal1", "#7f7f7f", 0.35),
+    ((134, 0), "TopMetal2", "#bcbd22", 0.3),
 ]
 
 

@@ -8,7 +8,7 @@ stage 2 is stage 1's mirror image, except where the schematic differs: its Gmc g
 
 From the bottom: the trim switches (NMOS row, PMOS row in an NWell), the footer, four rows of
 tail slices (unit 4u/0.5u, two fingers a slot, point-symmetric about the array's centre), the
-Gmc pair, the coupling bus (four TopMetal2 lines and three vss shields), the Gm pair, and
+Gmc pair, the coupling bus (four TopMetal2 lines, each between two vss shields), the Gm pair, and
 the tank nets on TopMetal1 to the pins at the top. Each pair: every device in four groups of two fingers,
 ABBAABBA, a dummy at each end.
 
@@ -152,9 +152,9 @@ def main(out):
     UOUT = 68.0                  # vss trunk
     Y_SW, Y_FOOT = 0.0, 11.0     # switch row (its substrate tie at y = 0), footer
     Y_TAIL = [18.5 + 10.7 * r for r in range(4)]
-    Y_GMC, Y_GM = 61.5, 95.0
-    Y_BUS = [68.0 + 4.0 * i for i in range(7)]   # TopMetal2 line centres: vss, qp, in, vss, ip, qn, vss
-    Y_TOP, Y_BOT = 102.5, -2.0
+    Y_GMC, Y_GM = 61.5, 103.0
+    Y_BUS = [68.0 + 4.0 * i for i in range(9)]   # TopMetal2 centres: vss, qp, vss, in, vss, ip, vss, qn, vss
+    Y_TOP, Y_BOT = 110.5, -2.0
     U_TAPA, U_TAPB, U_TC, U_TG, U_TS = U0 - 0.9, U0 - 1.9, U0 - 2.9, U0 - 3.9, U0 - 4.9
     U_P, U_N = U0 + 13.0, U0 + 5.0       # TopMetal1 tank lines over the pairs
     SW0 = 10.0                           # first trim switch cell
@@ -184,14 +184,14 @@ def main(out):
     whole.label(1, "vdd", 0, Y_VDD)
     whole.label(2, "nb_gm", 0, Y_NBGM)
     whole.label(2, "nb_gmc", 0, Y_NBGMC)
-    # coupling bus on TopMetal2: one line a tank net, all of one length, each between a vss
-    # shield and a line of the other tank (a tank's p and n never side by side); the taps of
-    # either stage add up to one length
-    for i in (0, 3, 6):
+    # coupling bus on TopMetal2: one line a tank net, all of one length, each between two vss
+    # shields, so that no tank net sees another (two I-Q neighbours couple the tanks: 5 fF of
+    # them moved the error by 0.5 deg); the taps of either stage add up to one length
+    for i in (0, 2, 4, 6, 8):
         whole.rect(METAL[7], -UOUT - 1.0, Y_BUS[i] - 1.0, UOUT + 1.0, Y_BUS[i] + 1.0)
-    for i in (1, 2, 4, 5):
+    for i in (1, 3, 5, 7):
         whole.rect(METAL[7], -U_P - 2.0, Y_BUS[i] - 1.0, U_P + 2.0, Y_BUS[i] + 1.0)
-    bus = {"qp": Y_BUS[1], "in": Y_BUS[2], "ip": Y_BUS[4], "qn": Y_BUS[5]}
+    bus = {"qp": Y_BUS[1], "in": Y_BUS[3], "ip": Y_BUS[5], "qn": Y_BUS[7]}
 
     # stage 1 (I): its Gmc pair driven straight by Q (device A, drain on ip, by qp); half-LSB slice off
     s1 = dict(sx=-1, p="ip", n="in", cp="qp", cn="qn", half="vss", t=["t1_3", "t1_2", "t1_1", "t1_0"])
@@ -203,7 +203,7 @@ def main(out):
         f.rect(METAL[3], UOUT - 0.3, TIE_Y[0] - 0.3, UOUT + 0.3, TIE_Y[-1] + 0.3)
         for ty in TIE_Y:
             f.via(UOUT, ty, 1, 3)
-        for i in (0, 3, 6):
+        for i in (0, 2, 4, 6, 8):
             f.via(UOUT, Y_BUS[i], 3, 7)
 
         # Gm and Gmc pairs: A = device with drain p, B = drain n
