@@ -10,6 +10,14 @@ layout key (extracted core):
 | schematic | 2492.4 | 0.314 |
 | extracted | 2479.5 | 0.408 |
 | extracted, the capacitors on ip, in, qp, qn removed | 2508.6 | 0.326 |
+| extracted, coupling bus on TopMetal2, qp-in and ip-qn side by side (commit 07a4f32) | 2477.8 | 0.922 |
+| extracted, every TopMetal2 coupling line between two vss shields (commit 5bdeba1) | 2476.3 | 0.387 |
+
+**Design failure met on the way.** Moved to TopMetal2 with only three shields, the bus put qp
+beside in and ip beside qn: 3.6 and 4.2 fF between the tanks, all of one sign, a capacitive
+coupling of the tanks beside the Gmc pairs, and the error rose by 0.5 deg while the per-net sums
+stayed equal within 0.2 fF. Fix: a vss shield on both sides of every line; the tanks' mutual
+coupling (C_ip,qp + C_in,qn) - (C_ip,qn + C_in,qp) is now 0.045 fF, and `make caps` prints it.
 
 `make caps` on the same extraction: C_ip 35.54, C_in 33.94, C_qp 35.00, C_qn 34.33 fF; I - Q a
 side 0.068 fF, an implied error of -0.004 deg.
