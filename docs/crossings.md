@@ -7,7 +7,10 @@ working or misses a row there it is mended, and the case is kept as a row (suppl
 or recorded here with the run that shows it mended (passives: the design review of the plan for
 the drawn core, finding E5).
 
-All figures are from the schematic (no block is drawn yet), without mismatch (`--samples 0`).
+All figures are from the schematic, without mismatch (`--samples 0`): the runs below were made before the
+core was drawn, with the circuit and benches of commit b4ccb24 (before the benches' settled-window checks and
+detsign's shorter schedule). benches/crossings.toml gives wq_core no layout key, so `make crossings` still
+runs the schematic core.
 
 ## The crossings
 

@@ -26,3 +26,29 @@ Cases found by reading the plan and the specification, each with the shortest ru
 | case | finding (short) | test or run | result |
 |---|---|---|---|
 | S1 | the rail extension, worded as "toward that side", would move stage 2's code the wrong way | rtl/wq_ctrl.sv `moved_code2`: rail 15 lowers stage 2 by 4, rail 0 raises it by 4, limited to 0..15, opposite rails move nothing; Icarus bench tests/logic/tb_wq_ctrl.sv, cases written by hand with the expected code2 (rail 15: 8 to 4; rail 0: 8 to 12; clamps at 0 and 15; rail after the full move sets sat) | Already handled: the bench's rail cases give code2 = 4 from rail 15 and 12 from rail 0, failures = 0 (`bash tests/logic/run.sh bench`, 2026-12-23); in the phasor model, tests/test_phasor.py (rail move) shows the 4-code move of stage 2 worth about 4 codes of stage 1 in the same direction, passed (`python3 -m pytest -q tests/test_phasor.py`, 2026-12-23) |
+
+## Review of the first circuit, and of the plan for the drawn core
+
+Findings D1 to D9 (the review of the first circuit) and E1 to E5 (the review of the plan for the drawn
+core and the model) that the drawn core's work closes, each with its run. D4, D6, D9, E1 and E3 belong to
+the model and are not run yet (pending `model`, `inject_per_corner`).
+
+| id | finding (short) | test or run | result |
+|---|---|---|---|
+| D1 | swing held at band 3, 0.6 V, not at the lowest frequency in use | swing finds, at its corner, the largest band code that reaches 2.400 GHz and the one below it, searches vtune for 2.400 GHz with stage 1 at codes 0, 8, 15, and prints each point's band, vtune, frequency and both swings | Schematic, slow: 621.5 mV at worst (stage 2, band 3, vtune 0.572 V, stage 1 at code 0, 2399.6 MHz), under the 630 mV aimed at and over the row's 600 (`signoff sim signoff/welquad.toml swing --corner slow --samples 0`, deck of commit 4e7f021, figures re-read from that run's log after the point-frequency check changed, 2026-12-23). Extracted core: CI_SWING |
+| D2 | benches read before the oscillator settled | each bench reads two windows and benches/figures.py fails a record whose windows differ by more than 0.05 deg, 2% of amplitude or 1 MHz (corequad too); tests/test_figures.py | Old windows against settled (quad at codes 8/7 with the coil error): tt -0.011 deg, slow -0.191, cold +0.100, and +0.254 at cold, codes 13/7; tune's old window at slow read up to 4.35 MHz high (`signoff sim ... quad|tune --corner C --samples 0`, deck of commit 4e7f021, 2026-12-23; docs/notes/settled-windows.md). In the sign-off every record settled: CI_SETTLED |
+| D3 | a behavioural source between wq_lpf and wq_pre in the sign-off deck | benches/detsign.sp wires the filter to the preamplifier; tests/test_detsign.py writes its own copy (build/tests/detsign_planted.sp) with the planted source and runs it through its own configuration that includes the project's; test_planted_copy_only_in_the_copy checks the deck | `grep -n "bofs\|fpo" benches/*.sp`: nothing. tests/test_detsign.py, 9 passed, 168 s, the two planted orders at once (`python3 -m pytest -q tests/test_detsign.py`, 2026-12-23) |
+| D5 | top read 0.35 to 0.6 deg below quad on the same state | cause: top drove the band pins from ideal sources, quad through 1 kohm, and the band pins feed the bank gates of both tanks; both benches now include benches/pins.inc, and top reads two settled windows before and after the search (docs/notes/top-quad-agreement.md) | top and quad at the same codes, schematic core (`signoff sim ... top|quad --corner C --samples 0`, quad with `--at c1=K --at c2=7 --at dli=-0.026631`, deck of commit a1fd0ab, 2026-12-23): tt before 2.658 against 2.681 deg, after 0.441 against 0.474 (codes 12, 7); cold before 2.788 against 2.816, after 0.120 against 0.129 (codes 13, 7): every pair within 0.04 deg. The pin coupling itself is a finding of the circuit (B1 below) |
+| D7 | CI's time | top: 100 MHz bench clock with the controller's own SETTLE = 3 (30 ns a trial; the phase settles within 0.03 deg in 12 to 14 ns), 261 s at tt and 287 s at cold (docs/notes/top-run-time.md); detsign: bias settled from the operating point, 2 clocks a decision over +-4 deg, 6 decisions a polarity: 193 s a run at tt and cold against 440 s (same flips within the new 0.125 deg resolution, gain 3.38 against 3.41 mV/deg at tt; `signoff sim signoff/welquad.toml detsign --corner tt|cold --samples 0`, commit 7c96c9a, 2026-12-23); pytest's planted detsign runs at once | CI_TIMES |
+| D8 | drawing makes an I/Q capacitance difference | symmetric mirrored core; coupling bus on TopMetal2, each line between two vss shields (two I-Q neighbours coupled the tanks by 5 fF and moved the error 0.5 deg in a first drawing); `make caps` prints the four tank nets' extracted capacitance in CI | C_ip 39.08, C_in 37.26, C_qp 37.58, C_qn 38.18 fF; I - Q a side 0.288 fF (0.016% of 1.85 pF), implied -0.018 deg; coupling between the tanks 0.045 fF (`make caps` in `.ci/run` on a clean clone, commit d98285e, 2026-12-23). The quad bench at tt moved from 0.314 deg (schematic core) to 0.280 deg (extracted; `signoff sim signoff/welquad.toml quad --corner tt --samples 0`, commit d98285e, 2026-12-23); core_quad_error on the extracted core: CI_COREQUAD |
+| E2 | mismatch samples ran at tt alone | the locked rows now sample quad_error and core_quad_error at every corner, detector_sign_mismatch at tt and cold | CI_E2 |
+| E4 | a configured cell with no layout makes a kind-analog row unmet | wq_core is the only cell of signoff/wq_core.toml; benches/corequad.sp includes wq_tank, wq_ind, wq_buf and wq_bias itself (their devices are in no layout) | CI_E4 |
+| E5 | passives crossings cannot be `at` rows | benches/crossings.toml (six crossings, outside signoff/), `make crossings`, docs/crossings.md | 54 runs, every row met at every crossing, nothing to mend (runs C1 to C3, docs/crossings.md, commit b4ccb24's circuit, 2026-12-23); no supply or temperature case needed a row of its own |
+
+## Findings of this round
+
+| case | finding (short) | test or run | result |
+|---|---|---|---|
+| B1 | the band pins b2..b0 drive the bank switch gates of both tanks, so the pin node couples the two tanks and its source impedance moves the error | quad circuit at tt, band pins through 1 kohm against 1 Mohm and kit buffers (experiment variants of the quad deck, 2026-12-23, docs/notes/top-quad-agreement.md) | 2.68 deg through 1 kohm or a kit buffer, 2.48 deg through 1 Mohm: 0.20 deg. Benches drive the pins as a kit cell does; a local gate driver per tank inside the macro is not built (pending `band_pin_coupling`) |
+| B2 | detsign's bias was read before it settled | detsign at cold from en's edge, vcm and the filter's common mode over 800 ns (experiment copy of the deck, 2026-12-23) | vcm 0.162 V at 200 ns, 0.199 at 350 ns, 0.215 at 800 ns: the old probe-0 window (295 to 335 ns) read the mixer's overdrive 83 mV at cold and 119 at tt; with the bias settled from the operating point it is 59 and 80 mV (pending `detector_overdrive`) |
+| B3 | detsign drives 0.9 V peak differential at every corner, while the tank gives about 0.43 V at cold | detsign at slow_cold with the tank's own swing (crossings run C3, docs/crossings.md) | no wrong decision; gain 1.87 mV/deg at the filter, LO 257 mV, buffer 321 mV (pending `detector_gain`) |
