@@ -23,7 +23,7 @@ while code < 8
     alterparam band = $&code
     alterparam vt = $v
     reset
-    tran 5p 77n 8n 5p
+    tran 5p 80n 8n 5p
     let vi = v(out_ip) - v(out_in)
     let vq = v(out_qp) - v(out_qn)
     meas tran ti1 when vi=0 rise=1 td=60n

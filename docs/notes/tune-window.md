@@ -11,6 +11,6 @@ MHz). The windows had been chosen from the slow corner alone.
 swing, and with it the varactors' C. The drift is largest where the swing is largest (fast) and at
 band 0, where the varactor is the largest share of the tank.
 
-**Fix.** tune reads its windows from 60 and 70 ns (run to 77 ns), two time constants later: the
+**Fix.** tune reads its windows from 60 and 70 ns (run to 80 ns, so that band 7's 15 periods at 2.1 GHz end inside the run), two time constants later: the
 drift falls by about e^(-40/30) = 0.26, under 1 MHz in 10 ns at every corner. The bench takes about
-twice as long (16 points of 77 ns); its time-out is 50 minutes.
+twice as long (16 points of 80 ns); its time-out is 50 minutes.
