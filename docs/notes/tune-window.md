@@ -13,4 +13,9 @@ band 0, where the varactor is the largest share of the tank.
 
 **Fix.** tune reads its windows from 60 and 70 ns (run to 80 ns, so that band 7's 15 periods at 2.1 GHz end inside the run), two time constants later: the
 drift falls by about e^(-40/30) = 0.26, under 1 MHz in 10 ns at every corner. The bench takes about
-twice as long (16 points of 80 ns); its time-out is 50 minutes.
+twice as long (16 points of 80 ns); its time-out is 75 minutes.
+
+**The same run: swing's time-out.** The swing bench (a vtune search for 2.400 GHz at each of six
+points) took more than its 30 minutes at slow on the extracted core with 8 runs on 8 cores, and was
+stopped with five points read (smallest 643.5 mV, stage 2, band 1, vtune 0.286 V, code 0). Its
+time-out is now 60 minutes.
