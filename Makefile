@@ -43,8 +43,8 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
-	signoff run signoff/welquad.toml -j $(JOBS)
-	signoff run signoff/wq_core.toml -j $(JOBS)
+	@status=0; signoff run signoff/welquad.toml -j $(JOBS) || status=1; \
+	signoff run signoff/wq_core.toml -j $(JOBS) || status=1; exit $$status
 
 # the whole circuit at tt with its controller, and a plot of the outputs and the search
 demo: build

@@ -28,7 +28,9 @@ def device_pairs() -> list[tuple[str, str, str]]:
               "xs2": ("xtank2", "xdut.qp", "xdut.qn", "xdut.in", "xdut.ip")}
     pairs = []
     for s, (tank, p, n, cp, cn) in stages.items():
-        pre = f"xdut.xcore.{s}."
+        # the core is drawn: its extracted netlist is flat and names a stage's inner net xs1_tg (x1/n
+        # becomes x1_n), which an expression must name as it is
+        pre = f"xdut.xcore.{s}_"
         tk = f"xdut.{tank}."
         tg, tc = pre + "tg", pre + "tc"
         pairs += [(f"{s} Gm pair D-S", p, tg), (f"{s} Gm pair D-S", n, tg), (f"{s} Gm pair G-D", p, n),

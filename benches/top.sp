@@ -17,14 +17,14 @@
 .include benches/inject.inc
 ven en 0 {vdd}
 * tester: 100 MHz clock (edges at 5 ns + 10 ns k); reset low from time 0 (the controller's outputs
-* are known from the start) to 20 ns; start at 46 ns, so that test_en rises at the edge of 75 ns,
-* after the readings before the search (30 to 53 ns). With SETTLE = 3 (wq_ctrl's default) each trial
+* are known from the start) to 20 ns; start at 66 ns, so that test_en rises at the edge of 95 ns,
+* after the readings before the search (50 to 73 ns; from 30 ns the slow corner had not settled). With SETTLE = 3 (wq_ctrl's default) each trial
 * code or inv change settles 30 ns before clk_cmp rises: the phase at the outputs is within 0.03 deg
 * of its final value 12 ns after a trim step (4 LSB, tt and cold) and the detector's filter (pole 25
 * to 40 MHz) is 5 time constants on (note top-run-time); a decision takes 40 ns, 8 decisions 320 ns
 vclk clk 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 vrst rst_n 0 pwl(0 0 20n 0 20.1n {vdd})
-vstart start 0 pwl(0 0 46n 0 46.1n {vdd})
+vstart start 0 pwl(0 0 66n 0 66.1n {vdd})
 vp13 p13 0 {vdd}
 vp12 p12 0 0
 vp11 p11 0 0
@@ -59,13 +59,13 @@ let vi = v(out_ip) - v(out_in)
 let vq = v(out_qp) - v(out_qn)
 * the controller must still be idle at the end of the readings before the search
 meas tran tten when v(test_en)=0.6 rise=1
-* readings: windows from 30 and 44 ns (before), and from 20 and 34 ns after done (the found codes
+* readings: windows from 50 and 64 ns (before), and from 20 and 34 ns after done (the found codes
 * were applied at done); each as in the quad bench: Q's crossing after each of 20 crossings of I,
 * averaged, relative to I's (echo prints 6 digits: an absolute time keeps 10 ps at 1 us)
 let ta0 = tdone + 20e-9
 let tb0 = tdone + 34e-9
 let wn = 0
-foreach tw 30e-9 44e-9 $&ta0 $&tb0
+foreach tw 50e-9 64e-9 $&ta0 $&tb0
   let k = 1
   let acc = 0
   while k <= 20

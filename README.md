@@ -40,11 +40,40 @@ the model's rows, the controller's model bench and its flow are among them.
 ### welquad (every row on the extracted core)
 
 <!-- results welquad: written by benches/readme_table.py from spec/table.md; do not edit -->
+From `.ci/run` on a clean clone at commit d98285e, 2026-12-23 (every row on the extracted core wq_core; the other blocks schematic; the Status column is signoff's own wording). Verdict SIGNOFF FAIL: tune and tune_sequence refused at tt, fast and cold (not settled), swing stopped by its time-out, function_corners refused at slow (not settled), stress unread (its probes named the core's inner nets as in the schematic), quad_error missed at cold. Each has been mended since except quad_error (pending), and the whole run has not been repeated.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| 2.400 GHz inside some band code's tuning range (vtune 0.2 to 1.0 V, middle trim), margin | at least 0 |  | MHz |  |  |  | not measured |
+| 2.4835 GHz inside some band code's tuning range (vtune 0.2 to 1.0 V, middle trim), margin | at least 0 |  | MHz |  |  |  | not measured |
+| Tank swing, peak differential, each stage | at least 600 |  | mV |  |  |  | not measured |
+| Enable to 90% of final amplitude | at most 150 | 52.755 | ns | cold | 27.048 | 52.755 | met on the schematic |
+| Supply-ramp and enable cases after which the bias reference is not within 10% of its final current 1 us later | at most 0 | 0 | cases | tt | 0 | 0 | met on the schematic |
+| Quadrature error before trim (middle trim codes), under fixed-seed mismatch, every corner | at most 3 | 3.7467 | deg | cold sample 1 | 0.062422 | 3.7467 | missed on the schematic |
+| Worst quadrature error left by the controller's search over injected tank mismatch of -5 to +5 deg (model, detector gain and offset from block simulation) | at most 1 |  | deg |  |  |  | not measured |
+| The same, with detector gain and offset from fixed-seed mismatch samples, at typical and cold | at most 1 |  | deg |  |  |  | not measured |
+| Model against transistors, quadrature error, worst point | at most 0.5 |  | deg |  |  |  | not measured |
+| Wrong sign decisions on +1 and -1 deg of error, midpoint of the two Q polarities (schematic) | at most 0 | 0 | decisions | tt | 0 | 0 | met on the schematic |
+| The same, under fixed-seed mismatch, at typical and cold (schematic) | at most 0 | 0 | decisions | tt sample 1 | 0 | 0 | met on the schematic |
+| Supply draw, enabled, every block on (test mode running) | at most 18 | 14.604 | mW | tt | 14.604 | 14.604 | met on the schematic |
+| Supply current, disabled, at 85 C | at most 2 | 0.9632 | uA | fast temp=85 | 0.032202 | 0.9632 | met on the schematic |
+| Phase noise at 1 MHz offset, estimated from tank Q and device noise from .noise | at most -110 | -108.42 | dBc/Hz | cold | -110.06 | -108.42 | missed on the schematic (stretch) |
+| Whole circuit with its controller: quadrature error after the trim search | at most 1 | 0.52904 | deg | tt | 0.52904 | 0.52904 | met on the schematic |
+| Whole circuit with its controller: quadrature error after the trim search, every corner | at most 1 |  | deg |  |  |  | not measured |
+| Controller's self-checking bench around the model | at most 0 |  | failures |  |  |  | not measured |
+| Controller outputs unknown after reset, in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
+| Controller, routed: worst setup slack over the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Controller, routed: worst hold slack over the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Controller, routed: detailed-routing DRC and antenna violations | at most 0 |  | violations |  |  |  | not measured |
+| Largest voltage across any two terminals of a core or buffer device over a cycle | at most 1.5 |  | V |  |  |  | not measured |
+| Tune points (band code, vtune) at which Q leads I | at most 0 |  | points |  |  |  | not measured |
+| Start-up seeds after which Q leads I | at most 0 | 0 | seeds | tt | 0 | 0 | met on the schematic |
 <!-- end of results welquad -->
 
 ### wq_core (the drawn core alone)
 
 <!-- results wq_core: written by benches/readme_table.py from spec/table.md; do not edit -->
+Not run whole yet: in the run above make test stopped after the welquad sign-off failed. `signoff run signoff/wq_core.toml --only drc,lvs` passes (commit d98285e, 2026-12-23), and corequad on the extracted core read 0.25 deg at cold without mismatch.
 <!-- end of results wq_core -->
 
 ![The drawn core wq_core: stage 1 left, stage 2 its mirror image, the tank pins and the shielded coupling bus on top metal](docs/plots/wq_core_layout.png)
