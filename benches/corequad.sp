@@ -47,7 +47,9 @@ cl4 oqn 0 150f
 ikick ip in pulse(0 100u 0.1n 50p 50p 100p 1)
 .control
 save ip in qp qn
-tran 4p 80n 35n 4p
+* 10 ps step: on the schematic at tt the quad bench read the same phase at 5, 8 and 10 ps within 0.001 deg
+* (its frequency 0.14% lower at 10 ps, which this bench does not use; docs/notes/sim-step-phase.md)
+tran 10p 80n 35n 10p
 let vi = v(ip) - v(in)
 let vq = v(qp) - v(qn)
 * window a: 40 cycles from 40 ns; window b: 40 cycles from 60 ns (start-up takes up to 50 ns at cold from

@@ -1,0 +1,23 @@
+# The phase benches' 5 ps step was more than their figure needs
+
+**Seen.** The quad bench took 306 s a run at tt on the extracted core (105 s on the schematic core),
+and the whole sign-off ran past its CI time; quad and corequad are 84 of its runs.
+
+**Measured.** The quad bench's deck at tt, nominal (no mismatch), schematic core, run with ngspice
+45 at 5, 8 and 10 ps maximum step (copies of the run folder of
+`signoff sim signoff/welquad.toml quad --corner tt --samples 0 --schematic`, commit 0c93d1a,
+2026-12-23), later window:
+
+| step | Q after I (ps) | 20 periods (ns) | lag (deg) | out_i (mV) | CPU (s, relative) |
+|---|---|---|---|---|---|
+| 5 ps | 100.726 | 8.03033 | 90.310 | 462.68 | 1.00 |
+| 8 ps | 100.801 | 8.03623 | 90.310 | 462.89 | 0.65 |
+| 10 ps | 100.864 | 8.04162 | 90.309 | 463.10 | 0.62 |
+
+The phase lag agrees within 0.001 deg and the swing within 0.1%; the frequency reads 0.14% lower at
+10 ps (the trapezoidal rule's phase error per step, which both outputs share). Above 8 ps the step
+control, not the maximum step, sets the points, so 10 ps gains little more.
+
+**Fix.** quad and corequad, which read phase and swing only, run at a 10 ps step. Benches whose
+figure is a frequency (tune, swing's search for 2.400 GHz) stay at 5 ps; stress (a peak over a
+cycle, where a coarser step under-reads the crest) stays at 5 ps.
