@@ -47,6 +47,8 @@ def main(gds, png):
     ax.set_ylabel("y (um)")
     commit = subprocess.run(["git", "log", "-1", "--format=%h", "--", "layout/wq_core.py"],
                             capture_output=True, text=True).stdout.strip()
+    if subprocess.run(["git", "diff", "--quiet", "HEAD", "--", "layout/wq_core.py"]).returncode:
+        commit += " with changes not committed"
     ax.set_title(f"wq_core, drawn ({x1 - x0:.0f} x {y1 - y0:.0f} um): stage 1 (I) left, stage 2 (Q) mirrored right\n"
                  f"make layout-plot: layout/wq_core.py of commit {commit or 'unknown'}, {date.today()}", fontsize=9)
     ax.legend(loc="upper left", fontsize=6, ncol=4, framealpha=0.9)

@@ -6,11 +6,30 @@ frame (u outward from the centre line, y up); stage 1 lies at x = -u, stage 2 at
 stage 2 is stage 1's mirror image, except where the schematic differs: its Gmc gates are crossed
 (stage 1's Gmc device on ip is driven by qp, stage 2's on qp by in) and its half-LSB slice is on.
 
-From the bottom: the trim switches (NMOS row, PMOS row in an NWell), the footer, four rows of
-tail slices (unit 4u/0.5u, two fingers a slot, point-symmetric about the array's centre), the
-Gmc pair, the coupling bus (four TopMetal2 lines, each between two vss shields), the Gm pair, and
-the tank nets on TopMetal1 to the pins at the top. Each pair: every device in four groups of two fingers,
-ABBAABBA, a dummy at each end.
+From the bottom: the trim switches (NMOS row, PMOS row in an NWell); two rows of tail fingers with
+the footer at the inner end of the first; the Gmc pair; the coupling bus (four TopMetal2 lines,
+each between two vss shields); the Gm pair; and the tank nets on TopMetal1 to the pins at the top.
+
+Fingers are as few and as wide as matching allows, since the extraction makes one device of each
+gate finger and every bench simulates the extracted core (196 devices: the schematic's 188
+fingers, its ng, and 8 dummies):
+- Gm and Gmc pairs: 4 fingers of 6u a device, in two groups of two (source, drain, source), ABBA
+  with the partner, so that each device's centroid is the row's centre; a one-finger dummy at each
+  end, so that every finger of the pair has the same poly beside it.
+- Tails: one finger of 16u/0.5u (4 units of wq_bias's 4u) in each slot of 2 rows x 22, each its own
+  diffusion; the 8u LSB and 4u half-LSB slices one finger of their own width. Every slice with an
+  even finger count sits point-symmetric about the array's centre; the one odd finger of the Gmc
+  tail, the Gm tail and the 16u and 8u trim slices stand in the centre 2 x 2 slots, the half-LSB
+  slice at a corner, and one corner slot stays empty (tail_slots). No dummies: every finger has
+  its own diffusion, so only the poly beside the 4 fingers at the row ends differs; those are 3 of
+  the Gmc tail's 19 and the half-LSB slice, the same in both stages by the mirror, so a few percent
+  on them moves m = I_gmc/I_gm by a few tenths of a percent, a tenth of the 2.6% trim LSB, which
+  the trim search takes out.
+- Footer: 15 fingers of 20u (a switch, unmatched), drains on an M2 plate with a via every um.
+
+Open: the tail fingers are 16u wide and wq_bias's diodes 4u. In the kit's model a 16u/0.5u finger at
+the 4u diode's gate voltage carries 1.43x four units' current (narrow-width effect, tt), so the tails
+run about 40% over their design currents until the diodes are drawn in 16u fingers too.
 
 Usage: python layout/wq_core.py OUT.gds
 """
@@ -126,39 +145,67 @@ def group(f, cell, u, y, w, l, ng, gate_y, cols, stripes):
 
 
 def dummy(f, cell, u, y, w, l, ng, tie_y):
-    """A dummy: gate, source and drain on one M1 plate, down to the substrate tie at tie_y."""
+    """A dummy: gate, source and drain on one M1 plate, down to the substrate tie at tie_y. The poly
+    bar is at least 0.30 um wide round its contact (one finger of L = 0.13u is narrower)."""
     xs = [0.15 + i * (0.38 + l) for i in range(ng + 1)]
     f.place(cell, u, y)
-    f.rect(POLY, u + xs[0] + 0.19, y + w + 0.10, u + xs[-1] - 0.19, y + w + 0.48)
     gx = u + (xs[0] + xs[-1]) / 2
+    f.rect(POLY, min(u + xs[0] + 0.19, gx - 0.15), y + w + 0.10, max(u + xs[-1] - 0.19, gx + 0.15), y + w + 0.48)
     f.rect(CONT, gx - 0.08, y + w + 0.25, gx + 0.08, y + w + 0.41)
     f.rect(METAL[1], u + xs[0] - 0.08, tie_y - 0.145, u + xs[-1] + 0.08, y + w + 0.46)
+
+
+def tail_slots():
+    """Tail slices of one stage on 2 rows x 22 slots of one 16u finger, {(row, column): gate net}.
+
+    Each slot and its image through the array's centre, (r, c) and (1 - r, 21 - c), hold one
+    slice, so that a slice with an even finger count has its centroid at the centre. Five slices
+    have an odd count (Gmc tail 19, Gm tail 15, the 16u, 8u and 4u trim fingers): one finger of
+    each stands in the centre 2 x 2 slots or at a corner, one slot (the last of row 1) stays empty.
+    """
+    slots = {(0, 10): "nb_gmc", (1, 11): "nb_gm", (0, 11): "g1", (1, 10): "g0", (0, 0): "gh"}
+    want = {"nb_gmc": 9, "nb_gm": 7, "g3": 2, "g2": 1}      # pairs of fingers still to place
+    got = dict.fromkeys(want, 0)
+    for c in range(22):  # weighted interleave: the slice furthest behind its share comes next
+        if (0, c) in slots:
+            continue
+        net = min(want, key=lambda n: ((got[n] + 0.5) / want[n], -want[n]))
+        got[net] += 1
+        slots[(0, c)] = slots[(1, 21 - c)] = net
+    assert got == want, got
+    return slots
 
 
 def main(out):
     lib = gdstk.Library("wq_core", unit=1e-6, precision=1e-9)
     top = lib.new_cell("wq_core")
-    pair = pcell(lib, "nmos", w="6u", l="0.13u", ng="2")       # Gm and Gmc groups: 2 x 3u/0.13u
-    unit = pcell(lib, "nmos", w="8u", l="0.5u", ng="2")        # tail slot: 2 units of 4u/0.5u
-    halfu = pcell(lib, "nmos", w="4u", l="0.5u", ng="1")       # half-LSB slice: 1 unit
-    foot = pcell(lib, "nmos", w="300u", l="0.13u", ng="60")    # footer
+    pair = pcell(lib, "nmos", w="12u", l="0.13u", ng="2")      # Gm and Gmc groups: 2 x 6u/0.13u
+    paird = pcell(lib, "nmos", w="6u", l="0.13u", ng="1")      # their dummies: one finger
+    tail = pcell(lib, "nmos", w="16u", l="0.5u", ng="1")       # tail finger: 4 units of 4u/0.5u
+    tail8 = pcell(lib, "nmos", w="8u", l="0.5u", ng="1")       # LSB slice g0: 2 units
+    tail4 = pcell(lib, "nmos", w="4u", l="0.5u", ng="1")       # half-LSB slice: 1 unit
+    foot = pcell(lib, "nmos", w="300u", l="0.13u", ng="15")    # footer: 15 x 20u
     swp = pcell(lib, "nmos", w="1u", l="0.13u", ng="1")        # pass switch
     swn = pcell(lib, "nmos", w="0.5u", l="0.13u", ng="1")      # clamp, inverter NMOS
     swi = pcell(lib, "pmos", w="1u", l="0.13u", ng="1")        # inverter PMOS
     ptap = pcell(lib, "ptap1", w="136u", l="0.5u")
-    ntap = pcell(lib, "ntap1", w="76u", l="1u")
+    SW0 = 16.0                           # first trim switch cell
+    ntap = pcell(lib, "ntap1", w=f"{2 * (SW0 + 28):g}u", l="1u")
 
-    U0 = 6.5                     # inner end of every device row
+    U0 = 6.5                     # inner end of every device row (the footer's in the tail rows)
     UOUT = 68.0                  # vss trunk
-    Y_SW, Y_FOOT = 0.0, 11.0     # switch row (its substrate tie at y = 0), footer
-    Y_TAIL = [18.5 + 10.7 * r for r in range(4)]
-    Y_GMC, Y_GM = 61.5, 103.0
+    Y_SW = 0.0                   # switch row (its substrate tie at y = 0)
+    TW = 16.0                    # tail finger width
+    Y_TAIL = [10.8, 10.8 + TW + 6.7]   # two rows of tail fingers; the footer in row 0, inner end
+    Y_FOOT = Y_TAIL[0]
+    Y_GMC, Y_GM = 58.0, 103.0
+    PW = 6.0                     # pair finger width
     Y_BUS = [68.0 + 4.0 * i for i in range(9)]   # TopMetal2 centres: vss, qp, vss, in, vss, ip, vss, qn, vss
-    Y_TOP, Y_BOT = 110.5, -2.0
+    Y_TOP, Y_BOT = 112.5, -2.0
     U_TAPA, U_TAPB, U_TC, U_TG, U_TS = U0 - 0.9, U0 - 1.9, U0 - 2.9, U0 - 3.9, U0 - 4.9
     U_P, U_N = U0 + 13.0, U0 + 5.0       # TopMetal1 tank lines over the pairs
-    SW0 = 10.0                           # first trim switch cell
-    TIE_Y = [Y_SW + 0.25, 10.0 - 0.25] + [y - 1.05 for y in Y_TAIL] + [Y_GMC - 1.05, Y_GM - 1.05]
+    U_T = U0 + 8.5                       # the tail rows' first finger, beside the footer
+    TIE_Y = [Y_SW + 0.25] + [y - 1.05 for y in Y_TAIL] + [Y_GMC - 1.05, Y_GM - 1.05]
 
     whole = Frame(top, 1)
     # substrate ties: one strip under each row, across both stages, on one vss net
@@ -166,16 +213,16 @@ def main(out):
         top.add(gdstk.Reference(ptap, (-68.0, ty - 0.25)))
         whole.rect(METAL[1], -68.0, ty - 0.145, 68.0, ty + 0.145)
     # the trim switches' NWell with its vdd tie
-    whole.rect(NWELL, -39.0, 3.9, 39.0, 8.0)
-    top.add(gdstk.Reference(ntap, (-38.0, 6.5)))
-    whole.rect(METAL[1], -38.0, 6.855, 38.0, 7.145)
+    whole.rect(NWELL, -SW0 - 29.0, 3.9, SW0 + 29.0, 8.0)
+    top.add(gdstk.Reference(ntap, (-SW0 - 28.0, 6.5)))
+    whole.rect(METAL[1], -SW0 - 28.0, 6.855, SW0 + 28.0, 7.145)
     Y_VDD = 7.0
     # bias lines of the switch row, across both stages
     Y_NBGM, Y_NBGMC = 2.8, 1.15
     whole.rect(METAL[2], -SW0 - 28, Y_NBGM - 0.125, SW0 + 28, Y_NBGM + 0.125)
     whole.rect(METAL[2], -SW0 - 28, Y_NBGMC - 0.15, SW0 + 28, Y_NBGMC + 0.15)
     # en: the footers' gate bars joined on M1 at the centre, down on M3 to its pin
-    Y_EN = Y_FOOT + 5.0 + 0.33
+    Y_EN = Y_FOOT + 20.0 + 0.33
     whole.rect(METAL[1], -U0 - 0.2, Y_EN - 0.13, U0 + 0.2, Y_EN + 0.13)
     whole.via(0, Y_EN, 1, 3)
     whole.rect(METAL[3], -0.2, Y_BOT, 0.2, Y_EN)
@@ -206,17 +253,18 @@ def main(out):
         for i in (0, 2, 4, 6, 8):
             f.via(UOUT, Y_BUS[i], 3, 7)
 
-        # Gm and Gmc pairs: A = device with drain p, B = drain n
+        # Gm and Gmc pairs: A = device with drain p, B = drain n; each device two groups of two
+        # 6u fingers, ABBA, a one-finger dummy at each end
         pitch = 1.8
-        order = "ABBAABBA"
+        order = "ABBA"
         for y0, ga, gb, src, u_src in ((Y_GM, st["n"], st["p"], "tg", U_TG), (Y_GMC, st["cp"], st["cn"], "tc", U_TC)):
             stripes = {"s": y0 + 0.45, "A": y0 + 1.5, "B": y0 + 2.55}
-            gate = {"A": y0 + 4.75, "B": y0 + 4.05}
-            dummy(f, pair, U0, y0, 3.0, 0.13, 2, y0 - 1.05)
+            gate = {"A": y0 + PW + 1.75, "B": y0 + PW + 1.05}
+            dummy(f, paird, U0 + 0.51, y0, PW, 0.13, 1, y0 - 1.05)
             for k, dev in enumerate(order):
-                group(f, pair, U0 + pitch * (k + 1), y0, 3.0, 0.13, 2, gate[dev], ["s", dev, "s"], stripes)
-            dummy(f, pair, U0 + pitch * 9, y0, 3.0, 0.13, 2, y0 - 1.05)
-            end = U0 + pitch * 9 - 0.3
+                group(f, pair, U0 + pitch * (k + 1), y0, PW, 0.13, 2, gate[dev], ["s", dev, "s"], stripes)
+            dummy(f, paird, U0 + pitch * (len(order) + 1), y0, PW, 0.13, 1, y0 - 1.05)
+            end = max(U0 + pitch * (len(order) + 1) - 0.3, U_P + 0.5)   # on to the tank lines
             f.rect(METAL[2], u_src - 0.3, stripes["s"] - 0.3, end, stripes["s"] + 0.3)
             for d in "AB":
                 f.rect(METAL[2], U0 + pitch, stripes[d] - 0.3, end, stripes[d] + 0.3)
@@ -242,54 +290,48 @@ def main(out):
             f.via(u, bus[net], 6, 7)
             f.label(6, net, u, Y_TOP - 1.0)
 
-        # tail slices: 4 rows x 21 slots, each slice point-symmetric about the array's centre
-        slots = {(1, 10): "g0", (2, 10): "gh"}
-        half_set = [(0, c) for c in range(21)] + [(1, c) for c in range(21) if c != 10]
-        want = {"nb_gmc": 19, "nb_gm": 15, "g3": 4, "g2": 2, "g1": 1}
-        got = dict.fromkeys(want, 0)
-        for rc in half_set:  # weighted interleave: the slice furthest behind its share comes next
-            net = min(want, key=lambda n: ((got[n] + 0.5) / want[n], -want[n]))
-            got[net] += 1
-            slots[rc] = net
-            slots[(3 - rc[0], 20 - rc[1])] = net
+        # tail slices: 2 rows x 22 slots of one finger (tail_slots), no dummies (tail_slots says why)
+        slots = tail_slots()
         lines = ["nb_gmc", "nb_gm", "g3", "g2", "g1", "g0", "gh"]
-        tpitch = 2.6
+        cells = {"g0": (tail8, 8.0), "gh": (tail4, 4.0)}
+        tpitch = 1.6
         for r, y0 in enumerate(Y_TAIL):
             stripes = {"ts": y0 + 0.5, "tg": y0 + 2.0, "tc": y0 + 3.5}
-            gl = {net: y0 + 5.05 + 0.6 * k for k, net in enumerate(lines)}
-            dummy(f, unit, U0, y0, 4.0, 0.5, 2, y0 - 1.05)
-            for c in range(21):
+            gl = {net: y0 + TW + 1.05 + 0.6 * k for k, net in enumerate(lines)}
+            ncol = max(c for (rr, c) in slots if rr == r) + 1
+            for c in range(ncol):
                 net = slots[(r, c)]
                 drain = "tc" if net == "nb_gmc" else "tg"
-                if net == "gh":
-                    group(f, halfu, U0 + tpitch * (c + 1), y0, 4.0, 0.5, 1, gl[net], ["ts", drain], stripes)
-                else:
-                    group(f, unit, U0 + tpitch * (c + 1), y0, 4.0, 0.5, 2, gl[net], ["ts", drain, "ts"], stripes)
-            dummy(f, unit, U0 + tpitch * 22, y0, 4.0, 0.5, 2, y0 - 1.05)
-            end = U0 + tpitch * 22 - 0.3
+                cell, w = cells.get(net, (tail, TW))
+                group(f, cell, U_T + tpitch * c, y0, w, 0.5, 1, gl[net], ["ts", drain], stripes)
+            end = U_T + tpitch * ncol - 0.3
             for net, u in (("ts", U_TS), ("tg", U_TG), ("tc", U_TC)):
                 f.rect(METAL[2], u - 0.3, stripes[net] - 0.35, end, stripes[net] + 0.35)
                 f.via(u, stripes[net], 2, 3)
             for net, yl in gl.items():
-                f.rect(METAL[2], U0 + tpitch, yl - 0.15, end, yl + 0.15)
-        f.rect(METAL[3], U_TS - 0.3, Y_FOOT + 2.5 - 0.3, U_TS + 0.3, Y_TAIL[3] + 0.5 + 0.3)
+                f.rect(METAL[2], U_T + 0.3, yl - 0.15, end, yl + 0.15)
+        f.rect(METAL[3], U_TS - 0.3, Y_TAIL[0] + 0.5 - 0.3, U_TS + 0.3, Y_TAIL[-1] + 0.5 + 0.3)
         f.rect(METAL[3], U_TG - 0.3, Y_TAIL[0] + 2.0 - 0.3, U_TG + 0.3, Y_GM + 0.45 + 0.3)
         f.rect(METAL[3], U_TC - 0.3, Y_TAIL[0] + 3.5 - 0.3, U_TC + 0.3, Y_GMC + 0.45 + 0.3)
 
-        # footer: 60 fingers of 5u on en; sources down to the tie, drains on the ts stripe
-        xs = [0.15 + i * 0.51 for i in range(61)]
+        # footer: 15 fingers of 20u on en, in tail row 0 at the inner end; sources down to the tie,
+        # drains on row 0's ts stripe and on an M2 plate above it, up to the ts trunk
+        xs = [0.15 + i * 0.51 for i in range(16)]
         f.place(foot, U0, Y_FOOT)
-        f.rect(POLY, U0 + 0.34, Y_FOOT + 5.10, U0 + xs[-1] - 0.19, Y_FOOT + 5.48)
+        f.rect(POLY, U0 + 0.34, Y_FOOT + 20.10, U0 + xs[-1] - 0.19, Y_FOOT + 20.48)
         f.rect(METAL[1], U0 + 0.07, Y_EN - 0.13, U0 + xs[-1] + 0.08, Y_EN + 0.13)
-        f.rect(METAL[2], U_TS - 0.3, Y_FOOT + 2.0, U0 + xs[-2] + 0.2, Y_FOOT + 3.0)
-        f.via(U_TS, Y_FOOT + 2.5, 2, 3)
+        y_plate = (Y_FOOT + 4.5, Y_FOOT + 19.5)   # 0.6 um from the stripes (M2.f: a wide plate)
+        f.rect(METAL[2], U_TS - 0.3, y_plate[0], U0 + xs[-1] + 0.2, y_plate[1])
+        f.via(U_TS, (y_plate[0] + y_plate[1]) / 2, 2, 3)
         for i, x in enumerate(xs):
-            if i % 2 == 0 and 0 < i < 60:
+            if i % 2 == 0 and 0 < i < 15:
                 f.rect(CONT, U0 + x - 0.08, Y_EN - 0.08, U0 + x + 0.08, Y_EN + 0.08)
             if i % 2 == 0:
                 f.rect(METAL[1], U0 + x - 0.08, TIE_Y[1], U0 + x + 0.08, Y_FOOT + 0.5)
             else:
-                f.via(U0 + x, Y_FOOT + 2.5, 1, 2)
+                f.via(U0 + x, Y_FOOT + 0.5, 1, 2)
+                for k in range(15):
+                    f.via(U0 + x, y_plate[0] + 0.5 + k, 1, 2)
 
         # trim switches: per bit a pass device (nb_gm to the slice gate when t = 1), a clamp to vss
         # (when t = 0) and an inverter; the gate lines go up on M3 trunks through every tail row
@@ -328,9 +370,9 @@ def main(out):
             f.via(u + 3.35, yg, 1, 2)
             f.rect(METAL[2], u + 2.07, yg - 0.19, u + 3.54, yg + 0.19)
             f.via(u + 2.8, yg, 2, 3)
-            f.rect(METAL[3], u + 2.6, yg, u + 3.0, Y_TAIL[3] + 5.05 + 0.6 * lines.index(g))
+            f.rect(METAL[3], u + 2.6, yg, u + 3.0, Y_TAIL[-1] + TW + 1.05 + 0.6 * lines.index(g))
             for y0 in Y_TAIL:
-                f.via(u + 2.8, y0 + 5.05 + 0.6 * lines.index(g), 2, 3)
+                f.via(u + 2.8, y0 + TW + 1.05 + 0.6 * lines.index(g), 2, 3)
             # nb_gm on the pass device's drain
             f.via(u + 3.86, Y_NBGM, 1, 2)
             # t: down to its pin, or to a rail for the half-LSB slice
@@ -347,9 +389,9 @@ def main(out):
         # nb_gm and nb_gmc trunks up to the tail gate lines
         for net, u, yb in (("nb_gm", SW0 + 26.0, Y_NBGM), ("nb_gmc", SW0 + 27.0, Y_NBGMC)):
             f.via(u, yb, 2, 3)
-            f.rect(METAL[3], u - 0.2, yb, u + 0.2, Y_TAIL[3] + 5.05 + 0.6 * lines.index(net))
+            f.rect(METAL[3], u - 0.2, yb, u + 0.2, Y_TAIL[-1] + TW + 1.05 + 0.6 * lines.index(net))
             for y0 in Y_TAIL:
-                f.via(u, y0 + 5.05 + 0.6 * lines.index(net), 2, 3)
+                f.via(u, y0 + TW + 1.05 + 0.6 * lines.index(net), 2, 3)
 
     lib.write_gds(out, timestamp=datetime.datetime(2026, 1, 1))  # the same GDS from the same source
 

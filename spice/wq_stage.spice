@@ -1,24 +1,33 @@
 * wq_stage — the active half of one LC stage (drawn in wq_core): Gm pair on a trimmed tail, Gmc pair, footer.
 * Tank p/n (CM = vdd, caps in wq_tank, coil outside); cp/cn: the other stage's tank, wired by wq_core.
 * Tails mirror nb_gm / nb_gmc (NMOS unit w=4u l=0.5u at 30 uA); trim t3..t0 and half on CMOS levels.
+* Fingers as drawn: each gate finger is one device of the extracted netlist, so the fingers are as wide
+* as matching and wiring allow (tails 16u = 4 units' width, pairs 6u, footer 20u).
+* Open: the tails' currents below are for fingers of the unit's 4u. In the kit's model a 16u/0.5u finger
+* at the gate voltage of wq_bias's 4u diode carries 1.43x four units' current (narrow-width effect, tt,
+* VDS 0.4 V): the tails draw about 40% over these figures until wq_bias's diodes are 16u fingers too.
 .subckt wq_stage vdd vss en p n cp cn nb_gm nb_gmc t3 t2 t1 t0 half
 
-* Gm pair: 1.15 mA a side at balance, gm/ID about 8 at L=0.13u (fT > 100 GHz), 3 um fingers;
+* Gm pair: 1.15 mA a side at balance, gm/ID about 8 at L=0.13u (fT > 100 GHz); 4 fingers of 6u, two
+* groups of two (source, drain, source) a device, ABBA with its partner: each drain shared by two fingers,
+* so the tank nets' drain area stays that of the former 8 fingers of 3u;
 * gm = 9 mS a device gives -2/gm = -220 ohm against Rp about 600 ohm diff: 2.7x loop gain for a fast start
-xm1 p n tg vss sg13_lv_nmos w=24u l=0.13u ng=8
-xm2 n p tg vss sg13_lv_nmos w=24u l=0.13u ng=8
+xm1 p n tg vss sg13_lv_nmos w=24u l=0.13u ng=4
+xm2 n p tg vss sg13_lv_nmos w=24u l=0.13u ng=4
 * Gmc pair: same device and current as the Gm pair, so that m = I_gmc/I_gm = 1 at code 8 (pre-trim error
-* Q/(2 m^2)(dC/C + dL/L), design review R2)
-xm3 p cp tc vss sg13_lv_nmos w=24u l=0.13u ng=8
-xm4 n cn tc vss sg13_lv_nmos w=24u l=0.13u ng=8
+* Q/(2 m^2)(dC/C + dL/L), design review R2); fingers as the Gm pair's, ABBA
+xm3 p cp tc vss sg13_lv_nmos w=24u l=0.13u ng=4
+xm4 n cn tc vss sg13_lv_nmos w=24u l=0.13u ng=4
 
-* Gm tail, fixed slice: 60 units (1.80 mA); unit w=4u l=0.5u is wq_bias's, L=0.5u for ro and matching
-xmt0 tg nb_gm ts vss sg13_lv_nmos w=240u l=0.5u ng=60
-* trim slices, binary: 16/8/4/2 units (LSB = 2 units = 60 uA = 2.6% of I_gm at code 8, design review R1)
-xmt3 tg g3 ts vss sg13_lv_nmos w=64u l=0.5u ng=16
-xmt2 tg g2 ts vss sg13_lv_nmos w=32u l=0.5u ng=8
-xmt1 tg g1 ts vss sg13_lv_nmos w=16u l=0.5u ng=4
-xmt0b tg g0 ts vss sg13_lv_nmos w=8u l=0.5u ng=2
+* Gm tail, fixed slice: 60 units (1.80 mA); unit w=4u l=0.5u is wq_bias's, L=0.5u for ro and matching;
+* 15 fingers of 16u (4 units' width a finger: the widest that splits every slice from 64u down evenly)
+xmt0 tg nb_gm ts vss sg13_lv_nmos w=240u l=0.5u ng=15
+* trim slices, binary: 16/8/4/2 units (LSB = 2 units = 60 uA = 2.6% of I_gm at code 8, design review R1);
+* 16u fingers as the fixed slice, the LSB one finger of its own 8u
+xmt3 tg g3 ts vss sg13_lv_nmos w=64u l=0.5u ng=4
+xmt2 tg g2 ts vss sg13_lv_nmos w=32u l=0.5u ng=2
+xmt1 tg g1 ts vss sg13_lv_nmos w=16u l=0.5u ng=1
+xmt0b tg g0 ts vss sg13_lv_nmos w=8u l=0.5u ng=1
 * half-LSB slice: 1 unit (30 uA); wired on in stage 2, tied off in stage 1 (design review R9)
 xmth tg gh ts vss sg13_lv_nmos w=4u l=0.5u ng=1
 * slice gate switches: pass nb_gm when the bit is 1, clamp the gate to vss when 0; minimum devices
@@ -44,10 +53,11 @@ xdh gh halfb vss vss sg13_lv_nmos w=0.5u l=0.13u
 xiph halfb half vdd vdd sg13_lv_pmos w=1u l=0.13u
 xinh halfb half vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* Gmc tail: 76 units (2.28 mA), equal to the Gm tail at code 8
-xmtc tc nb_gmc ts vss sg13_lv_nmos w=304u l=0.5u ng=76
+* Gmc tail: 76 units (2.28 mA), equal to the Gm tail at code 8; 19 fingers of 16u, as the Gm tail's
+xmtc tc nb_gmc ts vss sg13_lv_nmos w=304u l=0.5u ng=19
 * footer under all tails, on with en: disabled, the tank (at vdd through the coil) keeps the pairs on
 * and the 668 um of tails leaked 8.3 uA a stage at ff, 85 C; stacked on this switch they leak 0.22 uA
-* (the switch's DIBL at low VDS and the tails' negative VGS). 300u/0.13u: about 3 ohm, 14 mV at 4.6 mA
-xmf ts en vss vss sg13_lv_nmos w=300u l=0.13u ng=60
+* (the switch's DIBL at low VDS and the tails' negative VGS). 300u/0.13u: about 3 ohm, 14 mV at 4.6 mA;
+* 15 fingers of 20u, as tall as the tail row it stands in (a switch: its fingers need no matching)
+xmf ts en vss vss sg13_lv_nmos w=300u l=0.13u ng=15
 .ends wq_stage
