@@ -51,12 +51,16 @@ at one gate voltage does not scale with its width: mirrored from a 4u/0.5u diode
 The pairs are set by their tails, and at one VGS (0.6 V) a 6u finger carries 1.18x the current
 per um of a 3u one; the footer at 14 mV, 1.08x (20u against 5u). Seen on the extracted core
 (the quad deck's netlists of both runs above, run for 30 ns, averaged 22 to 30 ns): supply current
-12.30 mA before, 15.78 mA after; ip's peak-to-peak swing 781 mV before, 966 mV after. The quad
-bench's higher frequency (19 MHz) comes partly from the tank nets' wiring, about 3.7 fF less on
+12.30 mA before, 15.78 mA after; ip's peak-to-peak swing 781 mV before, 966 mV after. The power
+row at tt misses on the new drawing: 18.764 mW against at most 18 (`signoff sim
+signoff/welquad.toml power --corner tt --samples 0 --out build/t/power_new -j 1`, 2026-12-23,
+layout of commit d3376ba; the README's welquad results table gives 14.604 mW, commit d98285e).
+The quad bench's higher frequency (19 MHz) comes partly from the tank nets' wiring, about 3.7 fF less on
 each, and partly from the new operating point.
 
 So the wider tail fingers do not keep the circuit electrically the same, and this drawing is
-open: the tails run about 40% over their design currents until wq_bias's diodes are drawn in
-fingers of the tails' 16u too (for instance each diode one 16u finger at 4 units' current), or
-the tails go back to 4u fingers (334 of them, which leaves most of the time). Not run on the new drawing: any other bench, any other corner,
-the mismatch samples, the whole sign-off of either configuration.
+open, not to be taken into the sign-off as it stands: the tails run about 40% over their design
+currents until wq_bias's diodes are drawn in fingers of the tails' 16u too (for instance each
+diode one 16u finger at 4 units' current), or the tails go back to 4u fingers (334 of them, which leaves most of the time). Not run on the new
+drawing: any bench but quad and power, any corner but tt, the mismatch samples, the whole sign-off
+of either configuration.
