@@ -4,7 +4,8 @@ biasup - wq_bias start-up after supply ramps and enable edges (row bias_startup)
 *   c: supply steady, en low (0-1 us), high (1-3 us), low (3-25 us), high (25-30 us).
 * The disabled current is read 20 us after en fell: floating nodes of the cut reference charge from leakage
 * for about 10 us (at ff, 85 C, 1.32 V: about 110 nA 1.5 us after en falls, 68 nA from 20 us on).
-* Each line's current is read in a replica unit (4u/0.5u) whose drain follows its gate, as in the diode unit.
+* Each line's current is read in a replica of its diode whose drain follows its gate: 4u/0.5u for nb_buf and nb_pre,
+* one 16u/0.5u finger for nb_gm and nb_gmc (the drawn core's tail finger), printed per 4u unit (30 uA at tt).
 * stuck = cases (a, b, c rise 1, c fall, c rise 2) with any line outside 10% of its final value 1 us
 * after the event (for the fall: above 10% of the enabled value). Not measured here: mismatch,
 * supply ripple, noise, the line current against supply (run with --at vdd=...).
@@ -33,18 +34,18 @@ xa vdda 0 ena gma gmca bufa prea vcma vswa vvara vga wq_bias
 xb vddb 0 enb gmb gmcb bufb preb vcmb vswb vvarb vgb wq_bias
 xc vddc 0 enc gmc gmcc bufc prec vcmc vswc vvarc vgc wq_bias
 
-* --- gate loads: consumers' units (nb_gm 182, nb_gmc 154, nb_buf 130 = two wq_buf of 64 + 1, nb_pre 4), drain at vss
-* (largest Cgg) ---
-xla1 0 gma 0 0 sg13_lv_nmos w=4u l=0.5u m=182
-xla2 0 gmca 0 0 sg13_lv_nmos w=4u l=0.5u m=154
+* --- gate loads: consumers' gates (nb_gm 182 units' width, 728 um, and nb_gmc 152 units', 608 um, drawn in the core's 16u
+* fingers: 46 and 38 fingers, rounded up; nb_buf 130 units = two wq_buf of 64 + 1, nb_pre 4), drain at vss (largest Cgg) ---
+xla1 0 gma 0 0 sg13_lv_nmos w=16u l=0.5u m=46
+xla2 0 gmca 0 0 sg13_lv_nmos w=16u l=0.5u m=38
 xla3 0 bufa 0 0 sg13_lv_nmos w=4u l=0.5u m=130
 xla4 0 prea 0 0 sg13_lv_nmos w=4u l=0.5u m=4
-xlb1 0 gmb 0 0 sg13_lv_nmos w=4u l=0.5u m=182
-xlb2 0 gmcb 0 0 sg13_lv_nmos w=4u l=0.5u m=154
+xlb1 0 gmb 0 0 sg13_lv_nmos w=16u l=0.5u m=46
+xlb2 0 gmcb 0 0 sg13_lv_nmos w=16u l=0.5u m=38
 xlb3 0 bufb 0 0 sg13_lv_nmos w=4u l=0.5u m=130
 xlb4 0 preb 0 0 sg13_lv_nmos w=4u l=0.5u m=4
-xlc1 0 gmc 0 0 sg13_lv_nmos w=4u l=0.5u m=182
-xlc2 0 gmcc 0 0 sg13_lv_nmos w=4u l=0.5u m=154
+xlc1 0 gmc 0 0 sg13_lv_nmos w=16u l=0.5u m=46
+xlc2 0 gmcc 0 0 sg13_lv_nmos w=16u l=0.5u m=38
 xlc3 0 bufc 0 0 sg13_lv_nmos w=4u l=0.5u m=130
 xlc4 0 prec 0 0 sg13_lv_nmos w=4u l=0.5u m=4
 
@@ -52,10 +53,10 @@ xlc4 0 prec 0 0 sg13_lv_nmos w=4u l=0.5u m=4
 * the IP), so each reads a diode unit's own current at VDS = VGS without loading the line; ammeter in the drain ---
 era1 dra1 0 gma 0 1
 vra1 dra1 rra1 0
-xra1 rra1 gma 0 0 sg13_lv_nmos w=4u l=0.5u
+xra1 rra1 gma 0 0 sg13_lv_nmos w=16u l=0.5u
 era2 dra2 0 gmca 0 1
 vra2 dra2 rra2 0
-xra2 rra2 gmca 0 0 sg13_lv_nmos w=4u l=0.5u
+xra2 rra2 gmca 0 0 sg13_lv_nmos w=16u l=0.5u
 era3 dra3 0 bufa 0 1
 vra3 dra3 rra3 0
 xra3 rra3 bufa 0 0 sg13_lv_nmos w=4u l=0.5u
@@ -64,10 +65,10 @@ vra4 dra4 rra4 0
 xra4 rra4 prea 0 0 sg13_lv_nmos w=4u l=0.5u
 erb1 drb1 0 gmb 0 1
 vrb1 drb1 rrb1 0
-xrb1 rrb1 gmb 0 0 sg13_lv_nmos w=4u l=0.5u
+xrb1 rrb1 gmb 0 0 sg13_lv_nmos w=16u l=0.5u
 erb2 drb2 0 gmcb 0 1
 vrb2 drb2 rrb2 0
-xrb2 rrb2 gmcb 0 0 sg13_lv_nmos w=4u l=0.5u
+xrb2 rrb2 gmcb 0 0 sg13_lv_nmos w=16u l=0.5u
 erb3 drb3 0 bufb 0 1
 vrb3 drb3 rrb3 0
 xrb3 rrb3 bufb 0 0 sg13_lv_nmos w=4u l=0.5u
@@ -76,10 +77,10 @@ vrb4 drb4 rrb4 0
 xrb4 rrb4 preb 0 0 sg13_lv_nmos w=4u l=0.5u
 erc1 drc1 0 gmc 0 1
 vrc1 drc1 rrc1 0
-xrc1 rrc1 gmc 0 0 sg13_lv_nmos w=4u l=0.5u
+xrc1 rrc1 gmc 0 0 sg13_lv_nmos w=16u l=0.5u
 erc2 drc2 0 gmcc 0 1
 vrc2 drc2 rrc2 0
-xrc2 rrc2 gmcc 0 0 sg13_lv_nmos w=4u l=0.5u
+xrc2 rrc2 gmcc 0 0 sg13_lv_nmos w=16u l=0.5u
 erc3 drc3 0 bufc 0 1
 vrc3 drc3 rrc3 0
 xrc3 rrc3 bufc 0 0 sg13_lv_nmos w=4u l=0.5u
@@ -173,8 +174,9 @@ meas tran vcm avg v(vcmc) from=29.7u to=30u >> meas.log
 meas tran vg avg v(vgc) from=29.7u to=30u >> meas.log
 meas tran vsw avg v(vswc) from=29.7u to=30u >> meas.log
 meas tran vvar avg v(vvarc) from=29.7u to=30u >> meas.log
-let i_unit = fc1*1e6
-let i_gmc = fc2*1e6
+* the nb_gm and nb_gmc replicas are 16u fingers: their current per 4u unit
+let i_unit = fc1*1e6/4
+let i_gmc = fc2*1e6/4
 let i_buf = fc3*1e6
 let i_pre = fc4*1e6
 let settle_ns = settle*1e9

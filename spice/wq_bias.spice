@@ -1,5 +1,6 @@
 * wq_bias — constant-gm (beta-multiplier, rppd) bias reference with start-up, enable and a 22 ns fast charge of the gate lines.
-* Out: nb_gm/nb_gmc/nb_buf/nb_pre = gate of a diode NMOS unit 4u/0.5u at 30 uA (tt); vcm 0.3 V; vg = vcm + VTH; vsw = vdd/2; vvar 0.74 V (an NMOS VGS + 0.23 V).
+* Out: nb_buf/nb_pre = gate of a diode NMOS unit 4u/0.5u at 30 uA (tt); nb_gm/nb_gmc = gate of one 16u/0.5u finger at
+* 120 uA (the drawn core's tail finger, 4 units); vcm 0.3 V; vg = vcm + VTH; vsw = vdd/2; vvar 0.74 V (an NMOS VGS + 0.23 V).
 * Bias: core 30 uA a branch, K = 8; sizes from model/gmid.py (Jespers and Murmann); en = 0 cuts it and pulls every output to vss.
 .subckt wq_bias vdd vss en nb_gm nb_gmc nb_buf nb_pre vcm vsw vvar vg
 
@@ -95,12 +96,15 @@ xmpdb pdb fc vdd vdd sg13_lv_pmos w=4u l=0.13u
 xckb pdb fcu cap_cmim w=10e-6 l=10e-6
 
 * --- gate lines: 2 PMOS units (30 uA) and cascode into a diode NMOS unit 4u/0.5u (7.5 uA/um, gm/ID = 11, VGS 0.42 V) ---
-xlgm_p sgm pd vdd vdd sg13_lv_pmos w=6u l=0.3u m=2
-xlgm_c nb_gm qd sgm vdd sg13_lv_pmos w=6u l=0.3u m=2
-xlgm_d nb_gm nb_gm vss vss sg13_lv_nmos w=4u l=0.5u
-xlgmc_p sgmc pd vdd vdd sg13_lv_pmos w=6u l=0.3u m=2
-xlgmc_c nb_gmc qd sgmc vdd sg13_lv_pmos w=6u l=0.3u m=2
-xlgmc_d nb_gmc nb_gmc vss vss sg13_lv_nmos w=4u l=0.5u
+* nb_gm and nb_gmc: the drawn core's tails are fingers of 16u/0.5u, and in the kit's model a 16u finger at a 4u
+* diode's VGS carries 1.43x the current density (narrow-width effect, docs/notes/extracted-device-count.md); so
+* their diode is one finger of the tails' width at the same 7.5 uA/um: 8 PMOS units (120 uA) into 16u/0.5u
+xlgm_p sgm pd vdd vdd sg13_lv_pmos w=6u l=0.3u m=8
+xlgm_c nb_gm qd sgm vdd sg13_lv_pmos w=6u l=0.3u m=8
+xlgm_d nb_gm nb_gm vss vss sg13_lv_nmos w=16u l=0.5u
+xlgmc_p sgmc pd vdd vdd sg13_lv_pmos w=6u l=0.3u m=8
+xlgmc_c nb_gmc qd sgmc vdd sg13_lv_pmos w=6u l=0.3u m=8
+xlgmc_d nb_gmc nb_gmc vss vss sg13_lv_nmos w=16u l=0.5u
 xlbuf_p sbuf pd vdd vdd sg13_lv_pmos w=6u l=0.3u m=2
 xlbuf_c nb_buf qd sbuf vdd sg13_lv_pmos w=6u l=0.3u m=2
 xlbuf_d nb_buf nb_buf vss vss sg13_lv_nmos w=4u l=0.5u
@@ -145,24 +149,25 @@ xifu_n fcu fc vss vss sg13_lv_nmos w=0.5u l=0.13u
 * charges k + 1 times faster toward its own final VGS (no overshoot); a resistor source overshot 40% at 1.32 V.
 * The extra units are switched at the gate (pass switch to the line, pull-down to vss): switched at the drain, their
 * gate charge grew as they left saturation and pulled the line 14 mV (14%) down at the pulse's end
-* boost header: 15 copies of Mdbh for 30 units x 15 uA = 450 uA; on from ed while enabled (pdb switches the boost).
+* boost header: 12 copies of Mdbh for 24 units x 15 uA = 360 uA; on from ed while enabled (pdb switches the boost).
 * Disabled, it stacks with each unit's two off devices: without it the boost PMOS leaked 35 nA into the lines at ff, 85 C.
 * (Switching the boost with it at the pulse's end let its drain node, 0.2 pF, empty into the lines: +12%.)
-xbh vddb edb vdd vdd sg13_lv_pmos w=4u l=0.3u m=15
-* Each boost: k pairs of the line's own PMOS unit on pdb/qdb, k diode units 4u/0.5u, a 1u/0.13u pass switch (it
+xbh vddb edb vdd vdd sg13_lv_pmos w=4u l=0.3u m=12
+* Each boost: k copies of the line's own PMOS units on pdb/qdb, k of its diode (4u/0.5u, or 16u/0.5u for nb_gm, nb_gmc), a 1u/0.13u pass switch (it
 * carries only gate charge) and a 0.5u pull-down on the units' gates.
-* nb_gm: 182 units (2.9 pF): k = 6
-xbgm_m cgm pdb vddb vdd sg13_lv_pmos w=6u l=0.3u m=12
-xbgm_c nb_gm qdb cgm vdd sg13_lv_pmos w=6u l=0.3u m=12
+* nb_gm: 182 units (2.9 pF), its line's own source already 120 uA: k = 1 copy of it (8 PMOS units, one 16u finger)
+* charges it at 240 uA, faster than the former 7 x 30 uA
+xbgm_m cgm pdb vddb vdd sg13_lv_pmos w=6u l=0.3u m=8
+xbgm_c nb_gm qdb cgm vdd sg13_lv_pmos w=6u l=0.3u m=8
 xbgm_n nb_gm fc ggm vss sg13_lv_nmos w=1u l=0.13u
 xbgm_o ggm fcu vss vss sg13_lv_nmos w=0.5u l=0.13u
-xbgm_d nb_gm ggm vss vss sg13_lv_nmos w=4u l=0.5u m=6
-* nb_gmc: 154 units (2.5 pF): k = 5
-xbgmc_m cgmc pdb vddb vdd sg13_lv_pmos w=6u l=0.3u m=10
-xbgmc_c nb_gmc qdb cgmc vdd sg13_lv_pmos w=6u l=0.3u m=10
+xbgm_d nb_gm ggm vss vss sg13_lv_nmos w=16u l=0.5u
+* nb_gmc: 154 units (2.5 pF): k = 1, as nb_gm (240 uA against the former 6 x 30 uA)
+xbgmc_m cgmc pdb vddb vdd sg13_lv_pmos w=6u l=0.3u m=8
+xbgmc_c nb_gmc qdb cgmc vdd sg13_lv_pmos w=6u l=0.3u m=8
 xbgmc_n nb_gmc fc ggmc vss sg13_lv_nmos w=1u l=0.13u
 xbgmc_o ggmc fcu vss vss sg13_lv_nmos w=0.5u l=0.13u
-xbgmc_d nb_gmc ggmc vss vss sg13_lv_nmos w=4u l=0.5u m=5
+xbgmc_d nb_gmc ggmc vss vss sg13_lv_nmos w=16u l=0.5u
 * nb_buf: 130 units (2.1 pF, two wq_buf of 64 + 1 units): k = 4
 xbbuf_m cbuf pdb vddb vdd sg13_lv_pmos w=6u l=0.3u m=8
 xbbuf_c nb_buf qdb cbuf vdd sg13_lv_pmos w=6u l=0.3u m=8

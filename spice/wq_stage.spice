@@ -1,11 +1,11 @@
 * wq_stage — the active half of one LC stage (drawn in wq_core): Gm pair on a trimmed tail, Gmc pair, footer.
 * Tank p/n (CM = vdd, caps in wq_tank, coil outside); cp/cn: the other stage's tank, wired by wq_core.
-* Tails mirror nb_gm / nb_gmc (NMOS unit w=4u l=0.5u at 30 uA); trim t3..t0 and half on CMOS levels.
+* Tails mirror nb_gm / nb_gmc (7.5 uA/um at L=0.5u: a unit of 4u width is 30 uA); trim t3..t0 and half on CMOS levels.
 * Fingers as drawn: each gate finger is one device of the extracted netlist, so the fingers are as wide
 * as matching and wiring allow (tails 16u = 4 units' width, pairs 6u, footer 20u).
-* Open: the tails' currents below are for fingers of the unit's 4u. In the kit's model a 16u/0.5u finger
-* at the gate voltage of wq_bias's 4u diode carries 1.43x four units' current (narrow-width effect, tt,
-* VDS 0.4 V): the tails draw about 40% over these figures until wq_bias's diodes are 16u fingers too.
+* The tails copy wq_bias's nb_gm/nb_gmc diode, one 16u/0.5u finger at 120 uA: a mirror copies its diode's
+* current density only at the diode's finger width (narrow-width effect: a 16u finger at a 4u diode's VGS
+* carries 1.43x), so the 8u LSB and 4u half slices carry 0.83x and 0.70x their share (LSB 17% short).
 .subckt wq_stage vdd vss en p n cp cn nb_gm nb_gmc t3 t2 t1 t0 half
 
 * Gm pair: 1.15 mA a side at balance, gm/ID about 8 at L=0.13u (fT > 100 GHz); 4 fingers of 6u, two

@@ -58,9 +58,14 @@ layout of commit d3376ba; the README's welquad results table gives 14.604 mW, co
 The quad bench's higher frequency (19 MHz) comes partly from the tank nets' wiring, about 3.7 fF less on
 each, and partly from the new operating point.
 
-So the wider tail fingers do not keep the circuit electrically the same, and this drawing is
-open, not to be taken into the sign-off as it stands: the tails run about 40% over their design
-currents until wq_bias's diodes are drawn in fingers of the tails' 16u too (for instance each
-diode one 16u finger at 4 units' current), or the tails go back to 4u fingers (334 of them, which leaves most of the time). Not run on the new
-drawing: any bench but quad and power, any corner but tt, the mismatch samples, the whole sign-off
-of either configuration.
+**Fix of the tail current.** wq_bias's nb_gm and nb_gmc lines now end in a diode of the tails' own finger,
+one 16u/0.5u at 120 uA (8 PMOS units), so that every tail finger copies a diode of its own width at the same
+7.5 uA/um; their fast-charge boost is one copy of that line (240 uA, faster than before), the boost header 12
+units. nb_buf and nb_pre, whose consumers are 4u units, keep the 4u diode. The 8u LSB and the 4u half-LSB slice
+stay one finger of their own width, so they carry 0.83x and 0.70x their nominal share (35.3 and 29.7 uA a 4u
+width against 42.6 at the 16u finger's density): the LSB step is 17% short and the half step 30% short (monotonic: the
+largest step, code 7 to 8, is 1.17 LSB); the model's trim search must take the steps as drawn (not built yet).
+After it (2026-12-23, tt, layout of commit d3376ba with this wq_bias; `signoff sim signoff/welquad.toml BENCH
+--corner tt --samples 0`): power 15.097 mW (14.604 before the redraw; the lines' 180 uA more and the 6u pair
+fingers); biasup: a 16u replica on nb_gm reads 30.1 uA a 4u width, settles in 26.6 ns, 4.5% overshoot, no
+case stuck; quad: 0.178 deg, 2483.6 MHz, 452 mV out.
