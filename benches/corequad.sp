@@ -26,9 +26,10 @@ rq3 phi t23 1k
 rq2 plo t22 1k
 rq1 plo t21 1k
 rq0 plo t20 1k
-* vtune 0.6 V through 10 kohm (high-impedance input)
+* vtune 0.6 V through 10 kohm with 20 pF at the pin, as the welquad benches drive it (benches/pins.inc)
 vvt pvt 0 0.6
 rvt pvt vtune 10k
+cvt vtune 0 20p
 xbias vdd 0 en nb_gm nb_gmc nb_buf nb_pre vcm vsw vvar vg wq_bias
 xcore vdd 0 en ip in qp qn nb_gm nb_gmc t13 t12 t11 t10 t23 t22 t21 t20 wq_core
 xtank1 vdd 0 en ip in vtune vvar vsw b2 b1 b0 wq_tank
@@ -49,27 +50,28 @@ ikick ip in pulse(0 100u 0.1n 50p 50p 100p 1)
 save ip in qp qn
 * 10 ps step: on the schematic at tt the quad bench read the same phase at 5, 8 and 10 ps within 0.001 deg
 * (its frequency 0.14% lower at 10 ps, which this bench does not use; docs/notes/sim-step-phase.md)
-tran 10p 80n 35n 10p
+tran 10p 66n 21n 10p
 let vi = v(ip) - v(in)
 let vq = v(qp) - v(qn)
-* window a: 40 cycles from 40 ns; window b: 40 cycles from 60 ns (start-up takes up to 50 ns at cold from
-* noise, less from this kick). Crossing times relative to I's: echo prints 6 digits
-meas tran ta1 when vi=0 rise=1 td=40n
-meas tran ta2 when vi=0 rise=41 td=40n
+* window a: 40 cycles from 26 ns; window b: 40 cycles from 44 ns (from this kick the swing is up by about
+* 20 ns at cold, and with vtune held by 20 pF the tuning node settles within the first window: note
+* tune-settling; the settled check judges it). Crossing times relative to I's: echo prints 6 digits
+meas tran ta1 when vi=0 rise=1 td=26n
+meas tran ta2 when vi=0 rise=41 td=26n
 meas tran qa1 when vq=0 rise=1 td=$&ta1
 meas tran qa2 when vq=0 rise=1 td=$&ta2
-meas tran tb1 when vi=0 rise=1 td=58n
-meas tran tb2 when vi=0 rise=41 td=58n
+meas tran tb1 when vi=0 rise=1 td=44n
+meas tran tb2 when vi=0 rise=41 td=44n
 meas tran qb1 when vq=0 rise=1 td=$&tb1
 meas tran qb2 when vq=0 rise=1 td=$&tb2
-meas tran ia1 max vi from=40n to=58n
-meas tran ia2 min vi from=40n to=58n
-meas tran ib1 max vi from=62n to=80n
-meas tran ib2 min vi from=62n to=80n
-meas tran ga1 max vq from=40n to=58n
-meas tran ga2 min vq from=40n to=58n
-meas tran gb1 max vq from=62n to=80n
-meas tran gb2 min vq from=62n to=80n
+meas tran ia1 max vi from=26n to=44n
+meas tran ia2 min vi from=26n to=44n
+meas tran ib1 max vi from=48n to=66n
+meas tran ib2 min vi from=48n to=66n
+meas tran ga1 max vq from=26n to=44n
+meas tran ga2 min vq from=26n to=44n
+meas tran gb1 max vq from=48n to=66n
+meas tran gb2 min vq from=48n to=66n
 let da1 = qa1 - ta1
 let da2 = qa2 - ta2
 let spa = ta2 - ta1

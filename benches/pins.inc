@@ -13,6 +13,10 @@ vb0 pb0 0 {vdd*b0v}
 rb2 pb2 b2 1k
 rb1 pb1 b1 1k
 rb0 pb0 b0 1k
-* vtune: high impedance input, from a source through 10 kohm
+* vtune: high impedance input, held as a synthesiser's loop filter holds it: a source through 10 kohm with
+* 20 pF at the pin (a small loop-filter capacitor). The varactors pump charge onto their channel node vt as the
+* swing grows; from 10 kohm alone vt rose 16 mV and relaxed for 50 ns, moving band 0 at fast 4 MHz in that
+* time, so every window had to open late (docs/notes/tune-settling.md)
 vvt pvt 0 {vt}
 rvt pvt vtune 10k
+cvt vtune 0 20p

@@ -2,11 +2,12 @@
 * Rows tune_2400 and tune_2483: for each band end, the largest over band codes of how far it lies
 * inside that code's tuning range (MHz; negative: no code reaches it), and tune_sequence: points
 * with Q leading I (design review R3). Each point reads its frequency and output swing in two windows
-* of 15 periods (from 60 and 70 ns); benches/figures.py (post) fails a point whose windows differ by
+* of 15 periods (from 20 and 30 ns); benches/figures.py (post) fails a point whose windows differ by
 * more than 1 MHz or 2% of swing (not settled, design review D2) and makes the figures from the later.
-* The windows open late because the varactors' gate bias (21 kohm rppd on the 1.45 pF coupling MIM,
-* about 30 ns) recovers from the start-up's rectified swing after the amplitude has settled: read from
-* 20 and 30 ns, the extracted core's band 0 at 0.2 V still moved 1.7 MHz (tt) to 2.8 MHz (fast) in 10 ns.
+* What settles last is the varactors' channel node vt: as the swing grows they pump charge onto it, and it
+* relaxes through the tuning filter into the vtune pin, which the pins' 20 pF holds (benches/pins.inc); from
+* 10 kohm alone, band 0 at 0.2 V at fast still moved 1.2 MHz between windows from 25 and 35 ns; with the
+* 20 pF 0.6 MHz from 20 to 30 ns, and the swing 0.6% (docs/notes/tune-settling.md).
 * Does not measure tuning gain between the ends or phase noise.
 .param band=0 c1=8 c2=8 vt=0.2 ten=0 inv=0 dli=0 dlq=0
 .include benches/dut.inc
@@ -23,13 +24,13 @@ while code < 8
     alterparam band = $&code
     alterparam vt = $v
     reset
-    tran 5p 80n 8n 5p
+    tran 5p 39n 8n 5p
     let vi = v(out_ip) - v(out_in)
     let vq = v(out_qp) - v(out_qn)
-    meas tran ti1 when vi=0 rise=1 td=60n
-    meas tran ti2 when vi=0 rise=16 td=60n
-    meas tran tj1 when vi=0 rise=1 td=70n
-    meas tran tj2 when vi=0 rise=16 td=70n
+    meas tran ti1 when vi=0 rise=1 td=20n
+    meas tran ti2 when vi=0 rise=16 td=20n
+    meas tran tj1 when vi=0 rise=1 td=30n
+    meas tran tj2 when vi=0 rise=16 td=30n
     meas tran tq1 when vq=0 rise=1 td=$&tj1
     * the window read before the settled check (15 periods from 9 ns), printed to show how far it
     * lay from the settled reading; no row reads it
