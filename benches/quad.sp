@@ -5,7 +5,9 @@
 * which fails a record whose windows differ by more than 0.05 deg or 2% of swing (not settled, design
 * review D2); a run with Q leading I reads about 180 deg and fails (design review R3). Also the
 * output swing, peak differential at out_ip/out_in and out_qp/out_qn into their 150 fF loads (the
-* smaller of the two). The detector's own offset is not in this figure.
+* smaller of the two). The detector's own offset is not in this figure. Beside each window the same
+* reading at the tanks (quadtank: ip/in and qp/qn, before the buffers), which no row reads: the
+* output's error less the tanks' is the buffers' part.
 .param band=3 c1=8 c2=8 vt=0.6 ten=0 inv=0 dli=0 dlq=0
 .include benches/dut.inc
 ven en 0 {vdd}
@@ -14,11 +16,14 @@ vck ck 0 0
 * this bench does not measure start-up (the startup bench starts it from seeded noise)
 ikick xdut.ip xdut.in pulse(0 100u 0.1n 50p 50p 100p 1)
 .control
-save out_ip out_in out_qp out_qn
-* 5 ps step: the phase read at 2, 5 and 10 ps agrees within 0.02 deg (top-quad-agreement note)
-tran 5p 66n 14n 5p
+save out_ip out_in out_qp out_qn xdut.ip xdut.in xdut.qp xdut.qn
+* 10 ps step: on the schematic at tt, 5 ps and 10 ps read the same phase within 0.001 deg, 8 ps too;
+* the frequency reads 0.14% lower at 10 ps, which this bench does not use
+tran 10p 66n 14n 10p
 let vi = v(out_ip) - v(out_in)
 let vq = v(out_qp) - v(out_qn)
+let ti = v(xdut.ip) - v(xdut.in)
+let tq = v(xdut.qp) - v(xdut.qn)
 * each window: Q's rising crossing after each of 20 rising crossings of I, averaged (times relative
 * to I's: echo prints 6 digits), the span of the 20 periods, and each output's peak differential swing
 * the window read before the settled check (two crossings from 15 ns, 35 periods apart), printed to
@@ -52,6 +57,27 @@ foreach tw 42n 56n
   let oi = (ih - il)/2*1000
   let oq = (qh - ql)/2*1000
   echo "quad win $&w dq $&dq span $&spn ncyc 20 out_i_mv $&oi out_q_mv $&oq"
+* the same at the tanks (before the buffers), over the tanks' own 20 crossings from the same time:
+* dq here less dq above splits the error into the tanks' part and the buffers' part
+  let k = 1
+  let acc = 0
+  while k <= 20
+    meas tran ta when ti=0 rise=$&k td=$tw
+    meas tran tb when tq=0 rise=1 td=$&ta
+    let acc = acc + tb - ta
+    let k = k + 1
+  end
+  meas tran t1 when ti=0 rise=1 td=$tw
+  meas tran t2 when ti=0 rise=21 td=$tw
+  meas tran ih max ti from=$&t1 to=$&t2
+  meas tran il min ti from=$&t1 to=$&t2
+  meas tran qh max tq from=$&t1 to=$&t2
+  meas tran ql min tq from=$&t1 to=$&t2
+  let dq = acc/20
+  let spn = t2 - t1
+  let oi = (ih - il)/2*1000
+  let oq = (qh - ql)/2*1000
+  echo "quadtank win $&w dq $&dq span $&spn ncyc 20 tank_i_mv $&oi tank_q_mv $&oq"
   let w = w + 1
 end
 .endc

@@ -45,12 +45,11 @@ def device_pairs() -> list[tuple[str, str, str]]:
                       (f"{s} band switch {k} D-S", xp, xn)]
     for b, (op, on) in {"xbi": ("out_ip", "out_in"), "xbq": ("out_qp", "out_qn")}.items():
         pre = f"xdut.{b}."
-        # wq_buf: xm1 outn gp tail, xm2 outp gn tail, xmt tail nb ts, xmf ts en vss, xmb vb nb vss
+        # wq_buf: xm1 outn gp tail, xm2 outp gn tail, xmt tail nb ts, xmf ts en vss
         pairs += [(f"{b} pair G-S", pre + "gp", pre + "tail"), (f"{b} pair G-S", pre + "gn", pre + "tail"),
                   (f"{b} pair G-D", pre + "gp", on), (f"{b} pair G-D", pre + "gn", op),
                   (f"{b} pair D-S", on, pre + "tail"), (f"{b} pair D-S", op, pre + "tail"),
-                  (f"{b} tail D-S", pre + "tail", pre + "ts"), (f"{b} footer D-S", pre + "ts", "0"),
-                  (f"{b} bias device D-S", pre + "vb", "0")]
+                  (f"{b} tail D-S", pre + "tail", pre + "ts"), (f"{b} footer D-S", pre + "ts", "0")]
     return pairs
 
 

@@ -14,3 +14,8 @@ Raising R further drops the output CM and drives the pair into triode at the gat
 **Fix.** Tail of 64 units (1.92 mA) with 650 ohm loads, and smaller transmission gates (3 um +
 6 um, which cost the mixer's LO nothing). Two buffers now take 4.6 mW against the plan's 3.6 mW;
 the macro's power estimate rises by 1 mW, still under the 18 mW row.
+
+**Later.** The tail is now 85 units (2.55 mA) with 430 ohm loads and the gate bias comes from the
+opposite output, for the outputs' DC offset under mismatch (note "wq_buf: the buffers' mismatch
+took quad_error over 3 deg at cold"): 6.1 mW for two buffers by the units; the macro's supply draw
+at tt read 15.72 mW (`signoff sim signoff/welquad.toml power --corner tt`, 2026-12-23).
