@@ -79,7 +79,9 @@ Not run whole yet: in the run above make test stopped after the welquad sign-off
 ![The drawn core wq_core: stage 1 left, stage 2 its mirror image, the tank pins and the shielded coupling bus on top metal](docs/plots/wq_core_layout.png)
 
 The drawn core (layout/wq_core.py, `make layout`; picture by `make layout-plot`): Gm and Gmc pairs
-common-centroid (ABBAABBA) with dummies, the tail slices interleaved about the array's centre,
+in 6u fingers, interleaved ABBA with their partner, a one-finger dummy at each row end; the tails in
+16u fingers (the width of wq_bias's nb_gm and nb_gmc diode finger), each slice point-symmetric about
+the array's centre; the footer in 20u fingers; 196 devices extracted (docs/notes/extracted-device-count.md);
 stage 2 the mirror image of stage 1 with its Gmc gates crossed, the tank nets on TopMetal1 to their
 pins and the coupling bus on TopMetal2 between vss shields. `make caps` prints the extracted
 capacitance of the four tank nets and the quadrature error their difference implies.

@@ -36,7 +36,7 @@ nb_pre vcm vsw vvar vg`.
 | net | level |
 |---|---|
 | tank `ip in qp qn` | CM = vdd (centre tap), about 0.9 V peak differential at tt |
-| buffer outputs `out_*` | CML, CM about vdd - 0.3 V, >= 0.55 V peak differential into 150 fF a side plus the mux |
+| buffer outputs `out_*` | CML, CM about vdd - 0.55 V (2.55 mA tail on 430 ohm loads), 0.55 V peak differential into 150 fF a side plus the mux is the aim (reached: at least 460 mV at tt, 293 mV at cold over the quad samples; pending `output_swing`) |
 | mux outputs `li_* lq_*` | the buffer outputs passed through transmission gates (test_en = 1) |
 | mixer outputs `dp dn` | CM = vcm; DC differential = k x error, k = A/90 mV/deg |
 | preamp outputs | CM about 0.5 V, gain about 10 |

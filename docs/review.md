@@ -40,7 +40,7 @@ the model and are not run yet (pending `model`, `inject_per_corner`).
 | D3 | a behavioural source between wq_lpf and wq_pre in the sign-off deck | benches/detsign.sp wires the filter to the preamplifier; tests/test_detsign.py writes its own copy (build/tests/detsign_planted.sp) with the planted source and runs it through its own configuration that includes the project's; test_planted_copy_only_in_the_copy checks the deck | `grep -n "bofs\|fpo" benches/*.sp`: nothing. tests/test_detsign.py, 9 passed, 168 s, the two planted orders at once (`python3 -m pytest -q tests/test_detsign.py`, 2026-12-23) |
 | D5 | top read 0.35 to 0.6 deg below quad on the same state | cause: top drove the band pins from ideal sources, quad through 1 kohm, and the band pins feed the bank gates of both tanks; both benches now include benches/pins.inc, and top reads two settled windows before and after the search (docs/notes/top-quad-agreement.md) | top and quad at the same codes, schematic core (`signoff sim ... top|quad --corner C --samples 0`, quad with `--at c1=K --at c2=7 --at dli=-0.026631`, deck of commit a1fd0ab, 2026-12-23): tt before 2.658 against 2.681 deg, after 0.441 against 0.474 (codes 12, 7); cold before 2.788 against 2.816, after 0.120 against 0.129 (codes 13, 7): every pair within 0.04 deg. The pin coupling itself is a finding of the circuit (B1 below) |
 | D7 | CI's time | top: 100 MHz bench clock with the controller's own SETTLE = 3 (30 ns a trial; the phase settles within 0.03 deg in 12 to 14 ns), 261 s at tt and 287 s at cold (docs/notes/top-run-time.md); detsign: bias settled from the operating point, 2 clocks a decision over +-4 deg, 6 decisions a polarity: 193 s a run at tt and cold against 440 s (same flips within the new 0.125 deg resolution, gain 3.38 against 3.41 mV/deg at tt; `signoff sim signoff/welquad.toml detsign --corner tt|cold --samples 0`, commit 7c96c9a, 2026-12-23); pytest's planted detsign runs at once | make test took 4579 s (76 min) (`.ci/run` on a clean clone, commit d98285e, 2026-12-23): the sign-off of welquad 4385 s, pytest 173 s; longest runs tune 1730 s, swing 1774 s (time-out), startup 1010 s, top 833 s (on the extracted core, against 261 to 287 s on the schematic), detsign 361 s; quad's 40 runs 8055 CPU-s and detsign's 24 runs 7287. Over the 50 minutes planned (pending `ci_budget`) |
-| D8 | drawing makes an I/Q capacitance difference | symmetric mirrored core; coupling bus on TopMetal2, each line between two vss shields (two I-Q neighbours coupled the tanks by 5 fF and moved the error 0.5 deg in a first drawing); `make caps` prints the four tank nets' extracted capacitance in CI | C_ip 39.08, C_in 37.26, C_qp 37.58, C_qn 38.18 fF; I - Q a side 0.288 fF (0.016% of 1.85 pF), implied -0.018 deg; coupling between the tanks 0.045 fF (`make caps` in `.ci/run` on a clean clone, commit d98285e, 2026-12-23). The quad bench at tt moved from 0.314 deg (schematic core) to 0.280 deg (extracted; `signoff sim signoff/welquad.toml quad --corner tt --samples 0`, commit d98285e, 2026-12-23); core_quad_error on the extracted core: corequad on the extracted core at tt 0.80 deg with a first drawing and, with the shielded bus, 0.25 deg at cold (`signoff sim signoff/wq_core.toml corequad --corner cold --samples 0`, commit d98285e, 2026-12-23); the row over its samples at every corner has not run: in the whole run above make test stopped after the welquad sign-off failed, before signoff/wq_core.toml (make test now runs both) |
+| D8 | drawing makes an I/Q capacitance difference | symmetric mirrored core; coupling bus on TopMetal2, each line between two vss shields (two I-Q neighbours coupled the tanks by 5 fF and moved the error 0.5 deg in a first drawing); `make caps` prints the four tank nets' extracted capacitance in CI | C_ip 39.08, C_in 37.26, C_qp 37.58, C_qn 38.18 fF; I - Q a side 0.288 fF (0.016% of 1.85 pF), implied -0.018 deg; coupling between the tanks 0.045 fF (`make caps` in `.ci/run` on a clean clone, commit d98285e, 2026-12-23). Redrawn in wider fingers (B4): C_ip 35.37, C_in 33.64, C_qp 34.02, C_qn 34.42 fF, I - Q a side 0.289 fF, implied -0.0181 deg, coupling 0.046 fF (`make caps`, commit d3376ba, 2026-12-23). The quad bench at tt moved from 0.314 deg (schematic core) to 0.280 deg (extracted; `signoff sim signoff/welquad.toml quad --corner tt --samples 0`, commit d98285e, 2026-12-23); core_quad_error on the extracted core: corequad on the extracted core at tt 0.80 deg with a first drawing and, with the shielded bus, 0.25 deg at cold (`signoff sim signoff/wq_core.toml corequad --corner cold --samples 0`, commit d98285e, 2026-12-23); the row over its samples at every corner has not run: in the whole run above make test stopped after the welquad sign-off failed, before signoff/wq_core.toml (make test now runs both) |
 | E2 | mismatch samples ran at tt alone | the locked rows now sample quad_error and core_quad_error at every corner, detector_sign_mismatch at tt and cold | quad_error sampled at every corner: 0.06 to 3.75 deg; three cold samples over 3 deg (3.75, 3.51, 3.12), worst tt 2.28, slow 2.68, fast 2.42 (`.ci/run` on a clean clone, commit d98285e, 2026-12-23): a miss, on the pending list. detector_sign_mismatch at cold: 0 wrong over 10 samples, residue at the outputs -0.15 to +0.24 deg (`signoff sim signoff/welquad.toml detsign --corner cold`, commit 7c96c9a, 2026-12-23) and in the whole run |
 | E4 | a configured cell with no layout makes a kind-analog row unmet | wq_core is the only cell of signoff/wq_core.toml; benches/corequad.sp includes wq_tank, wq_ind, wq_buf and wq_bias itself (their devices are in no layout) | signoff/wq_core.toml: drc and lvs pass (`signoff run signoff/wq_core.toml --only drc,lvs`, commit d98285e, 2026-12-23), the planted layout fault fails lvs (the faults check of the same configuration, layout branch, 2026-12-23); its whole run is not recorded yet |
 | E5 | passives crossings cannot be `at` rows | benches/crossings.toml (six crossings, outside signoff/), `make crossings`, docs/crossings.md | 54 runs, every row met at every crossing, nothing to mend (runs C1 to C3, docs/crossings.md, commit b4ccb24's circuit, 2026-12-23); no supply or temperature case needed a row of its own |
@@ -52,3 +52,8 @@ the model and are not run yet (pending `model`, `inject_per_corner`).
 | B1 | the band pins b2..b0 drive the bank switch gates of both tanks, so the pin node couples the two tanks and its source impedance moves the error | quad circuit at tt, band pins through 1 kohm against 1 Mohm and kit buffers (experiment variants of the quad deck, 2026-12-23, docs/notes/top-quad-agreement.md) | 2.68 deg through 1 kohm or a kit buffer, 2.48 deg through 1 Mohm: 0.20 deg. Benches drive the pins as a kit cell does; a local gate driver per tank inside the macro is not built (pending `band_pin_coupling`) |
 | B2 | detsign's bias was read before it settled | detsign at cold from en's edge, vcm and the filter's common mode over 800 ns (experiment copy of the deck, 2026-12-23) | vcm 0.162 V at 200 ns, 0.199 at 350 ns, 0.215 at 800 ns: the old probe-0 window (295 to 335 ns) read the mixer's overdrive 83 mV at cold and 119 at tt; with the bias settled from the operating point it is 59 and 80 mV (pending `detector_overdrive`) |
 | B3 | detsign drives 0.9 V peak differential at every corner, while the tank gives about 0.43 V at cold | detsign at slow_cold with the tank's own swing (crossings run C3, docs/crossings.md) | no wrong decision; gain 1.87 mV/deg at the filter, LO 257 mV, buffer 321 mV (pending `detector_gain`) |
+| B4 | the extracted core simulated three times slower than its schematic: the extraction makes one device of each drawn finger (606) | quad at tt on the extracted core against the schematic core (`signoff sim signoff/welquad.toml quad --corner tt --samples 0`, with and without `--schematic`, commit 0c93d1a, 2026-12-23) | 306 s against 105 s. Redrawn in wider fingers (tails 16u, pairs 6u, footer 20u): 196 devices, quad at tt 153 s at a 5 ps step; DRC 0, LVS match, I - Q tank-net difference -0.018 deg (docs/notes/extracted-device-count.md) |
+| B5 | a 16u tail finger mirrored from a 4u diode carries 1.43x its current density (the kit model's narrow-width effect) | the redrawn core at tt: supply current and power (same note) | 18.76 mW, over the 18 mW row; with wq_bias's nb_gm and nb_gmc diodes drawn as one 16u finger at 120 uA: 15.10 mW, 30.1 uA a 4u width, bias start-up 26.6 ns with no case stuck (biasup at tt); the 8u LSB and 4u half slices carry 0.83x and 0.70x their share |
+| B6 | the frequency drifted for 50 ns after start-up: the varactors pump charge onto their channel node vt, which relaxes through the vtune pin's 10 kohm | one tune point at fast on the extracted core, averages every 10 ns (copies of the tune run folder, commit 81fc820, 2026-12-23; docs/notes/tune-settling.md) | vt 0.223 V at 10 ns, 0.203 at 60 ns; the gate bias within 1 mV. With 20 pF at the pin (as a loop filter holds it) 0.6 MHz from 20 to 30 ns: tune reads from 20 and 30 ns (39 ns a point, was 80): at fast 28.8 MHz to spare for 2.400 GHz and 24.0 for 2.4835, at cold 32.2 and 32.1, no point with Q leading, every point settled (signoff sim tune at fast and cold, 2026-12-23) |
+| B7 | the stress row at fast and 85 C: a Gmc pair device's drain at the tank's crest while its common source follows gates in the other tank's common-mode dip | stress at fast, 85 C (CI run of commit 0c93d1a; signoff sim at commit 81fc820, 2026-12-23; docs/notes/stress-gmc-fast-hot.md) | 1.578 and 1.580 V against 1.5; the Gmc pair twice as wide read 1.411 V but lost 10% of the swing, which the swing row at slow cannot spare; open (pending `welquad:spec:stress`) |
+| B8 | quad_error at cold missed (3.75 deg) from the output buffers: their input pair's offset shifts each output's DC, and a DC offset moves a rising zero crossing by asin(V_dc / V_pk), 2.6x magnified by the output pole | quad at cold with the phase at the tanks read beside the outputs' (docs/notes/wq_buf-mismatch.md, 2026-12-23) | tanks within 0.75 deg, buffers up to 3.96 deg; with the gate bias fed back from the opposite output and a 2.55 mA tail on 430 ohm loads: worst 1.45 deg at cold and 0.77 at tt over the 10 samples, power 15.72 mW at tt |
