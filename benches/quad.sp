@@ -17,9 +17,9 @@ vck ck 0 0
 ikick xdut.ip xdut.in pulse(0 100u 0.1n 50p 50p 100p 1)
 .control
 save out_ip out_in out_qp out_qn xdut.ip xdut.in xdut.qp xdut.qn
-* 10 ps step: on the schematic at tt, 5 ps and 10 ps read the same phase within 0.001 deg, 8 ps too;
-* the frequency reads 0.14% lower at 10 ps, which this bench does not use
-tran 10p 66n 14n 10p
+* 5 ps step: at 10 ps the outputs' crossings (sharper than the tanks') read up to 0.08 deg apart between
+* the two windows in a settled run (fast, sample 3), over the settled check's 0.05 (docs/notes/sim-step-phase.md)
+tran 5p 66n 14n 5p
 let vi = v(out_ip) - v(out_in)
 let vq = v(out_qp) - v(out_qn)
 let ti = v(xdut.ip) - v(xdut.in)

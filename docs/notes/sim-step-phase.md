@@ -18,6 +18,10 @@ The phase lag agrees within 0.001 deg and the swing within 0.1%; the frequency r
 10 ps (the trapezoidal rule's phase error per step, which both outputs share). Above 8 ps the step
 control, not the maximum step, sets the points, so 10 ps gains little more.
 
-**Fix.** quad and corequad, which read phase and swing only, run at a 10 ps step. Benches whose
+**Fix.** corequad, which reads the phase at the tanks, runs at a 10 ps step. quad went to 10 ps too and
+came back to 5 ps: at the fast corner under mismatch (sample 3, commit e1699cb, 2026-12-23) its two windows
+at the outputs read 96.497 and 96.582 ps of Q after I (0.08 deg apart; the settled check allows 0.05) while
+the tanks read 96.570 and 96.572 ps, and the same run continued to 130 ns read the outputs' lag within
+0.02 deg from 20 to 90 ns: the buffered outputs' crossings carry more step noise than the tanks' at 10 ps. Benches whose
 figure is a frequency (tune, swing's search for 2.400 GHz) stay at 5 ps; stress (a peak over a
 cycle, where a coarser step under-reads the crest) stays at 5 ps.
