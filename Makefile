@@ -33,8 +33,10 @@ layout-plot: layout
 	$(PYTHON) layout/plot.py build/layout/wq_core.gds docs/plots/wq_core_layout.png
 
 # the README's test command: own tests, the drawn core's tank-net capacitances, then the sign-off of
-# each configuration in signoff/, whole
-test: build logic pytest caps signoff
+# each configuration in signoff/, whole; pytest (two detsign runs of its own) runs beside the sign-off
+# rather than before it, so that its 9 minutes do not add to the sign-off's
+test: build logic caps
+	$(MAKE) --no-print-directory -j2 pytest signoff
 
 logic:
 	bash tests/logic/run.sh

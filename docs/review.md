@@ -36,7 +36,7 @@ the model and are not run yet (pending `model`, `inject_per_corner`).
 | id | finding (short) | test or run | result |
 |---|---|---|---|
 | D1 | swing held at band 3, 0.6 V, not at the lowest frequency in use | swing finds, at its corner, the largest band code that reaches 2.400 GHz and the one below it, searches vtune for 2.400 GHz with stage 1 at codes 0, 8, 15, and prints each point's band, vtune, frequency and both swings | Schematic, slow: 621.5 mV at worst (stage 2, band 3, vtune 0.572 V, stage 1 at code 0, 2399.6 MHz), under the 630 mV aimed at and over the row's 600 (`signoff sim signoff/welquad.toml swing --corner slow --samples 0`, deck of commit 4e7f021, figures re-read from that run's log after the point-frequency check changed, 2026-12-23). Extracted core: five of six points read before the run passed its 30-minute time-out at slow, smallest 643.5 mV (stage 2, band 1, vtune 0.286 V, code 0) (`.ci/run` on a clean clone, commit d98285e, 2026-12-23); the time-out is now 60 minutes, not run again whole |
-| D2 | benches read before the oscillator settled | each bench reads two windows and benches/figures.py fails a record whose windows differ by more than 0.05 deg, 2% of amplitude or 1 MHz (corequad too); tests/test_figures.py | Old windows against settled (quad at codes 8/7 with the coil error): tt -0.011 deg, slow -0.191, cold +0.100, and +0.254 at cold, codes 13/7; tune's old window at slow read up to 4.35 MHz high (`signoff sim ... quad|tune --corner C --samples 0`, deck of commit 4e7f021, 2026-12-23; docs/notes/settled-windows.md). In the sign-off every record settled: every quad, detsign, startup and top record settled except tune at tt, fast and cold (band 0 at 0.2 V moved 1.7 to 2.8 MHz between its windows from 20 and 30 ns) and top's readings before the search at slow (1.23 then 1.29 deg from 30 and 44 ns) (`.ci/run` on a clean clone, commit d98285e, 2026-12-23). Fixed: tune reads from 60 and 70 ns (band 0 and band 7 at 0.2 V and 1.0 V then moved 0.3 MHz at most at tt, fast, cold and slow; experiment copy of the deck with those points, 2026-12-23; docs/notes/tune-window.md), top reads before the search from 50 and 64 ns; the whole sign-off was not run again |
+| D2 | benches read before the oscillator settled | each bench reads two windows and benches/figures.py fails a record whose windows differ by more than 0.05 deg, 2% of amplitude or 1 MHz (corequad too); tests/test_figures.py | Old windows against settled (quad at codes 8/7 with the coil error): tt -0.011 deg, slow -0.191, cold +0.100, and +0.254 at cold, codes 13/7; tune's old window at slow read up to 4.35 MHz high (`signoff sim ... quad|tune --corner C --samples 0`, deck of commit 4e7f021, 2026-12-23; docs/notes/settled-windows.md). In the sign-off every record settled: every quad, detsign, startup and top record settled except tune at tt, fast and cold (band 0 at 0.2 V moved 1.7 to 2.8 MHz between its windows from 20 and 30 ns) and top's readings before the search at slow (1.23 then 1.29 deg from 30 and 44 ns) (`.ci/run` on a clean clone, commit d98285e, 2026-12-23). Fixed: tune reads from 60 and 70 ns (band 0 and band 7 at 0.2 V and 1.0 V then moved 0.3 MHz at most at tt, fast, cold and slow; experiment copy of the deck with those points, 2026-12-23; docs/notes/tune-window.md), top reads before the search from 50 and 64 ns. Later the cause was found in the vtune pin (B6): with 20 pF at the pin tune reads from 20 and 30 ns |
 | D3 | a behavioural source between wq_lpf and wq_pre in the sign-off deck | benches/detsign.sp wires the filter to the preamplifier; tests/test_detsign.py writes its own copy (build/tests/detsign_planted.sp) with the planted source and runs it through its own configuration that includes the project's; test_planted_copy_only_in_the_copy checks the deck | `grep -n "bofs\|fpo" benches/*.sp`: nothing. tests/test_detsign.py, 9 passed, 168 s, the two planted orders at once (`python3 -m pytest -q tests/test_detsign.py`, 2026-12-23) |
 | D5 | top read 0.35 to 0.6 deg below quad on the same state | cause: top drove the band pins from ideal sources, quad through 1 kohm, and the band pins feed the bank gates of both tanks; both benches now include benches/pins.inc, and top reads two settled windows before and after the search (docs/notes/top-quad-agreement.md) | top and quad at the same codes, schematic core (`signoff sim ... top|quad --corner C --samples 0`, quad with `--at c1=K --at c2=7 --at dli=-0.026631`, deck of commit a1fd0ab, 2026-12-23): tt before 2.658 against 2.681 deg, after 0.441 against 0.474 (codes 12, 7); cold before 2.788 against 2.816, after 0.120 against 0.129 (codes 13, 7): every pair within 0.04 deg. The pin coupling itself is a finding of the circuit (B1 below) |
 | D7 | CI's time | top: 100 MHz bench clock with the controller's own SETTLE = 3 (30 ns a trial; the phase settles within 0.03 deg in 12 to 14 ns), 261 s at tt and 287 s at cold (docs/notes/top-run-time.md); detsign: bias settled from the operating point, 2 clocks a decision over +-4 deg, 6 decisions a polarity: 193 s a run at tt and cold against 440 s (same flips within the new 0.125 deg resolution, gain 3.38 against 3.41 mV/deg at tt; `signoff sim signoff/welquad.toml detsign --corner tt|cold --samples 0`, commit 7c96c9a, 2026-12-23); pytest's planted detsign runs at once | make test took 4579 s (76 min) (`.ci/run` on a clean clone, commit d98285e, 2026-12-23): the sign-off of welquad 4385 s, pytest 173 s; longest runs tune 1730 s, swing 1774 s (time-out), startup 1010 s, top 833 s (on the extracted core, against 261 to 287 s on the schematic), detsign 361 s; quad's 40 runs 8055 CPU-s and detsign's 24 runs 7287. Over the 50 minutes planned (pending `ci_budget`) |

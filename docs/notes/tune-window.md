@@ -19,3 +19,6 @@ twice as long (16 points of 80 ns); its time-out is 75 minutes.
 points) took more than its 30 minutes at slow on the extracted core with 8 runs on 8 cores, and was
 stopped with five points read (smallest 643.5 mV, stage 2, band 1, vtune 0.286 V, code 0). Its
 time-out is now 60 minutes.
+
+**Later.** The slow part was the varactors' channel node vt relaxing through the vtune pin's 10 kohm, not
+their gate bias; with the pin held by 20 pF the windows moved back to 20 and 30 ns (docs/notes/tune-settling.md).
