@@ -40,7 +40,7 @@ the model's rows, the controller's model bench and its flow are among them.
 ### welquad (every row on the extracted core)
 
 <!-- results welquad: written by benches/readme_table.py from spec/table.md; do not edit -->
-From `.ci/run` on a clean clone at commit d98285e, 2026-12-23 (every row on the extracted core wq_core; the other blocks schematic; the Status column is signoff's own wording). Verdict SIGNOFF FAIL: tune and tune_sequence refused at tt, fast and cold (not settled), swing stopped by its time-out, function_corners refused at slow (not settled), stress unread (its probes named the core's inner nets as in the schematic), quad_error missed at cold. Each has been mended since except quad_error (pending), and the whole run has not been repeated.
+From `.ci/run` on a clean clone at commit d98285e, 2026-12-23, before the core was redrawn in wider fingers and the buffers changed (every row on the extracted core wq_core as then drawn; the other blocks schematic; the Status column is signoff's own wording). Verdict SIGNOFF FAIL: tune and tune_sequence refused at tt, fast and cold (not settled), swing stopped by its time-out, function_corners refused at slow (not settled), stress unread, quad_error missed at cold. Since then (single benches with signoff sim, and the clean-clone run of commit 075b4e7 that did not finish, 2026-12-23): tune met at tt, slow, fast and cold (at least 28.8 MHz to spare at either band end, no point with Q leading, every point settled); quad_error met under mismatch: at a 5 ps step in the clean-clone run every sample at tt, slow and fast settled and met (worst 1.57 deg, fast sample 8), cold 0.17 and 1.23 deg in the two samples run before it stopped, and 1.45 deg worst over cold's ten at a 10 ps step; swing 653 mV at slow over five of its six points; startup 46.9 ns at cold; bias_startup 1 case at fast (pending); stress read 1.58 V at fast and 85 C, missed (pending); power 15.72 mW at tt; top at cold 0.534 deg after the search. The whole run at the new commit did not finish here (pending ci_budget)..
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -73,7 +73,7 @@ From `.ci/run` on a clean clone at commit d98285e, 2026-12-23 (every row on the 
 ### wq_core (the drawn core alone)
 
 <!-- results wq_core: written by benches/readme_table.py from spec/table.md; do not edit -->
-Not run whole yet: in the run above make test stopped after the welquad sign-off failed. `signoff run signoff/wq_core.toml --only drc,lvs` passes (commit d98285e, 2026-12-23), and corequad on the extracted core read 0.25 deg at cold without mismatch.
+Not run whole yet. On the redrawn core (commit d3376ba, 2026-12-23): `signoff run signoff/wq_core.toml --only drc,lvs` passes (DRC 0, LVS match); corequad at cold without mismatch reads 0.116 deg at the tanks (`signoff sim signoff/wq_core.toml corequad --corner cold --samples 0`, commit e1699cb); the row over its samples at every corner has not run on the redrawn core.
 <!-- end of results wq_core -->
 
 ![The drawn core wq_core: stage 1 left, stage 2 its mirror image, the tank pins and the shielded coupling bus on top metal](docs/plots/wq_core_layout.png)
