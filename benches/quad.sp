@@ -36,48 +36,47 @@ let dq1 = tq1 - ti1
 let spn = ti2 - ti1
 let dq2 = tq2 - ti2
 echo "quadold dq1 $&dq1 span $&spn dq2 $&dq2 ncyc 35"
+* each window at the outputs (record quad) and, over the tanks' own 20 crossings from the same time, at the
+* tanks before the buffers (record quadtank): quad's dq less quadtank's splits the error into the tanks' part
+* and the buffers' part
 let w = 1
 foreach tw 42n 56n
-  let k = 1
-  let acc = 0
-  while k <= 20
-    meas tran ta when vi=0 rise=$&k td=$tw
-    meas tran tb when vq=0 rise=1 td=$&ta
-    let acc = acc + tb - ta
-    let k = k + 1
+  let s = 0
+  while s < 2
+    if s = 0
+      let a = vi
+      let b = vq
+      set rec = quad
+      set li = out_i_mv
+      set lq = out_q_mv
+    else
+      let a = ti
+      let b = tq
+      set rec = quadtank
+      set li = tank_i_mv
+      set lq = tank_q_mv
+    end
+    let k = 1
+    let acc = 0
+    while k <= 20
+      meas tran ta when a=0 rise=$&k td=$tw
+      meas tran tb when b=0 rise=1 td=$&ta
+      let acc = acc + tb - ta
+      let k = k + 1
+    end
+    meas tran t1 when a=0 rise=1 td=$tw
+    meas tran t2 when a=0 rise=21 td=$tw
+    meas tran ih max a from=$&t1 to=$&t2
+    meas tran il min a from=$&t1 to=$&t2
+    meas tran qh max b from=$&t1 to=$&t2
+    meas tran ql min b from=$&t1 to=$&t2
+    let dq = acc/20
+    let spn = t2 - t1
+    let oi = (ih - il)/2*1000
+    let oq = (qh - ql)/2*1000
+    echo "$rec win $&w dq $&dq span $&spn ncyc 20 $li $&oi $lq $&oq"
+    let s = s + 1
   end
-  meas tran t1 when vi=0 rise=1 td=$tw
-  meas tran t2 when vi=0 rise=21 td=$tw
-  meas tran ih max vi from=$&t1 to=$&t2
-  meas tran il min vi from=$&t1 to=$&t2
-  meas tran qh max vq from=$&t1 to=$&t2
-  meas tran ql min vq from=$&t1 to=$&t2
-  let dq = acc/20
-  let spn = t2 - t1
-  let oi = (ih - il)/2*1000
-  let oq = (qh - ql)/2*1000
-  echo "quad win $&w dq $&dq span $&spn ncyc 20 out_i_mv $&oi out_q_mv $&oq"
-* the same at the tanks (before the buffers), over the tanks' own 20 crossings from the same time:
-* dq here less dq above splits the error into the tanks' part and the buffers' part
-  let k = 1
-  let acc = 0
-  while k <= 20
-    meas tran ta when ti=0 rise=$&k td=$tw
-    meas tran tb when tq=0 rise=1 td=$&ta
-    let acc = acc + tb - ta
-    let k = k + 1
-  end
-  meas tran t1 when ti=0 rise=1 td=$tw
-  meas tran t2 when ti=0 rise=21 td=$tw
-  meas tran ih max ti from=$&t1 to=$&t2
-  meas tran il min ti from=$&t1 to=$&t2
-  meas tran qh max tq from=$&t1 to=$&t2
-  meas tran ql min tq from=$&t1 to=$&t2
-  let dq = acc/20
-  let spn = t2 - t1
-  let oi = (ih - il)/2*1000
-  let oq = (qh - ql)/2*1000
-  echo "quadtank win $&w dq $&dq span $&spn ncyc 20 tank_i_mv $&oi tank_q_mv $&oq"
   let w = w + 1
 end
 .endc
