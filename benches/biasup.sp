@@ -10,6 +10,12 @@ biasup - wq_bias start-up after supply ramps and enable edges (row bias_startup)
 * after the event (for the fall: above 10% of the enabled value). Not measured here: mismatch,
 * supply ripple, noise, the line current against supply (run with --at vdd=...).
 
+* gear integration here: with the trapezoidal rule the replicas' drain charge, driven by their ideal VCVS, rang
+* undamped after en's 0.2 ns fall (the rule's alternating-sign error): at fast the nb_pre replica read 3.22 uA
+* at 4 us with its gate and drain at -10 uV, where the device carries 28 fA (DC); with gear it reads 0.16 fA, the
+* other figures the same but the overshoot, 5.6% against 5.9% (docs/notes/biasup-trap-ringing.md)
+.options method=gear
+
 * --- supplies and enables (en of a and b follows their supply, through 1 kohm) ---
 vdda vdda 0 pwl(0 0 100n 0 110n {vdd})
 vddb vddb 0 pwl(0 0 100n 0 10.1u {vdd})

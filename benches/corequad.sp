@@ -2,8 +2,9 @@
 * The core (wq_core, extracted from its layout in the wq_core configuration) with the blocks around it as
 * schematics, included here: its tanks (wq_tank), coils (wq_ind), the two output buffers as its load
 * (wq_buf, 150 fF a side on their outputs) and its bias (wq_bias). Middle trim codes (8/8), band 3,
-* vtune 0.6 V. Phase of Q against I at the tanks (ip - in against qp - qn), read in two windows after
-* start-up; benches/figures.py (post) takes |lag - 90 deg| from the later one and fails a record whose
+* vtune 0.6 V. Phase of Q against I at the tanks (ip - in against qp - qn), read in two windows of 20
+* cycles after start-up, each the average of Q's crossing after each of I's 20 (as the quad bench reads
+* its outputs); benches/figures.py (post) takes |lag - 90 deg| from the later one and fails a record whose
 * two windows differ by more than 0.05 deg or 2% of amplitude (not settled). Not measured here: the
 * detector path and the buffers' own skew (the welquad quad bench reads the error at the macro outputs).
 .include spice/wq_tank.spice
@@ -50,38 +51,36 @@ ikick ip in pulse(0 100u 0.1n 50p 50p 100p 1)
 save ip in qp qn
 * 10 ps step: on the schematic at tt the quad bench read the same phase at 5, 8 and 10 ps within 0.001 deg
 * (its frequency 0.14% lower at 10 ps, which this bench does not use; docs/notes/sim-step-phase.md)
-tran 10p 66n 21n 10p
+tran 10p 44n 21n 10p
 let vi = v(ip) - v(in)
 let vq = v(qp) - v(qn)
-* window a: 40 cycles from 26 ns; window b: 40 cycles from 44 ns (from this kick the swing is up by about
-* 20 ns at cold, and with vtune held by 20 pF the tuning node settles within the first window: note
-* tune-settling; the settled check judges it). Crossing times relative to I's: echo prints 6 digits
-meas tran ta1 when vi=0 rise=1 td=26n
-meas tran ta2 when vi=0 rise=41 td=26n
-meas tran qa1 when vq=0 rise=1 td=$&ta1
-meas tran qa2 when vq=0 rise=1 td=$&ta2
-meas tran tb1 when vi=0 rise=1 td=44n
-meas tran tb2 when vi=0 rise=41 td=44n
-meas tran qb1 when vq=0 rise=1 td=$&tb1
-meas tran qb2 when vq=0 rise=1 td=$&tb2
-meas tran ia1 max vi from=26n to=44n
-meas tran ia2 min vi from=26n to=44n
-meas tran ib1 max vi from=48n to=66n
-meas tran ib2 min vi from=48n to=66n
-meas tran ga1 max vq from=26n to=44n
-meas tran ga2 min vq from=26n to=44n
-meas tran gb1 max vq from=48n to=66n
-meas tran gb2 min vq from=48n to=66n
-let da1 = qa1 - ta1
-let da2 = qa2 - ta2
-let spa = ta2 - ta1
-let db1 = qb1 - tb1
-let db2 = qb2 - tb2
-let spb = tb2 - tb1
-let ampia = (ia1 - ia2)/2
-let ampib = (ib1 - ib2)/2
-let ampqa = (ga1 - ga2)/2
-let ampqb = (gb1 - gb2)/2
-echo "corequad da1 $&da1 da2 $&da2 spana $&spa db1 $&db1 db2 $&db2 spanb $&spb ncyc 40 ampia $&ampia ampib $&ampib ampqa $&ampqa ampqb $&ampqb"
+* windows of 20 cycles from 24 and 34 ns (from this kick the swing is settled by about 18 ns at slow and
+* cold, docs/notes/corequad-reading.md); in each, Q's rising crossing after each of 20 rising crossings
+* of I, averaged (one crossing pair at the 10 ps step scatters by about 0.06 deg: note corequad-reading),
+* the span of the 20 periods (times relative to I's: echo prints 6 digits) and each tank's peak
+* differential swing
+let w = 1
+foreach tw 24n 34n
+  let k = 1
+  let acc = 0
+  while k <= 20
+    meas tran ta when vi=0 rise=$&k td=$tw
+    meas tran tb when vq=0 rise=1 td=$&ta
+    let acc = acc + tb - ta
+    let k = k + 1
+  end
+  meas tran t1 when vi=0 rise=1 td=$tw
+  meas tran t2 when vi=0 rise=21 td=$tw
+  meas tran ih max vi from=$&t1 to=$&t2
+  meas tran il min vi from=$&t1 to=$&t2
+  meas tran qh max vq from=$&t1 to=$&t2
+  meas tran ql min vq from=$&t1 to=$&t2
+  let dq = acc/20
+  let spn = t2 - t1
+  let oi = (ih - il)/2*1000
+  let oq = (qh - ql)/2*1000
+  echo "corequad win $&w dq $&dq span $&spn ncyc 20 tank_i_mv $&oi tank_q_mv $&oq"
+  let w = w + 1
+end
 .endc
 .end

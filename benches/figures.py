@@ -79,22 +79,24 @@ def window_error(rec: dict[str, float]) -> tuple[float, float]:
     return lag_deg(0.0, rec["dq"], period) - 90.0, period
 
 
-WINDOW_KEYS = ("win", "dq", "span", "ncyc", "out_i_mv", "out_q_mv")
+WINDOW_KEYS = ("win", "dq", "span", "ncyc")
+OUT_SWINGS = ("out_i_mv", "out_q_mv")
 
 
-def phase_reading(recs: list[dict[str, float]], what: str) -> dict[str, float]:
-    """Error, frequency and output swings of a reading in two windows (win 1 and 2), checked settled:
-    the phase within PHASE_TOL_DEG, each output's swing within AMP_TOL."""
-    need(recs, WINDOW_KEYS, 2, what)
+def phase_reading(recs: list[dict[str, float]], what: str, swings: tuple[str, ...] = OUT_SWINGS) -> dict[str, float]:
+    """Error, frequency and swings of a reading in two windows (win 1 and 2), checked settled: the
+    phase within PHASE_TOL_DEG, each swing (the outputs', or the keys given) within AMP_TOL."""
+    need(recs, WINDOW_KEYS + swings, 2, what)
     by_win = {int(r["win"]): r for r in recs}
     if sorted(by_win) != [1, 2]:
         raise BenchError(f"{what}: expected windows 1 and 2, got {sorted(by_win)}")
     (e1, _), (e2, period) = window_error(by_win[1]), window_error(by_win[2])
     check_settled(e1, e2, PHASE_TOL_DEG, f"{what}: phase")
-    for key in ("out_i_mv", "out_q_mv"):
+    for key in swings:
         check_settled(by_win[1][key], by_win[2][key], AMP_TOL, f"{what}: {key}", relative=True)
-    return {"err_deg": e2, "f_mhz": 1e-6 / period, "moved_deg": e2 - e1,
-            "out_i_mv": by_win[2]["out_i_mv"], "out_q_mv": by_win[2]["out_q_mv"]}
+    out = {"err_deg": e2, "f_mhz": 1e-6 / period, "moved_deg": e2 - e1}
+    out.update({key: by_win[2][key] for key in swings})
+    return out
 
 
 def lag_deg(t_i: float, t_q: float, period: float) -> float:
@@ -203,27 +205,10 @@ def quad(text: str) -> dict[str, float]:
     return figures
 
 
-def settled(phase_a: float, phase_b: float, amps_a: tuple[float, ...], amps_b: tuple[float, ...],
-            what: str) -> None:
-    """Two later windows agree: phase within 0.05 deg and every amplitude within 2% (design review D2);
-    a record that has not settled is an error, never a figure."""
-    if abs(phase_a - phase_b) > 0.05:
-        raise BenchError(f"{what}: not settled, phase {phase_a:.3f} then {phase_b:.3f} deg")
-    for a, b in zip(amps_a, amps_b):
-        if b <= 0 or abs(a - b) > 0.02 * b:
-            raise BenchError(f"{what}: not settled, amplitude {a:.4g} then {b:.4g}")
-
-
 def corequad(text: str) -> dict[str, float]:
-    recs = records(text, "corequad")
-    need(recs, ("da1", "da2", "spana", "db1", "db2", "spanb", "ncyc", "ampia", "ampib", "ampqa", "ampqb"),
-         1, "corequad")
-    r = recs[0]
-    err_a, _ = error_deg(r["da1"], r["da2"], r["spana"], r["ncyc"])
-    err_b, period = error_deg(r["db1"], r["db2"], r["spanb"], r["ncyc"])
-    settled(err_a, err_b, (r["ampia"], r["ampqa"]), (r["ampib"], r["ampqb"]), "corequad")
-    return {"err_deg": err_b, "abs_err_deg": abs(err_b), "f_mhz": 1e-6 / period,
-            "swing_i_mv": 1000 * r["ampib"], "swing_q_mv": 1000 * r["ampqb"]}
+    r = phase_reading(records(text, "corequad"), "corequad", ("tank_i_mv", "tank_q_mv"))
+    return {"err_deg": r["err_deg"], "abs_err_deg": abs(r["err_deg"]), "f_mhz": r["f_mhz"],
+            "swing_i_mv": r["tank_i_mv"], "swing_q_mv": r["tank_q_mv"], "moved_deg": r["moved_deg"]}
 
 
 def idle(text: str) -> dict[str, float]:
@@ -237,7 +222,7 @@ def top(text: str) -> dict[str, float]:
     need(recs, ("code1", "code2", "sat", "search_ns", "test_en_ns"), 1, "top")
     r = recs[0]
     wins = records(text, "topwin")
-    need(wins, WINDOW_KEYS + ("after", "td_ns"), 4, "top windows")
+    need(wins, WINDOW_KEYS + OUT_SWINGS + ("after", "td_ns"), 4, "top windows")
     # before the search (after 0) and after done (after 1), each in two windows
     before = phase_reading([w for w in wins if w["after"] == 0], "top before")
     after = phase_reading([w for w in wins if w["after"] == 1], "top after")

@@ -1,6 +1,6 @@
 * quad — quadrature error before trim: whole oscillator and buffers, stage 1 at code 8 and stage 2 at 8
 * (the middle codes; --at c1=.. --at c2=.. sets others), band 3, vtune 0.6 V; phase of Q against I at
-* the macro outputs, and their swing, in two windows of 20 cycles after the start-up (42 and 56 ns).
+* the macro outputs, and their swing, in two windows of 12 cycles after the start-up (40 and 48 ns).
 * Row quad_error (with fixed-seed mismatch): |lag - 90 deg| of the later window (benches/figures.py),
 * which fails a record whose windows differ by more than 0.05 deg or 2% of swing (not settled, design
 * review D2); a run with Q leading I reads about 180 deg and fails (design review R3). Also the
@@ -19,13 +19,13 @@ ikick xdut.ip xdut.in pulse(0 100u 0.1n 50p 50p 100p 1)
 save out_ip out_in out_qp out_qn xdut.ip xdut.in xdut.qp xdut.qn
 * 5 ps step: at 10 ps the outputs' crossings (sharper than the tanks') read up to 0.08 deg apart between
 * the two windows in a settled run (fast, sample 3), over the settled check's 0.05 (docs/notes/sim-step-phase.md)
-tran 5p 66n 14n 5p
+tran 5p 54n 14n 5p
 let vi = v(out_ip) - v(out_in)
 let vq = v(out_qp) - v(out_qn)
 let ti = v(xdut.ip) - v(xdut.in)
 let tq = v(xdut.qp) - v(xdut.qn)
-* each window: Q's rising crossing after each of 20 rising crossings of I, averaged (times relative
-* to I's: echo prints 6 digits), the span of the 20 periods, and each output's peak differential swing
+* each window: Q's rising crossing after each of 12 rising crossings of I, averaged (times relative
+* to I's: echo prints 6 digits), the span of the 12 periods, and each output's peak differential swing
 * the window read before the settled check (two crossings from 15 ns, 35 periods apart), printed to
 * show how far it lay from the settled reading; no row reads it
 meas tran ti1 when vi=0 rise=1 td=15n
@@ -36,11 +36,15 @@ let dq1 = tq1 - ti1
 let spn = ti2 - ti1
 let dq2 = tq2 - ti2
 echo "quadold dq1 $&dq1 span $&spn dq2 $&dq2 ncyc 35"
-* each window at the outputs (record quad) and, over the tanks' own 20 crossings from the same time, at the
+* each window at the outputs (record quad) and, over the tanks' own 12 crossings from the same time, at the
 * tanks before the buffers (record quadtank): quad's dq less quadtank's splits the error into the tanks' part
 * and the buffers' part
 let w = 1
-foreach tw 42n 56n
+* windows of 12 cycles from 40 and 48 ns: the tanks settle by about 22 ns, but the outputs' phase follows
+* the buffers' offset loop (their gate bias fed back from the outputs) with about 10 ns: at cold, sample 8
+* read 92.356 deg at 26 ns, 92.427 at 34, 92.460 at 42, 92.481 at 50 and 92.485 at 54 (8-cycle averages,
+* docs/notes/corequad-reading.md), so windows from 26 and 36 ns failed the settled check there
+foreach tw 40n 48n
   let s = 0
   while s < 2
     if s = 0
@@ -58,23 +62,23 @@ foreach tw 42n 56n
     end
     let k = 1
     let acc = 0
-    while k <= 20
+    while k <= 12
       meas tran ta when a=0 rise=$&k td=$tw
       meas tran tb when b=0 rise=1 td=$&ta
       let acc = acc + tb - ta
       let k = k + 1
     end
     meas tran t1 when a=0 rise=1 td=$tw
-    meas tran t2 when a=0 rise=21 td=$tw
+    meas tran t2 when a=0 rise=13 td=$tw
     meas tran ih max a from=$&t1 to=$&t2
     meas tran il min a from=$&t1 to=$&t2
     meas tran qh max b from=$&t1 to=$&t2
     meas tran ql min b from=$&t1 to=$&t2
-    let dq = acc/20
+    let dq = acc/12
     let spn = t2 - t1
     let oi = (ih - il)/2*1000
     let oq = (qh - ql)/2*1000
-    echo "$rec win $&w dq $&dq span $&spn ncyc 20 $li $&oi $lq $&oq"
+    echo "$rec win $&w dq $&dq span $&spn ncyc 12 $li $&oi $lq $&oq"
     let s = s + 1
   end
   let w = w + 1

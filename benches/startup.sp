@@ -2,8 +2,9 @@
 * en steps at 5 ns through a kit cell; bias, fast charge and oscillator start from rest (operating
 * point with en low). The amplitude is stage 1's tank, peak differential (the buffers limit).
 * Row startup: the worst t90 over the records (ns from en's edge), 90% of the final amplitude, read
-* in the last of two 15 ns windows (90 and 105 ns); benches/figures.py (post) counts a record whose
-* windows differ by more than 2% as not settled, t90 = 1000 ns (design review D2). Row startup_sequence:
+* in the last of two 10 ns windows (70 and 80 ns: 65 and 75 ns after en, 18 ns after the slowest t90 seen,
+* 52 ns at cold); benches/figures.py (post) counts a record whose windows differ by more than 2% as not
+* settled, t90 = 1000 ns (design review D2), so a slower start fails rather than reads short. Row startup_sequence:
 * records after which Q leads I. One record a run; benches/figures.py makes the figures.
 * Not measured: start-up under supply ramps (the biasup bench covers the reference).
 .param band=3 c1=8 c2=7 vt=0.6 ten=0 inv=0 dli=0 dlq=0
@@ -40,17 +41,19 @@ foreach seed 1 2 3 4 5
   alterparam k5 = 0
   alterparam k$seed = 1
   reset
-  tran 10p 120n 0 10p
+  * 10 ps: at 20 ps gear's damping read the final amplitude 5% low (cold, seed 1: 460 against 485 mV) and
+  * took only 15% less time, its step being set by the error control more than by the 10 ps bound
+  tran 10p 90n 0 10p
   let vi = v(xdut.ip) - v(xdut.in)
   let vq = v(xdut.qp) - v(xdut.qn)
   meas tran ten when v(en)=0.6 rise=1
-  meas tran a1 max vi from=90n to=105n
-  meas tran a2 max vi from=105n to=120n
+  meas tran a1 max vi from=70n to=80n
+  meas tran a2 max vi from=80n to=90n
   let a90 = 0.9*a2
   meas tran t90 when vi=$&a90 rise=1
   let t = (t90 - ten)*1e9
-  meas tran ti1 when vi=0 rise=1 td=95n
-  meas tran ti2 when vi=0 rise=21 td=95n
+  meas tran ti1 when vi=0 rise=1 td=80n
+  meas tran ti2 when vi=0 rise=21 td=80n
   meas tran tq1 when vq=0 rise=1 td=$&ti1
   let per = (ti2 - ti1)/20
   let lag = (tq1 - ti1)/per*360

@@ -240,6 +240,36 @@ def test_quad_old_window_offset():
     assert f["old_window_off_deg"] == pytest.approx(0.4, abs=1e-9)
 
 
+def corequad_win(w, lag, per=400e-12, ti=680.0, tq=670.0):
+    dt = lag / 360 * per
+    return f"corequad win {w} dq {dt} span {20 * per} ncyc 20 tank_i_mv {ti} tank_q_mv {tq}"
+
+
+def test_corequad_known_error_and_sign():
+    # the later window is the figure: Q 90.07 deg behind I, error +0.07; 89.93, error -0.07
+    for lag, err in ((90.07, 0.07), (89.93, -0.07)):
+        f = figures.corequad(corequad_win(1, lag + 0.002) + "\n" + corequad_win(2, lag))
+        assert f["err_deg"] == pytest.approx(err, abs=1e-9)
+        assert f["abs_err_deg"] == pytest.approx(0.07, abs=1e-9)
+        assert f["swing_i_mv"] == 680.0 and f["swing_q_mv"] == 670.0
+        assert f["f_mhz"] == pytest.approx(2500.0)
+
+
+def test_corequad_unsettled_fails():
+    # the windows 0.06 deg apart (more than 0.05), or a tank's swing 3% apart (more than 2%)
+    with pytest.raises(figures.BenchError, match="phase has not settled"):
+        figures.corequad(corequad_win(1, 90.074) + "\n" + corequad_win(2, 90.134))
+    with pytest.raises(figures.BenchError, match="tank_q_mv"):
+        figures.corequad(corequad_win(1, 90.07, tq=650.0) + "\n" + corequad_win(2, 90.07, tq=670.0))
+
+
+def test_corequad_missing_window_or_swing_fails():
+    with pytest.raises(figures.BenchError):
+        figures.corequad(corequad_win(2, 90.07))
+    with pytest.raises(figures.BenchError):
+        figures.corequad(corequad_win(1, 90.07) + "\n" + corequad_win(2, 90.07).replace(" tank_q_mv 670.0", ""))
+
+
 @pytest.mark.parametrize("currents", [(0.4, 1.7), (1.7, 0.4)])
 def test_idle_larger_in_both_orders(currents):
     text = f"idle band 0 i_off_ua {currents[0]}\nidle band 7 i_off_ua {currents[1]}\n"

@@ -57,3 +57,5 @@ the model and are not run yet (pending `model`, `inject_per_corner`).
 | B6 | the frequency drifted for 50 ns after start-up: the varactors pump charge onto their channel node vt, which relaxes through the vtune pin's 10 kohm | one tune point at fast on the extracted core, averages every 10 ns (copies of the tune run folder, commit 81fc820, 2026-12-23; docs/notes/tune-settling.md) | vt 0.223 V at 10 ns, 0.203 at 60 ns; the gate bias within 1 mV. With 20 pF at the pin (as a loop filter holds it) 0.6 MHz from 20 to 30 ns: tune reads from 20 and 30 ns (39 ns a point, was 80): at fast 28.8 MHz to spare for 2.400 GHz and 24.0 for 2.4835, at cold 32.2 and 32.1, no point with Q leading, every point settled (signoff sim tune at fast and cold, 2026-12-23) |
 | B7 | the stress row at fast and 85 C: a Gmc pair device's drain at the tank's crest while its common source follows gates in the other tank's common-mode dip | stress at fast, 85 C (CI run of commit 0c93d1a; signoff sim at commit 81fc820, 2026-12-23; docs/notes/stress-gmc-fast-hot.md) | 1.578 and 1.580 V against 1.5; the Gmc pair twice as wide read 1.411 V but lost 10% of the swing, which the swing row at slow cannot spare; open (pending `welquad:spec:stress`) |
 | B8 | quad_error at cold missed (3.75 deg) from the output buffers: their input pair's offset shifts each output's DC, and a DC offset moves a rising zero crossing by asin(V_dc / V_pk), 2.6x magnified by the output pole | quad at cold with the phase at the tanks read beside the outputs' (docs/notes/wq_buf-mismatch.md, 2026-12-23) | tanks within 0.75 deg, buffers up to 3.96 deg; with the gate bias fed back from the opposite output and a 2.55 mA tail on 430 ohm loads: worst 1.45 deg at cold and 0.77 at tt over the 10 samples, power 15.72 mW at tt |
+| B9 | bias_startup counted a stuck case at fast: the nb_pre replica read 3.22 uA 1 us after en fell, its gate and drain at -10 uV | the biasup run folder at fast by hand with trap and with gear, and one replica at DC (docs/notes/biasup-trap-ringing.md, 2026-12-23) | 28 fA at DC: the reading was the trapezoidal rule's undamped alternating error on the replica's VCVS-driven drain charge. The deck sets gear: 0.16 fA, stuck 0 at all four corners (`signoff sim signoff/welquad.toml biasup -j 2`, 2026-12-23; settle 22.8 ns at fast, 37.5 at cold) |
+| B10 | core_quad_error gave no value at slow sample 6 in CI ("not settled, 0.074 then 0.134 deg") | the same deck read in 8-cycle windows every 4 ns, each an average of 8 crossing pairs (docs/notes/corequad-reading.md) | settled within 0.004 deg from 18 to 82 ns: one crossing pair a window at 10 ps scatters by about 0.06 deg. corequad now averages 20 pairs a window as quad does: slow, 10 samples, all settled (moved at most 0.002 deg), worst 0.478 deg (`signoff sim signoff/wq_core.toml corequad --corner slow -j 3`, 2026-12-23) |

@@ -22,8 +22,18 @@ both corners.
    (tank swing down about 10%; frequency 2479.3 against 2483.6 MHz, error 0.175 against 0.178 deg),
    which would take the swing row at slow (643 mV) under its 600 mV. Not taken. (Copies of the run
    folders of the stress and quad runs above, 2026-12-23.)
+2. Gmc pair 1.5 times as wide (fingers of 9u in place of 6u, the 16 Gmc finger devices of both stages in a
+   copy of the extracted netlist; the stress run folder of `signoff sim signoff/welquad.toml stress --corner
+   fast --at temp=85`, commit c8178ea, 2026-12-23, run by hand; 1.580 V as drawn): 1.482 V, met by 18 mV; but the tank swing of
+   the quad bench at tt (sample 1's run folder, the same change) fell from 781.9 to 722.2 mV (7.6%) and the
+   outputs' from 508.6 to 486.3 mV: the swing row at slow (653 mV over five points in the clean-clone run of
+   commit 075b4e7) would keep about 603 mV, 3 mV over its 600. Not taken: no margin left for the swing row.
+3. A capacitor on the tails' common nodes, so that they would hold their mean rather than follow the
+   gates' dip (the same stress run folder, 1 pF from each stage's Gmc common source to vss): 1.722 V,
+   worse (the node's waveform and the tank swing with it were not read); with 1 pF on the Gm common
+   sources as well: 1.553 V. Not taken.
 
 **Open.** An amplitude control of the tails (a peak detector on the tanks setting nb_gm and nb_gmc
 together, so that the trim's current ratio stays) would hold the swing near its slow-corner value at
 every corner and take the Gmc device's drain to source well under 1.5 V; it is not built. The row
-stays in signoff/pending.
+stays in signoff/pending with its figure as drawn, 1.580 V.
