@@ -1,10 +1,14 @@
 * detsign - detector sign: buffers, test mux, mixer, filter, preamp and comparator, driven like the tanks
 * Rows detector_sign and detector_sign_mismatch (figure wrong). In each Q polarity (inv = 0, then inv = 1)
-* the source phase error e is bisected from +-4 deg to 0.125 deg (6 decisions); each step is a phase change
-* followed by 2 clocks of 25 MHz and the comparator's decision at the second rising edge, all in one
-* continuing transient (the filter and preamp settle in about 30 ns; the controller waits 3 clocks for the
-* oscillator's sake, so these decisions see less settling than the product's). residue = mean of the two flip phases (source phase); the error itself is defined
-* at the macro outputs, so the buffers' own skew (out_skew_deg, measured at e = 0) is added: residue_out.
+* the source phase error e is bisected from +-4 deg to 0.125 deg (6 decisions), all in one continuing
+* transient on the tester's 25 MHz clock: each step is a phase change 5 ns after a rising edge and the
+* comparator's decision at the next rising edge, 35 ns later (the first probe, at e = 0, lasts 60 ns and
+* the second, the gain's, 2 clocks; the filter and preamp settle in about 30 ns; the controller waits 3
+* clocks for the oscillator's sake, so these decisions see less settling than the product's, the harder
+* case). A last 30 ns at e = 0 and inv = 0 reads the state figures. 570 ns in all (it was 1101 ns with 2
+* clocks a decision and a first probe of 220 ns: note "detsign took 500 s a run"). residue = mean of the two flip phases
+* (source phase); the error itself is defined at the macro outputs, so the buffers' own skew (out_skew_deg,
+* measured at e = 0) is added: residue_out.
 * wrong = the decisions at e = +1 and -1 deg (at the outputs) with sign(e - residue_out) != sign(e), and 2
 * if a search ends on a rail. Also printed: gain at the filter and at the comparator input (from the first
 * two settled probes), offset, LO at the mixer, buffer swing, mixer overdrive, detector current; m_* are
@@ -43,8 +47,11 @@ xbclk clk clks vdd 0 sg13g2_buf_1
 vphi phi 0 0
 bip sip 0 v = {vdd} + {amp/2}*sin(2*pi*{flo}*time)
 bin sin 0 v = {vdd} - {amp/2}*sin(2*pi*{flo}*time)
-bqp sqp 0 v = {vdd} + {amp/2}*sin(2*pi*{flo}*time - pi/2 - v(phi)*pi/180)
-bqn sqn 0 v = {vdd} - {amp/2}*sin(2*pi*{flo}*time - pi/2 - v(phi)*pi/180)
+* Q starts at its own zero crossing (a quarter period after I's): started at its crest, the operating point
+* put 0.9 V of DC across Q's buffer inputs, and its decay moved the filter's difference by 4.4 mV at the
+* start and still 0.13 mV (0.05 deg) 45 ns later at cold; started at zero, 1.4 mV and within 0.02 mV from 35 ns
+bqp sqp 0 v = {vdd} + {amp/2}*sin(2*pi*{flo}*time - pi/2 - v(phi)*pi/180)*(time >= 0.25/{flo})
+bqn sqn 0 v = {vdd} - {amp/2}*sin(2*pi*{flo}*time - pi/2 - v(phi)*pi/180)*(time >= 0.25/{flo})
 rip sip tip 300
 rin sin tin 300
 rqp sqp tqp 300
@@ -76,20 +83,39 @@ xlp cmp cmpp vdd 0 sg13g2_buf_1
 .control
 save v(cmp) v(vdd) v(fp) v(fn) v(pp) v(pn) v(li_p) v(li_n) v(out_ip) v(out_in) v(out_qp) v(out_qn) i(vdet)
 save v(xmix.ga_p) v(lq_p) @n.xmix.xma1.nsg13_lv_nmos[vth] v(vcm) v(vg)
-* schedule: probe 0 lasts 220 ns (the LO starts at 0 and its rectification through the mux's pass gates moves
-* the channel and filter CM by 60 mV, which then recovers with about 150 ns at cold; the differential decision
-* is not moved by it), every later probe 80 ns (2 clocks);
-* a probe ends 5 ns after a rising clock edge: its decision is read and the next phase applied
+* schedule on the tester's clock (rising edges at 15 ns + n x 40 ns): a probe ends 5 ns after a rising edge,
+* when its decision (taken at that edge) is read and the next phase applied. Probe 0 (e = 0) lasts 60 ns:
+* the filter's difference is within 0.02 mV of its level at e = 0 from 35 ns at cold, where it is read (the
+* gain's first point) until the decision at 55 ns. Probe 1 (the gain's second point) lasts 2 clocks, so
+* that the gain reads the settled filter from 35 to 75 ns after the phase step, as before; every later
+* probe lasts 1 clock: the phase is applied 5 ns after an edge and the comparator decides at the next, 35 ns
+* later. The filter and preamp settle in about 30 ns (a 2 deg step at cold: 97% of the final difference
+* after 35 ns); the controller waits 3 clocks, so these decisions see less settling than the product's and
+* are the harder case.
+* Started from the operating point, the LO's rectification through the mux's pass gates and the mixer's
+* switches takes the filter's CM 65 mV below vcm and pulls vcm down with it (at cold 215.4 mV in the
+* operating point, 205 mV at 10 ns); vcm comes back through the mixer's 98 kohm channel resistors for
+* hundreds of ns (211.7 mV at 55 to 95 ns, 213.8 at 175 to 215, 215.3 at 550), and the mixer's overdrive,
+* read at the LO peak, falls as the channels' CM rises with it (43.5, 41.4, 38.5 and 37.1 mV at 60, 90, 200
+* and 320 ns). The differential decisions do not wait for it; the state figures (LO, buffer swing,
+* overdrive, detector current, vcm, vg) are read at the end instead, in a last 30 ns at e = 0 and inv = 0
+* (from 10 ns after inv returns to 0), where the CM has come back furthest.
 let nprobe = 2*nsearch
-let tfirst = 220n
-let tstep = 80n
+let tfirst = 60n
+let tgain = 80n
+let tstep = 40n
+let tstate = 30n
 let k = 1
 while k <= nprobe
-  let tk = tfirst + (k - 1)*tstep
+  let tk = tfirst
+  if k > 1
+    let tk = tfirst + tgain + (k - 2)*tstep
+  end
   stop when time = $&tk
   let k = k + 1
 end
-let tend = tfirst + (nprobe - 1)*tstep + 1n
+let tlast = tfirst + tgain + (nprobe - 2)*tstep
+let tend = tlast + tstate
 let ev = vector(nprobe)
 let dec = vector(nprobe)
 * the first nsearch probes: inv = 0, where cmp = 1 means e lies above the flip phase; then inv = 1
@@ -135,6 +161,10 @@ while k < nprobe
   end
 end
 let flip1 = (lo + hi)/2
+* the state segment: e = 0 and inv = 0 as in probe 0, to the end of the run
+alter vphi dc = 0
+alter vinv dc = 0
+resume
 * a search that ends in its last interval next to a rail found no flip
 let sat = 0
 let elast = 4 - 8/2^nsearch
@@ -146,12 +176,12 @@ if abs(flip1) > elast
 end
 let residue = (flip0 + flip1)/2
 let offset = (flip1 - flip0)/2
-* gain from the first two probes (inv = 0, e = 0 and e = +-2): means over the clock period before
-* each decision, at the filter output and at the comparator input
+* gain from the first two probes (inv = 0, e = 0 and e = +-2): means before each decision, from 35 ns at e = 0
+* and over the clock period before probe 1's decision, at the filter output and at the comparator input
 let vf = v(fp) - v(fn)
 let vp = v(pp) - v(pn)
-let t2 = tfirst + tstep
-let t1a = tfirst - 45n
+let t2 = tfirst + tgain
+let t1a = tfirst - 25n
 let t1b = tfirst - 5n
 let t2a = t2 - 45n
 let t2b = t2 - 5n
@@ -161,24 +191,27 @@ meas tran m_p0 avg vp from=$&t1a to=$&t1b
 meas tran m_p1 avg vp from=$&t2a to=$&t2b
 let gain = (m_f1 - m_f0)/(ev[1] - ev[0])*1000
 let gainc = (m_p1 - m_p0)/(ev[1] - ev[0])*1000
-* LO at the mixer, buffer swing, switch overdrive at the LO peak (VGS - VTH of one switch, PSP's VTH)
+* LO at the mixer, buffer swing, switch overdrive at the LO peak (VGS - VTH of one switch, PSP's VTH), in the
+* state segment (e = 0, inv = 0) from 10 ns after its start
 let vli = v(li_p) - v(li_n)
 let vbo = v(out_ip) - v(out_in)
-meas tran m_lo max vli from=$&t1a to=$&t1b
-meas tran m_bo max vbo from=$&t1a to=$&t1b
-let t1c = tfirst - 10n
-meas tran m_tpk max_at v(xmix.ga_p) from=$&t1a to=$&t1c
+let tsa = tlast + 10n
+let tsb = tend
+meas tran m_lo max vli from=$&tsa to=$&tsb
+meas tran m_bo max vbo from=$&tsa to=$&tsb
+meas tran m_tpk max_at v(xmix.ga_p) from=$&tsa to=$&tsb
 let vod = v(xmix.ga_p) - v(lq_p) - @n.xmix.xma1.nsg13_lv_nmos[vth]
 meas tran m_od find vod at=m_tpk
-meas tran m_idet avg i(vdet) from=$&t1a to=$&t1b
-meas tran m_vcm avg v(vcm) from=$&t1a to=$&t1b
-meas tran m_vg avg v(vg) from=$&t1a to=$&t1b
-* the error is defined at the macro outputs: their own skew (buffers' mismatch) at probe 0 (e = 0), from
-* the phase of each differential output's fundamental over 97 LO periods of a uniform resampling
+meas tran m_idet avg i(vdet) from=$&tsa to=$&tsb
+meas tran m_vcm avg v(vcm) from=$&tsa to=$&tsb
+meas tran m_vg avg v(vg) from=$&tsa to=$&tsb
+* the error is defined at the macro outputs: their own skew (buffers' mismatch) in probe 0 (e = 0), from
+* the phase of each differential output's fundamental over 97 LO periods (15 to 55 ns) of a uniform resampling
 let vi = v(out_ip) - v(out_in)
 let vq = v(out_qp) - v(out_qn)
 set tplot = $curplot
-set tw0 = "$&t1a"
+let tw = tfirst - 45n
+set tw0 = "$&tw"
 linearize vi vq
 let w = 2*pi*flo
 let sel = (time ge $tw0)*(time lt ($tw0 + 97/flo))

@@ -9,8 +9,9 @@ offset_deg moves by vos/k), and vsig_mv follows the Q polarity as a phase error 
 and residue_deg move by -vsig/k, and the wrong count follows the residue). Two runs put +X/+Y and
 -X/-Y in, so each shift is seen in both orders and the bench's own gain k is the scale.
 
-The runs use `signoff sim` (tt, no mismatch, 5 decisions a search to save time: 0.25 deg
-resolution), the two at once, one thread each. The reader tests need no simulator.
+The runs use `signoff sim` (tt, no mismatch, 4 decisions a search to save time: 0.5 deg
+resolution, which still puts the residue 0.25 deg or more beyond the +-1 deg that the wrong count
+reads), the two at once, one thread each: about 160 s. The reader tests need no simulator.
 Run: python3 -m pytest tests/test_detsign.py
 """
 import os
@@ -32,7 +33,7 @@ NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 # planted offsets (mV at the preamp input) and the coarser search the tests run
 VOS_MV = 4.0
 VSIG_MV = 5.0
-NSEARCH = 5
+NSEARCH = 4
 RESOLUTION_DEG = 8.0 / 2 ** NSEARCH
 
 
@@ -197,7 +198,8 @@ def test_planted_signal_offset_moves_residue(planted):
 
 def test_planted_wrong_count(planted):
     a, b = planted
-    # vsig/k is about 1.5 deg: with the residue near -1.5 deg, e = -1 deg is decided wrong (and
-    # e = +1 right); near +1.5 deg, e = +1 deg is wrong. One wrong decision in each order.
+    # vsig/k is about 1.3 deg at tt: with the residue near -1.3 deg (-1.25 or -1.5 at 0.5 deg resolution),
+    # e = -1 deg is decided wrong (and e = +1 right); near +1.3 deg, e = +1 deg is wrong. One wrong
+    # decision in each order.
     assert a["wrong"] == 1
     assert b["wrong"] == 1
