@@ -6,9 +6,9 @@
 * the second, the gain's, 2 clocks; the filter and preamp settle in about 30 ns; the controller waits 3
 * clocks for the oscillator's sake, so these decisions see less settling than the product's, the harder
 * case). A last 30 ns at e = 0 and inv = 0 reads the state figures. 570 ns in all (it was 1101 ns with 2
-* clocks a decision and a first probe of 220 ns: note "detsign took 500 s a run"). residue = mean of the two flip phases
-* (source phase); the error itself is defined at the macro outputs, so the buffers' own skew (out_skew_deg,
-* measured at e = 0) is added: residue_out.
+* clocks a decision and a first probe of 220 ns: note "detsign took 500 s a run"). residue = mean of the
+* two flip phases (source phase); the error itself is defined at the macro outputs, so the buffers' own
+* skew (out_skew_deg, measured at e = 0) is added: residue_out.
 * wrong = the decisions at e = +1 and -1 deg (at the outputs) with sign(e - residue_out) != sign(e), and 2
 * if a search ends on a rail. Also printed: gain at the filter and at the comparator input (from the first
 * two settled probes), offset, LO at the mixer, buffer swing, mixer overdrive, detector current; m_* are
@@ -94,12 +94,12 @@ save v(xmix.ga_p) v(lq_p) @n.xmix.xma1.nsg13_lv_nmos[vth] v(vcm) v(vg)
 * are the harder case.
 * Started from the operating point, the LO's rectification through the mux's pass gates and the mixer's
 * switches takes the filter's CM 65 mV below vcm and pulls vcm down with it (at cold 215.4 mV in the
-* operating point, 205 mV at 10 ns); vcm comes back through the mixer's 98 kohm channel resistors for
-* hundreds of ns (211.7 mV at 55 to 95 ns, 213.8 at 175 to 215, 215.3 at 550), and the mixer's overdrive,
-* read at the LO peak, falls as the channels' CM rises with it (43.5, 41.4, 38.5 and 37.1 mV at 60, 90, 200
-* and 320 ns). The differential decisions do not wait for it; the state figures (LO, buffer swing,
-* overdrive, detector current, vcm, vg) are read at the end instead, in a last 30 ns at e = 0 and inv = 0
-* (from 10 ns after inv returns to 0), where the CM has come back furthest.
+* operating point, 205 mV at 10 ns); vcm comes back over hundreds of ns (211.7 mV at 55 to 95 ns, 213.8
+* at 175 to 215, 215.3 at 550), and the mixer's overdrive, read at the LO peak, falls as the channels' CM
+* rises with it (at e = 0: 43.5 and 41.4 mV at 60 and 90 ns, 38.8 at 195 ns, 36.4 at 570 ns). The
+* differential decisions do not wait for it; the state figures (LO,
+* buffer swing, overdrive, detector current, vcm, vg) are read at the end instead, in a last 30 ns at e = 0
+* and inv = 0 (from 10 ns after inv returns to 0), where the CM has come back furthest.
 let nprobe = 2*nsearch
 let tfirst = 60n
 let tgain = 80n

@@ -11,7 +11,7 @@ and residue_deg move by -vsig/k, and the wrong count follows the residue). Two r
 
 The runs use `signoff sim` (tt, no mismatch, 4 decisions a search to save time: 0.5 deg
 resolution, which still puts the residue 0.25 deg or more beyond the +-1 deg that the wrong count
-reads), the two at once, one thread each: about 160 s. The reader tests need no simulator.
+reads), the two at once, one thread each: about 170 s. The reader tests need no simulator.
 Run: python3 -m pytest tests/test_detsign.py
 """
 import os
