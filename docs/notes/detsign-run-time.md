@@ -30,7 +30,10 @@ a first probe of 220 ns at e = 0, then 12 probes of 2 clocks of the tester's 25 
   (4.76 of 4.93 mV), 98.6% from 35 to 40 ns.
 - The step: at 40 ps a copy with a first probe of 100 ns ran 236 s against 263 s at 20 ps (ngspice's step control, not the
   largest step, then sets most points), and the outputs' skew moved by 0.058 deg and the overdrive by
-  0.9 mV: the step stays 20 ps.
+  0.9 mV. At 25 ps the new deck ran 201 s at cold and 196 s at fast (238 and 281 s at 20 ps), with the
+  same decisions, but the gain read 0.8 and 1.1% lower and the overdrive 33.3 against 36.4 mV at cold
+  and 135.4 against 102.4 mV at fast (a reading at one instant, the gate's crest, which moves with where
+  the steps fall): the step stays 20 ps.
 
 **Change** (benches/detsign.sp):
 - Every decision after the second on one clock: the phase is applied 5 ns after a rising edge and the
@@ -84,5 +87,7 @@ pytest (`time python3 -m pytest -q tests`, commit c9f56b1, 2026-12-23, the same 
 
 **Open.** fast (281 s) and slow (260 s) run longer than cold (238 s) and pass the 250 s aimed at; what
 is left to cut costs a figure's meaning (the gain's probe on one clock reads the gain 2 to 3% low) or
-moves the skew (a larger step). pytest's 179 s leaves nothing to spare on a busy machine. Not run: the
+moves the figures (a 25 ps step: 201 s at cold and 196 s at fast, but the overdrive moves by up to 33
+mV). The overdrive figure itself, one instant at the gate's crest, moves with the step; a mean over
+the crests would read steadier (not changed here: it would change the figure's definition). pytest's 179 s leaves nothing to spare on a busy machine. Not run: the
 mismatch samples at tt and samples 3 to 10 at cold with the new deck; a whole `make test`.
