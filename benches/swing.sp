@@ -7,26 +7,37 @@
 *    bisection at code 8 (the frequency falls as the band code rises), and the code below it (which
 *    reaches 2.400 GHz with less bank C and more varactor C), while its vtune = 0.2 V lies below.
 * 2. For each band code and trim code: vtune for 2.400 GHz by false position with the Illinois step
-*    (the frequency is flat near vtune = 1.0 V) on short runs (frequency of 12 periods from 16 ns), to
-*    within 2 MHz of 2402 MHz (the short run reads about 1 MHz above the settled window at slow).
+*    (the frequency is flat near vtune = 1.0 V) on short runs at a 10 ps step (frequency of 10 periods
+*    from 9 ns, scaled back by the 0.133% that the 10 ps step reads low), to within 2 MHz of 2402 MHz
+*    (the short run reads about 1 MHz above the point's own window at slow).
 *    Codes 0 and 15 start from code 8's vtune; their range's ends are code 8's moved by the frequency
 *    step the code gives there. A code whose range does not reach 2.400 GHz is printed with reach 0.
-* 3. At each point, one run to 45 ns: frequency and both swings in two windows of 15 periods (from 26
-*    and 38 ns); benches/figures.py fails a point whose windows differ by more than 2% of
+* 3. At each point, one run to 24 ns at 5 ps: frequency and both swings in two back-to-back windows of
+*    10 periods from 14 ns; benches/figures.py fails a point whose windows differ by more than 2% of
 *    swing (not settled, design review D2) or whose later window lies outside 2.397 to 2.4835 GHz.
+* Every run starts from a kick of about 0.25 V into stage 1's tank, which puts the swing up within a few
+* ns; at slow the tank swing then reads within 0.3% of its value 14 ns later (was a 10 mV kick, searching
+* runs of 22 ns and points of 45 ns, all at 5 ps; docs/notes/tune-swing-run-time.md).
 * Row swing (judged at the slow corner): the smallest swing of either stage over the points.
 * The band's top end (2.4835 GHz) is not read: at a higher frequency Rp is higher and the swing larger.
 .param band=3 c1=8 c2=7 vt=0.6 ten=0 inv=0 dli=0 dlq=0
 .include benches/dut.inc
 ven en 0 {vdd}
 vck ck 0 0
-* a small deterministic kick (100 uA for 0.1 ns, about 10 mV on the tank) starts the oscillator;
-* this bench does not measure start-up (the startup bench starts it from seeded noise)
-ikick xdut.ip xdut.in pulse(0 100u 0.1n 50p 50p 100p 1)
+* a deterministic kick into stage 1's tank alone (3 mA for 0.15 ns, about 0.25 V) starts the oscillator
+* with its swing up within a few ns. So large a kick leaves less to the small-signal growth that picks
+* the mode (tune keeps 10 mV for its mode check); this bench reads no mode, and at slow, where it runs,
+* each point comes up at the band code, vtune and swing that a 10 mV kick gives
+* (docs/notes/tune-swing-run-time.md). It does not measure start-up (the startup bench does, from noise).
+ikick xdut.ip xdut.in pulse(0 3m 0.1n 50p 50p 100p 1)
 .control
 save xdut.ip xdut.in xdut.qp xdut.qn
 let target = 2402
 let tol = 2
+* the searching runs step 10 ps, whose trapezoidal rule reads the frequency 0.133% lower than the points'
+* 5 ps (3.21 MHz at 2.409 GHz at slow, the same to 0.01 MHz in every window from 4 to 19 ns); their
+* readings are scaled back by it
+let fstep = 1/(1 - 0.00133)
 let nprobe = 0
 * --- 1. the largest band code that reaches 2.400 GHz at vtune = 1.0 V, stage 1 at code 8 ---
 alterparam c1 = 8
@@ -38,11 +49,11 @@ while lo < hi
   let mid = floor((lo + hi + 1)/2)
   alterparam band = $&mid
   reset
-  tran 5p 22n 15n 5p
+  tran 10p 15n 8n 10p
   let vi = v(xdut.ip) - v(xdut.in)
-  meas tran p1 when vi=0 rise=1 td=16n
-  meas tran p2 when vi=0 rise=13 td=16n
-  let fp = 12e-6/(p2 - p1)
+  meas tran p1 when vi=0 rise=1 td=9n
+  meas tran p2 when vi=0 rise=11 td=9n
+  let fp = 10e-6/(p2 - p1)*fstep
   set fs = "$&fp"
   destroy all
   let fp = $fs
@@ -72,11 +83,11 @@ while b gt bstop
   alterparam c1 = 8
   alterparam vt = 0.2
   reset
-  tran 5p 22n 15n 5p
+  tran 10p 15n 8n 10p
   let vi = v(xdut.ip) - v(xdut.in)
-  meas tran p1 when vi=0 rise=1 td=16n
-  meas tran p2 when vi=0 rise=13 td=16n
-  let fp = 12e-6/(p2 - p1)
+  meas tran p1 when vi=0 rise=1 td=9n
+  meas tran p2 when vi=0 rise=11 td=9n
+  let fp = 10e-6/(p2 - p1)*fstep
   set fs = "$&fp"
   destroy all
   let f02 = $fs
@@ -105,11 +116,11 @@ while b gt bstop
       * this code's frequency at code 8's vtune, and its range's ends moved by the same step
       alterparam vt = $&v8
       reset
-      tran 5p 22n 15n 5p
+      tran 10p 15n 8n 10p
       let vi = v(xdut.ip) - v(xdut.in)
-      meas tran p1 when vi=0 rise=1 td=16n
-      meas tran p2 when vi=0 rise=13 td=16n
-      let fp = 12e-6/(p2 - p1)
+      meas tran p1 when vi=0 rise=1 td=9n
+      meas tran p2 when vi=0 rise=11 td=9n
+      let fp = 10e-6/(p2 - p1)*fstep
       set fs = "$&fp"
       destroy all
       let fm = $fs
@@ -145,11 +156,11 @@ while b gt bstop
       let vm = vl + (target - fl)*(vh - vl)/(fh - fl)
       alterparam vt = $&vm
       reset
-      tran 5p 22n 15n 5p
+      tran 10p 15n 8n 10p
       let vi = v(xdut.ip) - v(xdut.in)
-      meas tran p1 when vi=0 rise=1 td=16n
-      meas tran p2 when vi=0 rise=13 td=16n
-      let fp = 12e-6/(p2 - p1)
+      meas tran p1 when vi=0 rise=1 td=9n
+      meas tran p2 when vi=0 rise=11 td=9n
+      let fp = 10e-6/(p2 - p1)*fstep
       set fs = "$&fp"
       destroy all
       let fm = $fs
@@ -191,23 +202,24 @@ while b gt bstop
       * the point: frequency and both swings in two windows
       alterparam vt = $&vm
       reset
-      tran 5p 45n 25n 5p
+      tran 5p 24n 13n 5p
       let vi = v(xdut.ip) - v(xdut.in)
       let vq = v(xdut.qp) - v(xdut.qn)
-      meas tran ti1 when vi=0 rise=1 td=26n
-      meas tran ti2 when vi=0 rise=16 td=26n
-      meas tran tj1 when vi=0 rise=1 td=38n
-      meas tran tj2 when vi=0 rise=16 td=38n
+      * 21 rising crossings of I from 14 ns: window 1 from the first to the eleventh, window 2 from
+      * the eleventh to the twenty-first
+      meas tran ti1 when vi=0 rise=1 td=14n
+      meas tran ti2 when vi=0 rise=11 td=14n
+      meas tran tj2 when vi=0 rise=21 td=14n
       meas tran ih1 max vi from=$&ti1 to=$&ti2
       meas tran il1 min vi from=$&ti1 to=$&ti2
       meas tran qh1 max vq from=$&ti1 to=$&ti2
       meas tran ql1 min vq from=$&ti1 to=$&ti2
-      meas tran ih2 max vi from=$&tj1 to=$&tj2
-      meas tran il2 min vi from=$&tj1 to=$&tj2
-      meas tran qh2 max vq from=$&tj1 to=$&tj2
-      meas tran ql2 min vq from=$&tj1 to=$&tj2
-      let fa = 15e-6/(ti2 - ti1)
-      let fb = 15e-6/(tj2 - tj1)
+      meas tran ih2 max vi from=$&ti2 to=$&tj2
+      meas tran il2 min vi from=$&ti2 to=$&tj2
+      meas tran qh2 max vq from=$&ti2 to=$&tj2
+      meas tran ql2 min vq from=$&ti2 to=$&tj2
+      let fa = 10e-6/(ti2 - ti1)
+      let fb = 10e-6/(tj2 - ti2)
       let si1 = (ih1 - il1)/2*1000
       let sq1 = (qh1 - ql1)/2*1000
       let si2 = (ih2 - il2)/2*1000

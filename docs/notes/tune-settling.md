@@ -31,3 +31,6 @@ corequad reads from 26 and 44 ns (was 40 and 58). The settled check of each benc
 
 The pin's own capacitor then keeps a few mV for about 200 ns (vt 0.2023 V at 45 ns at fast), which
 reads the frequency about 0.5 MHz off its final value at that point; the windows' agreement bounds it.
+
+**Later.** tune reads two back-to-back windows of 8 periods from 15 ns and runs 24 ns a point; vt's
+relaxation is one of the three things that set that time (docs/notes/tune-swing-run-time.md).
