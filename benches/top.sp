@@ -10,21 +10,28 @@
 * run as post, makes the figures).
 * Pins as in every other bench: vdd, band 3 and vtune 0.6 V through benches/pins.inc (the band pins'
 * source impedance moves the error: an ideal source there read 0.2 deg below quad, design review D5).
+* Time line (about 325 ns at a 20 ps step; was 470 ns at 10 ps: design review D7 and the note 'top took
+* 1126 s a corner', addendum): a kick near the settled swing, readings before from 24 and 38 ns, test_en
+* at 47.5 ns, 8 decisions of 30 ns (200 MHz bench clock, 25 ns from each trial's code to the
+* comparator's clock edge), readings from 14 and 28 ns after done.
 .param band=3 vt=0.6
 .include spice/welquad.spice
 .include benches/pins.inc
 .include benches/wq_ctrl_io.spice
 .include benches/inject.inc
 ven en 0 {vdd}
-* tester: 100 MHz clock (edges at 5 ns + 10 ns k); reset low from time 0 (the controller's outputs
-* are known from the start) to 20 ns; start at 66 ns, so that test_en rises at the edge of 95 ns,
-* after the readings before the search (50 to 73 ns; from 30 ns the slow corner had not settled). With SETTLE = 3 (wq_ctrl's default) each trial
-* code or inv change settles 30 ns before clk_cmp rises: the phase at the outputs is within 0.03 deg
-* of its final value 12 ns after a trim step (4 LSB, tt and cold) and the detector's filter (pole 25
-* to 40 MHz) is 5 time constants on (note top-run-time); a decision takes 40 ns, 8 decisions 320 ns
-vclk clk 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
-vrst rst_n 0 pwl(0 0 20n 0 20.1n {vdd})
-vstart start 0 pwl(0 0 66n 0 66.1n {vdd})
+* tester: 200 MHz clock (rising edges at 2.5 ns + 5 ns k); reset low from time 0 (the controller's
+* outputs are known from the start) to 10 ns; start at 36 ns, taken at the edges of 37.5 and 42.5 ns, so
+* that test_en rises at the edge of 47.5 ns, after the readings before the search (24 to 47 ns at most).
+* The bench's controller waits SETTLE = 5 cycles (benches/wq_ctrl_cosim.v): each trial code or inv
+* change is held 25 ns before clk_cmp rises. The phase at the outputs is within 0.03 deg of its final
+* value 12 to 14 ns after a 4-LSB trim step; the detector's output follows it through the filter, and at
+* cold 25 ns after the search's largest step (8 to 12) it reads the sign of a trial 0.4 LSB from the
+* flip with the margin of its ripple (the note 'top took 1126 s a corner', addendum). A decision takes
+* 30 ns, 8 decisions 240 ns
+vclk clk 0 pulse(0 {vdd} 2.5n 100p 100p 2.4n 5n)
+vrst rst_n 0 pwl(0 0 10n 0 10.1n {vdd})
+vstart start 0 pwl(0 0 36n 0 36.1n {vdd})
 vp13 p13 0 {vdd}
 vp12 p12 0 0
 vp11 p11 0 0
@@ -41,17 +48,24 @@ cl1 out_ip 0 150f
 cl2 out_in 0 150f
 cl3 out_qp 0 150f
 cl4 out_qn 0 150f
-* a small deterministic kick (100 uA for 0.1 ns, about 10 mV on the tank) starts the oscillator;
-* this bench does not measure start-up (the startup bench starts it from seeded noise)
-ikick xdut.ip xdut.in pulse(0 100u 0.1n 50p 50p 100p 1)
+* a deterministic kick into stage 1's tank alone (2.5 mA for 0.1 ns, about 0.5 V peak differential on
+* it, near its settled swing at cold) starts the oscillator without the 20 ns of growth from a 10 mV kick;
+* stage 2 starts from rest, so neither mode is favoured. This bench does not measure start-up (the
+* startup bench starts it from seeded noise)
+ikick xdut.ip xdut.in pulse(0 2.5m 0.1n 50p 50p 100p 1)
 .control
 save out_ip out_in out_qp out_qn done sat inv test_en clk_cmp cmp c13 c12 c11 c10 c23 c22 c21 c20 t13 t12 t11 t10
-* run until done (at most 1 us: the longest search, with the rail repeat, takes 82 clocks from 75 ns),
-* then 44 ns more with the found codes
+* run until done (at most 1 us: the longest search, with the rail repeat, takes 20 decisions, 600 ns from
+* 47.5 ns), then 38 ns more with the found codes
+* at a 20 ps step (about 20 points a cycle): the error reads within 0.035 deg of a 10 ps run at tt and
+* cold, the codes are the same, and the run takes 0.73 of the CPU time at cold and 0.91 at tt (where the
+* step control, not the limit, sets the step); the frequency reads 0.5% low (the trapezoidal rule's phase
+* error a step, which both outputs share), so f_mhz is no frequency figure of the macro (tune and swing
+* read it at 5 ps; same note)
 stop when v(done) > 0.6
-tran 10p 1u 0 10p
+tran 20p 1u 0 20p
 let tdone = time[length(time)-1]
-let tend = tdone + 44e-9
+let tend = tdone + 38e-9
 delete all
 stop when time > $&tend
 resume
@@ -59,13 +73,13 @@ let vi = v(out_ip) - v(out_in)
 let vq = v(out_qp) - v(out_qn)
 * the controller must still be idle at the end of the readings before the search
 meas tran tten when v(test_en)=0.6 rise=1
-* readings: windows from 50 and 64 ns (before), and from 20 and 34 ns after done (the found codes
+* readings: windows from 24 and 38 ns (before), and from 14 and 28 ns after done (the found codes
 * were applied at done); each as in the quad bench: Q's crossing after each of 20 crossings of I,
 * averaged, relative to I's (echo prints 6 digits: an absolute time keeps 10 ps at 1 us)
-let ta0 = tdone + 20e-9
-let tb0 = tdone + 34e-9
+let ta0 = tdone + 14e-9
+let tb0 = tdone + 28e-9
 let wn = 0
-foreach tw 50e-9 64e-9 $&ta0 $&tb0
+foreach tw 24e-9 38e-9 $&ta0 $&tb0
   let k = 1
   let acc = 0
   while k <= 20

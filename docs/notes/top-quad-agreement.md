@@ -41,3 +41,16 @@ between an ideal source and a kit cell): a radio's controller with stronger or w
 a long route, moves it. The bank gates of the two tanks could be fed each through its own RC or
 inverter inside the macro, so that the pin node no longer couples them; that is a change of the
 tank and the top, not made here.
+
+**After the top bench's time line was cut** (a larger kick, readings before from 24 and 38 ns, a 20 ps
+step; note 'top took 1126 s a corner', addendum). top: `signoff sim signoff/welquad.toml top --corner C
+--samples 0`; quad:
+`signoff sim signoff/welquad.toml quad --corner C --samples 0 --at c1=8 --at c2=7 --at dli=-0.026631`
+(the quad deck of commit c8178ea, 5 ps step); extracted core, 2026-12-23:
+
+| corner | top before (8, 7), old deck (10 ps, from 50 and 64 ns) | top before, new deck | quad at 8, 7 | new minus quad |
+|---|---|---|---|---|
+| tt | 1.819 deg (its cold run folder set to tt, plain ngspice) | 1.794 deg | 1.816 deg | -0.022 deg |
+| cold | 1.831 deg | 1.839 deg | 1.839 deg | +0.001 deg |
+
+Both pairs agree within 0.1 deg. Slow and fast quad runs at 8, 7 were not made.

@@ -23,3 +23,79 @@ after the readings before the search (30 to 53 ns); the run stops 44 ns after do
 2026-12-23). A search that repeats after a
 rail takes up to 82 clocks (about 0.9 us, about 10 minutes); the bench's time-out is 15 minutes.
 Slow and fast were not run.
+
+## Addendum: top took 941 s a corner on the extracted core
+
+**Seen.** In the last CI run (8 runs at once) top's longest corner took 941 s and its four runs 3608 s,
+against a target of 7 minutes a run; at cold here, among 12 to 17 other ngspice runs on the 8 cores,
+876 s (789 CPU-s). The deck simulated about 465 ns at a 10 ps step, every step at the 10 ps limit
+(101 points a ns).
+
+**Cause.** Three parts of the time line waited longer than the circuit needs: the readings before the
+search waited for start-up from a 10 mV kick (windows from 50 and 64 ns, test_en at 95 ns); each decision
+took 40 ns, of which the comparator's clock cycle was 10 ns and the settle 30 ns; the readings after done
+waited 20 and 34 ns. And the step: at cold the step control allows about 19 ps.
+
+**Measured** (copies of the signoff run folders run with plain ngspice, cold unless said, 2026-12-23 and 24):
+- *Start-up from a larger kick.* 2.5 mA for 0.1 ns into stage 1's tank alone (about 0.5 V peak differential
+  on it, its settled swing at cold) with the old time line: the error at the outputs in 20-cycle windows
+  read 1.836 deg from 24 ns, 1.831 from 34 ns, 1.828 to 1.832 from 40 to 82 ns; the swing 357.1 mV from 24 ns
+  and 354.5 from 60 ns (0.7%). The old deck with the 10 mV kick read 1.831 deg from 50 and 64 ns.
+- *After done.* The error at the outputs was within 0.005 deg of its final value in windows from 2.4 ns
+  after done on (the found code 11 was the search's last trial; test_en falling moved nothing readable).
+- *The detector's settle.* The preamplifier's output after the search's largest step (code 8 to 12, from
+  31 mV) read 9.0, 3.4, -0.3, -2.6, -2.2 and -3.9 mV 10, 14, 18, 22, 25 and 30 ns after the step, with a ripple
+  of about 1.5 mV at twice the LO; code 11 read +5.5 and -6.5 mV and code 12 -3.9 and +5.2 mV at 30 ns (Q
+  straight and inverted): about 10.6 mV an LSB. At 20 ns code 12 would have been decided on noise; at 25 ns
+  its sign is read with about 2 mV to spare, the ripple's size and 0.2 LSB.
+- *The step.* 60 ns from the kick at cold: 114.5 CPU-s at 10 ps (6090 points), 89.7 at 15 ps, 69.8 at
+  20 ps (3244 points); the error read 1.83 deg at 10 ps, 1.81 to 1.83 at 15 ps and 1.83 to 1.85 at 20 ps
+  (windows every 2 ns from 24 to 50 ns), the frequency 2394.1, 2388.6 and 2382.5 MHz. At tt a 20 ps run
+  takes a median step of 12.9 ps (the step control), at cold 18.7 ps.
+
+**Change.** The kick is 2.5 mA (stage 1's tank alone, so neither mode is favoured); readings before from
+24 and 38 ns; a 200 MHz bench clock with start at 36 ns, so that test_en rises at the edge of 47.5 ns; the
+bench's controller waits SETTLE = 5 cycles (set in the cosimulation wrapper; wq_ctrl's default is
+unchanged): 25 ns from a trial's code to the comparator's clock edge, 30 ns a decision, 240 ns for 8;
+readings after done from 14 and 28 ns, the run ending 38 ns after done; a 20 ps step. About 325 ns in
+all. The settled checks (0.05 deg, 2%) and every limit are as before.
+
+**Runs** (`signoff sim signoff/welquad.toml top --corner C --samples 0`, unless said; times under the
+load above, so CPU seconds compare better than wall; 2026-12-23 and 24):
+
+| corner | deck | err before (8, 7) | err after | codes | search | wall / CPU | time points |
+|---|---|---|---|---|---|---|---|
+| cold | commit c8178ea (old) | 1.831 deg | 0.534 deg | 11, 7 | 319.9 ns | 876 / 789 s | 46 543 |
+| tt | commit c8178ea (old); its cold run folder set to tt, plain ngspice | 1.819 deg | 0.397 deg | 11, 7 | 319.9 ns | 978 / 930 s | 46 552 |
+| slow | commit c8178ea (old); its cold run folder set to slow, plain ngspice | 1.689 deg | 0.463 deg | 11, 7 | 319.9 ns | 817 / 812 s | 46 543 |
+| fast | commit c8178ea (old); its cold run folder set to fast, plain ngspice | 1.812 deg | 0.254 deg | 11, 7 | 319.9 ns | 845 / 839 s | 46 582 |
+| cold | this commit's time line at a 10 ps step | 1.828 deg | 0.506 deg | 11, 7 | 239.9 ns | 569 / 559 s | 33 428 |
+| tt | this commit's time line at a 10 ps step | 1.826 deg | 0.412 deg | 11, 7 | 239.9 ns | 732 / 691 s | 33 436 |
+| cold | this commit's deck (20 ps) | 1.839 deg | 0.538 deg | 11, 7 | 239.9 ns | 410 / 408 s | 18 033 |
+| tt | this commit's deck (20 ps) | 1.794 deg | 0.417 deg | 11, 7 | 239.9 ns | 633 / 630 s | 25 491 |
+| slow | this commit's deck (20 ps) | 1.708 deg | 0.472 deg | 11, 7 | 239.9 ns | 646 / 604 s | 23 777 |
+| fast | this commit's deck (20 ps) | 1.789 deg | 0.238 deg | 11, 7 | 239.9 ns | 685 / 683 s | 27 967 |
+
+Every reading settled (the largest move between windows 0.028 deg, tt before at 20 ps). At cold the
+decisions at 25 ns were those of the old deck at 30 ns (code 12 read -2.2 and +2.8 mV at the comparator's
+edge). At cold the figure after read 0.534 deg with the old deck, 0.506 with the new time line at 10 ps
+and 0.538 at 20 ps, at the same codes: the old deck's second window computed from its written wave
+outside ngspice (crossings interpolated linearly) reads 0.511 deg, so 0.02 deg of the old figure is the
+deck's own measure (cause not found), and the 20 ps step reads about 0.03 deg above 10 ps.
+
+**CI.** Against the old deck the CPU time is 0.52 at cold (0.48 for the same deck run as a copy of the
+folder under the old run's load), 0.68 at tt, 0.74 at slow and 0.81 at fast; the time points 0.39, 0.55, 0.51 and 0.60 (a
+point costs more CPU at the larger step). At tt, slow and fast the 20 ps limit is not what sets the
+step (median 12.9, 13.9 and 11.8 ps; cold 18.7 ps), and fast is the longest run here (683 CPU-s).
+Scaled from the last CI run (four corners, 3608 s, the longest 941 s), the longest run would take
+about 11 to 13 minutes (fast): the 7-minute target is not reached. What sets the step at tt and fast was not
+found: at fast `.option trtol=25` (the truncation-error tolerance, default 7) and `.option itl4=40`
+(default 10) each took the same 5064 points over the first 60 ns as the deck, and with the bench clock
+stopped 4929 (copies of the fast run folder, 128 to 143 CPU-s). Not run: a whole CI run.
+
+**Open.** The cosimulation wrapper is shared with the controller's cosimulation case (the deck that
+shows the bridges and the bit order with a stand-in comparator at 25 MHz): with SETTLE = 5 its
+hand-worked start-to-done counts (34, 66, 74, 38 cycles) become 50, 98, 110 and 56, and its two rail
+cases no longer end within their 3.6 us of start; that case is not part of the sign-off and was not
+changed. A 120 MHz bench clock with wq_ctrl's own SETTLE = 3 gives the same 25 ns settle with the
+wrapper unchanged, at 27 ns more a run.
