@@ -10,9 +10,9 @@
 * run as post, makes the figures).
 * Pins as in every other bench: vdd, band 3 and vtune 0.6 V through benches/pins.inc (the band pins'
 * source impedance moves the error: an ideal source there read 0.2 deg below quad, design review D5).
-* Time line (about 325 ns at a 20 ps step; was 470 ns at 10 ps: design review D7 and the note 'top took
+* Time line (about 360 ns at a 10 ps step; was 470 ns: design review D7 and the note 'top took
 * 1126 s a corner', addendum): a kick near the settled swing, readings before from 24 and 38 ns, test_en
-* at 47.5 ns, 8 decisions of 30 ns (200 MHz bench clock, 25 ns from each trial's code to the
+* at 52.5 ns, 8 decisions of 33.3 ns (120 MHz bench clock, 25 ns from each trial's code to the
 * comparator's clock edge), readings from 14 and 28 ns after done.
 .param band=3 vt=0.6
 .include spice/welquad.spice
@@ -20,18 +20,18 @@
 .include benches/wq_ctrl_io.spice
 .include benches/inject.inc
 ven en 0 {vdd}
-* tester: 200 MHz clock (rising edges at 2.5 ns + 5 ns k); reset low from time 0 (the controller's
-* outputs are known from the start) to 10 ns; start at 36 ns, taken at the edges of 37.5 and 42.5 ns, so
-* that test_en rises at the edge of 47.5 ns, after the readings before the search (24 to 47 ns at most).
-* The bench's controller waits SETTLE = 5 cycles (benches/wq_ctrl_cosim.v): each trial code or inv
-* change is held 25 ns before clk_cmp rises. The phase at the outputs is within 0.03 deg of its final
+* tester: 120 MHz clock (rising edges at 2.5 ns + 8.333 ns k); reset low from time 0 (the controller's
+* outputs are known from the start) to 10 ns; start at 30 ns, taken at the edges of 35.8 and 44.2 ns, so
+* that test_en rises at the edge of 52.5 ns, after the readings before the search (24 to 47 ns at most).
+* With SETTLE = 3 (wq_ctrl's default) each trial code or inv change is held 3 cycles, 25 ns, before
+* clk_cmp rises. The phase at the outputs is within 0.03 deg of its final
 * value 12 to 14 ns after a 4-LSB trim step; the detector's output follows it through the filter, and at
 * cold 25 ns after the search's largest step (8 to 12) it reads the sign of a trial 0.4 LSB from the
 * flip with the margin of its ripple (the note 'top took 1126 s a corner', addendum). A decision takes
-* 30 ns, 8 decisions 240 ns
-vclk clk 0 pulse(0 {vdd} 2.5n 100p 100p 2.4n 5n)
+* 4 cycles, 33.3 ns, 8 decisions 267 ns
+vclk clk 0 pulse(0 {vdd} 2.5n 100p 100p 4.0667n 8.3333n)
 vrst rst_n 0 pwl(0 0 10n 0 10.1n {vdd})
-vstart start 0 pwl(0 0 36n 0 36.1n {vdd})
+vstart start 0 pwl(0 0 30n 0 30.1n {vdd})
 vp13 p13 0 {vdd}
 vp12 p12 0 0
 vp11 p11 0 0
@@ -55,15 +55,13 @@ cl4 out_qn 0 150f
 ikick xdut.ip xdut.in pulse(0 2.5m 0.1n 50p 50p 100p 1)
 .control
 save out_ip out_in out_qp out_qn done sat inv test_en clk_cmp cmp c13 c12 c11 c10 c23 c22 c21 c20 t13 t12 t11 t10
-* run until done (at most 1 us: the longest search, with the rail repeat, takes 20 decisions, 600 ns from
-* 47.5 ns), then 38 ns more with the found codes
-* at a 20 ps step (about 20 points a cycle): the error reads within 0.035 deg of a 10 ps run at tt and
-* cold, the codes are the same, and the run takes 0.73 of the CPU time at cold and 0.91 at tt (where the
-* step control, not the limit, sets the step); the frequency reads 0.5% low (the trapezoidal rule's phase
-* error a step, which both outputs share), so f_mhz is no frequency figure of the macro (tune and swing
-* read it at 5 ps; same note)
+* run until done (at most 1 us: the longest search, with the rail repeat, takes 20 decisions, 667 ns from
+* 52.5 ns), then 38 ns more with the found codes
+* at a 10 ps step: at 20 ps the outputs' crossings carry step noise, and at fast the readings before the
+* search moved 0.071 deg between windows (1.806 then 1.877 deg; the settled check allows 0.05; note 'top
+* took 1126 s a corner', addendum), as the quad bench's outputs did at 10 ps (docs/notes/sim-step-phase.md)
 stop when v(done) > 0.6
-tran 20p 1u 0 20p
+tran 10p 1u 0 10p
 let tdone = time[length(time)-1]
 let tend = tdone + 38e-9
 delete all

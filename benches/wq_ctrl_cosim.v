@@ -19,15 +19,7 @@ module wq_ctrl_cosim (
   output wire [20:0] out_v
 );
 
-  // SETTLE = 5 for the top bench's 200 MHz clock: each trial's code (or inv) is held 25 ns before the
-  // comparator's clock edge, as a tester sets its wait in time, to what the detector needs. At cold
-  // (the corner measured), 25 ns after the search's largest step (code 8 to 12, 35 mV at the
-  // preamplifier's output) the detector reads within about 2 mV of its value at 30 ns: about its own
-  // ripple at the comparator (1.5 mV) and 0.2 LSB (note 'top took 1126 s a corner', addendum). A
-  // decision takes SETTLE + 1 cycles, 30 ns. wq_ctrl's default (3 cycles, 120 ns at the production
-  // tester's 25 MHz) is unchanged. The controller's cosimulation case uses this wrapper too: its
-  // hand-worked cycle counts assume 3.
-  wq_ctrl #(.SETTLE(5)) u_ctrl (
+  wq_ctrl u_ctrl (
     .clk       (in_v[11]),
     .rst_n     (in_v[10]),
     .start     (in_v[9]),

@@ -53,4 +53,7 @@ step; note 'top took 1126 s a corner', addendum). top: `signoff sim signoff/welq
 | tt | 1.819 deg (its cold run folder set to tt, plain ngspice) | 1.794 deg | 1.816 deg | -0.022 deg |
 | cold | 1.831 deg | 1.839 deg | 1.839 deg | +0.001 deg |
 
-Both pairs agree within 0.1 deg. Slow and fast quad runs at 8, 7 were not made.
+Both pairs agree within 0.1 deg. With the bench clock at 120 MHz (wq_ctrl's own SETTLE = 3, start at
+30 ns; the same readings before), top before read 1.817 deg at tt and 1.850 at cold (`signoff sim
+signoff/welquad.toml top --samples 0 -j 4`, 2026-12-24): +0.001 and +0.011 deg from quad. Slow and fast
+quad runs at 8, 7 were not made.

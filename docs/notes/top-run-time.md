@@ -93,9 +93,23 @@ found: at fast `.option trtol=25` (the truncation-error tolerance, default 7) an
 (default 10) each took the same 5064 points over the first 60 ns as the deck, and with the bench clock
 stopped 4929 (copies of the fast run folder, 128 to 143 CPU-s). Not run: a whole CI run.
 
-**Open.** The cosimulation wrapper is shared with the controller's cosimulation case (the deck that
-shows the bridges and the bit order with a stand-in comparator at 25 MHz): with SETTLE = 5 its
-hand-worked start-to-done counts (34, 66, 74, 38 cycles) become 50, 98, 110 and 56, and its two rail
-cases no longer end within their 3.6 us of start; that case is not part of the sign-off and was not
-changed. A 120 MHz bench clock with wq_ctrl's own SETTLE = 3 gives the same 25 ns settle with the
-wrapper unchanged, at 27 ns more a run.
+**The clock, once more.** The 200 MHz clock needed SETTLE = 5 set in the cosimulation wrapper, which the
+controller's cosimulation case (the deck that shows the bridges and the bit order with a stand-in
+comparator) shares: its hand-worked start-to-done counts assume wq_ctrl's default SETTLE = 3. The bench
+clock is now 120 MHz with that default, the same 25 ns from a trial's code to the comparator's edge, 33.3
+ns a decision and 267 ns for 8; start at 30 ns, so that test_en rises at the edge of 52.5 ns; the wrapper
+is as before. Runs (`signoff sim signoff/welquad.toml top --samples 0 -j 4`, four corners at once beside
+other work, 2026-12-24; wall times):
+
+| corner | err before (8, 7) | err after | codes | search | moved before / after | wall |
+|---|---|---|---|---|---|---|
+| cold | 1.850 deg | 0.536 deg | 11, 7 | 266.6 ns | 0.012 / 0.009 deg | 7.6 min |
+| tt | 1.817 deg | 0.413 deg | 11, 7 | 266.6 ns | -0.009 / -0.018 deg | 12.1 min |
+| slow | 1.707 deg | 0.471 deg | 11, 7 | 266.6 ns | -0.020 / 0.005 deg | 12.0 min |
+| fast | before the search not settled: 1.806 then 1.877 deg (the check allows 0.05) | | 11, 7 | 266.6 ns | | 17 min |
+
+At fast the outputs' crossings at the 20 ps step moved 0.071 deg between the two windows before the
+search (the 200 MHz run above had read them within 0.05 there): step noise, as the quad bench's outputs
+showed at 10 ps (docs/notes/sim-step-phase.md). The step is back to 10 ps, which the old deck ran at every
+corner and the new time line at tt and cold (table above: 1.826 and 1.828 deg before, settled); about
+360 ns a run. The 7-minute target is not reached (pending `ci_budget`).
