@@ -89,7 +89,7 @@ capacitance of the four tank nets and the quadrature error their difference impl
 ![The top bench at tt: stage 1's trim code, inv and done over the search, and the I and Q outputs before and after it](docs/plots/top_tt.png)
 
 The top bench at tt (benches/plot_top.py, from the run of the first circuit at commit c87ba0f; the
-bench has since moved to a 100 MHz clock and two settled windows, see docs/notes/top-run-time.md).
+bench has since moved to a 120 MHz bench clock, a larger kick and two settled windows before and after the search, see docs/notes/top-run-time.md).
 
 ## Commands
 
