@@ -112,4 +112,6 @@ At fast the outputs' crossings at the 20 ps step moved 0.071 deg between the two
 search (the 200 MHz run above had read them within 0.05 there): step noise, as the quad bench's outputs
 showed at 10 ps (docs/notes/sim-step-phase.md). The step is back to 10 ps, which the old deck ran at every
 corner and the new time line at tt and cold (table above: 1.826 and 1.828 deg before, settled); about
-360 ns a run. The 7-minute target is not reached (pending `ci_budget`).
+360 ns a run. At 10 ps, fast: before 1.823 deg (moved 0.030 between windows), after 0.254 deg, codes 11
+and 7, search 266.6 ns, 17.6 minutes beside a whole `.ci/run` (`signoff sim signoff/welquad.toml top
+--corner fast --samples 0 -j 1`, 2026-12-24). The 7-minute target is not reached (pending `ci_budget`).
