@@ -34,7 +34,7 @@ layout-plot: layout
 
 # the README's test command: own tests, the drawn core's tank-net capacitances, then the sign-off of
 # each configuration in signoff/, whole; pytest (two detsign runs of its own) runs beside the sign-off
-# rather than before it, so that its 9 minutes do not add to the sign-off's
+# rather than before it, so that its 5 minutes (319 s in the last clean-clone run) do not add to the sign-off's
 test: build logic caps
 	$(MAKE) --no-print-directory -j2 pytest signoff
 

@@ -40,40 +40,44 @@ the model's rows, the controller's model bench and its flow are among them.
 ### welquad (every row on the extracted core)
 
 <!-- results welquad: written by benches/readme_table.py from spec/table.md; do not edit -->
-From `.ci/run` on a clean clone at commit d98285e, 2026-12-23, before the core was redrawn in wider fingers and the buffers changed (every row on the extracted core wq_core as then drawn; the other blocks schematic; the Status column is signoff's own wording). Verdict SIGNOFF FAIL: tune and tune_sequence refused at tt, fast and cold (not settled), swing stopped by its time-out, function_corners refused at slow (not settled), stress unread, quad_error missed at cold. Since then (single benches with signoff sim, and the clean-clone run of commit 075b4e7 that did not finish, 2026-12-23): tune met at tt, slow, fast and cold (at least 28.8 MHz to spare at either band end, no point with Q leading, every point settled); quad_error met under mismatch: at a 5 ps step in the clean-clone run every sample at tt, slow and fast settled and met (worst 1.57 deg, fast sample 8), cold 0.17 and 1.23 deg in the two samples run before it stopped, and 1.45 deg worst over cold's ten at a 10 ps step; swing 653 mV at slow over five of its six points; startup 46.9 ns at cold; bias_startup 1 case at fast (pending); stress read 1.58 V at fast and 85 C, missed (pending); power 15.72 mW at tt; top at cold 0.534 deg after the search. The whole run at the new commit did not finish here (pending ci_budget)..
+From `.ci/run` on a clean clone with an empty HOME at commit 4108383, 2026-12-24 (make test 4020 s, exit 0; SIGNOFF OPEN: every failure on the pending list; every row on the extracted core wq_core, the other blocks schematic; the Status column is signoff's own wording).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| 2.400 GHz inside some band code's tuning range (vtune 0.2 to 1.0 V, middle trim), margin | at least 0 |  | MHz |  |  |  | not measured |
-| 2.4835 GHz inside some band code's tuning range (vtune 0.2 to 1.0 V, middle trim), margin | at least 0 |  | MHz |  |  |  | not measured |
-| Tank swing, peak differential, each stage | at least 600 |  | mV |  |  |  | not measured |
-| Enable to 90% of final amplitude | at most 150 | 52.755 | ns | cold | 27.048 | 52.755 | met on the schematic |
+| 2.400 GHz inside some band code's tuning range (vtune 0.2 to 1.0 V, middle trim), margin | at least 0 | 28.81 | MHz | fast | 28.81 | 39.43 | met on the schematic |
+| 2.4835 GHz inside some band code's tuning range (vtune 0.2 to 1.0 V, middle trim), margin | at least 0 | 23.94 | MHz | fast | 23.94 | 56.24 | met on the schematic |
+| Tank swing, peak differential, each stage | at least 600 | 654.17 | mV | slow | 654.17 | 654.17 | met on the schematic |
+| Enable to 90% of final amplitude | at most 150 | 46.858 | ns | cold | 24.85 | 46.858 | met on the schematic |
 | Supply-ramp and enable cases after which the bias reference is not within 10% of its final current 1 us later | at most 0 | 0 | cases | tt | 0 | 0 | met on the schematic |
-| Quadrature error before trim (middle trim codes), under fixed-seed mismatch, every corner | at most 3 | 3.7467 | deg | cold sample 1 | 0.062422 | 3.7467 | missed on the schematic |
+| Quadrature error before trim (middle trim codes), under fixed-seed mismatch, every corner | at most 3 | 2.4779 | deg | cold sample 8 | 0.012942 | 2.4779 | met on the schematic |
 | Worst quadrature error left by the controller's search over injected tank mismatch of -5 to +5 deg (model, detector gain and offset from block simulation) | at most 1 |  | deg |  |  |  | not measured |
 | The same, with detector gain and offset from fixed-seed mismatch samples, at typical and cold | at most 1 |  | deg |  |  |  | not measured |
 | Model against transistors, quadrature error, worst point | at most 0.5 |  | deg |  |  |  | not measured |
 | Wrong sign decisions on +1 and -1 deg of error, midpoint of the two Q polarities (schematic) | at most 0 | 0 | decisions | tt | 0 | 0 | met on the schematic |
 | The same, under fixed-seed mismatch, at typical and cold (schematic) | at most 0 | 0 | decisions | tt sample 1 | 0 | 0 | met on the schematic |
-| Supply draw, enabled, every block on (test mode running) | at most 18 | 14.604 | mW | tt | 14.604 | 14.604 | met on the schematic |
-| Supply current, disabled, at 85 C | at most 2 | 0.9632 | uA | fast temp=85 | 0.032202 | 0.9632 | met on the schematic |
-| Phase noise at 1 MHz offset, estimated from tank Q and device noise from .noise | at most -110 | -108.42 | dBc/Hz | cold | -110.06 | -108.42 | missed on the schematic (stretch) |
-| Whole circuit with its controller: quadrature error after the trim search | at most 1 | 0.52904 | deg | tt | 0.52904 | 0.52904 | met on the schematic |
-| Whole circuit with its controller: quadrature error after the trim search, every corner | at most 1 |  | deg |  |  |  | not measured |
+| Supply draw, enabled, every block on (test mode running) | at most 18 | 16.213 | mW | tt | 16.213 | 16.213 | met on the schematic |
+| Supply current, disabled, at 85 C | at most 2 | 1.2431 | uA | fast temp=85 | 0.036424 | 1.2431 | met on the schematic |
+| Phase noise at 1 MHz offset, estimated from tank Q and device noise from .noise | at most -110 | -108.42 | dBc/Hz | cold | -109.79 | -108.42 | missed on the schematic (stretch) |
+| Whole circuit with its controller: quadrature error after the trim search | at most 1 | 0.41982 | deg | tt | 0.41982 | 0.41982 | met on the schematic |
+| Whole circuit with its controller: quadrature error after the trim search, every corner | at most 1 | 0.51003 | deg | cold | 0.2542 | 0.51003 | met on the schematic |
 | Controller's self-checking bench around the model | at most 0 |  | failures |  |  |  | not measured |
 | Controller outputs unknown after reset, in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | Controller, routed: worst setup slack over the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Controller, routed: worst hold slack over the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Controller, routed: detailed-routing DRC and antenna violations | at most 0 |  | violations |  |  |  | not measured |
-| Largest voltage across any two terminals of a core or buffer device over a cycle | at most 1.5 |  | V |  |  |  | not measured |
-| Tune points (band code, vtune) at which Q leads I | at most 0 |  | points |  |  |  | not measured |
+| Largest voltage across any two terminals of a core or buffer device over a cycle | at most 1.5 | 1.5834 | V | fast temp=85 | 1.0689 | 1.5834 | missed on the schematic |
+| Tune points (band code, vtune) at which Q leads I | at most 0 | 0 | points | tt | 0 | 0 | met on the schematic |
 | Start-up seeds after which Q leads I | at most 0 | 0 | seeds | tt | 0 | 0 | met on the schematic |
 <!-- end of results welquad -->
 
 ### wq_core (the drawn core alone)
 
 <!-- results wq_core: written by benches/readme_table.py from spec/table.md; do not edit -->
-Not run whole yet. On the redrawn core (commit d3376ba, 2026-12-23): `signoff run signoff/wq_core.toml --only drc,lvs` passes (DRC 0, LVS match); corequad at cold without mismatch reads 0.116 deg at the tanks (`signoff sim signoff/wq_core.toml corequad --corner cold --samples 0`, commit e1699cb); the row over its samples at every corner has not run on the redrawn core.
+From `.ci/run` on a clean clone with an empty HOME at commit 4108383, 2026-12-24 (SIGNOFF PASS wq_core: drc 0, lvs match, the planted layout fault fails lvs; corequad includes the schematic tanks, coils, buffers and bias around the drawn core, whose devices are in no layout).
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Quadrature error of the drawn core at the tanks before trim (middle trim codes), every corner and under fixed-seed mismatch | at most 3 | 0.62458 | deg | cold sample 4 | 0.0033036 | 0.62458 | met |
 <!-- end of results wq_core -->
 
 ![The drawn core wq_core: stage 1 left, stage 2 its mirror image, the tank pins and the shielded coupling bus on top metal](docs/plots/wq_core_layout.png)
