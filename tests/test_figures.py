@@ -188,9 +188,11 @@ def test_startup_short_record_fails():
         figures.startup(startup_log((20, 21, 22, 23)))
 
 
-def quad_win(w, lag, per=400e-12, oi=450.0, oq=440.0, ncyc=20, tag="quad", extra=""):
+def quad_win(w, lag, per=400e-12, oi=450.0, oq=440.0, ncyc=20, tag="quad", extra="", swing="out"):
+    """One window record as the quad, top and corequad decks print it (corequad: tag and swing 'tank')."""
     dt = lag / 360 * per
-    return f"{tag} {extra}win {w} dq {dt} span {ncyc * per} ncyc {ncyc} out_i_mv {oi} out_q_mv {oq}"
+    return (f"{tag} {extra}win {w} dq {dt} span {ncyc * per} ncyc {ncyc} "
+            f"{swing}_i_mv {oi} {swing}_q_mv {oq}")
 
 
 def test_quad_known_error_and_sign():
@@ -240,9 +242,8 @@ def test_quad_old_window_offset():
     assert f["old_window_off_deg"] == pytest.approx(0.4, abs=1e-9)
 
 
-def corequad_win(w, lag, per=400e-12, ti=680.0, tq=670.0):
-    dt = lag / 360 * per
-    return f"corequad win {w} dq {dt} span {20 * per} ncyc 20 tank_i_mv {ti} tank_q_mv {tq}"
+def corequad_win(w, lag, ti=680.0, tq=670.0):
+    return quad_win(w, lag, oi=ti, oq=tq, tag="corequad", swing="tank")
 
 
 def test_corequad_known_error_and_sign():
