@@ -58,19 +58,22 @@ let vq = v(qp) - v(qn)
 * cold, docs/notes/corequad-reading.md); in each, Q's rising crossing after each of 20 rising crossings
 * of I, averaged (one crossing pair at the 10 ps step scatters by about 0.06 deg: note corequad-reading),
 * the span of the 20 periods (times relative to I's: echo prints 6 digits) and each tank's peak
-* differential swing
+* differential swing. Every count starts at the second rising crossing after the window's start: ngspice's
+* meas ... when ... td= extrapolates a crossing between the first two points after td from the two after
+* it (docs/notes/meas-first-crossing.md)
 let w = 1
 foreach tw 24n 34n
   let k = 1
   let acc = 0
   while k <= 20
-    meas tran ta when vi=0 rise=$&k td=$tw
+    let kk = k + 1
+    meas tran ta when vi=0 rise=$&kk td=$tw
     meas tran tb when vq=0 rise=1 td=$&ta
     let acc = acc + tb - ta
     let k = k + 1
   end
-  meas tran t1 when vi=0 rise=1 td=$tw
-  meas tran t2 when vi=0 rise=21 td=$tw
+  meas tran t1 when vi=0 rise=2 td=$tw
+  meas tran t2 when vi=0 rise=22 td=$tw
   meas tran ih max vi from=$&t1 to=$&t2
   meas tran il min vi from=$&t1 to=$&t2
   meas tran qh max vq from=$&t1 to=$&t2

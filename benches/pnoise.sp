@@ -24,8 +24,9 @@ tran 5p 30n 20n 5p
 let vi = v(xdut.ip) - v(xdut.in)
 meas tran a1 max vi from=20n to=30n
 meas tran a2 min vi from=20n to=30n
-meas tran ti1 when vi=0 rise=1 td=20n
-meas tran ti2 when vi=0 rise=21 td=20n
+* 20 periods from the second rising crossing after 20 ns (docs/notes/meas-first-crossing.md)
+meas tran ti1 when vi=0 rise=2 td=20n
+meas tran ti2 when vi=0 rise=22 td=20n
 * keep the transient's figures in the constant plot: the noise analysis opens plots of its own
 setplot const
 let amp = (tran1.a1 - tran1.a2)/2

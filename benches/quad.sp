@@ -1,6 +1,7 @@
 * quad — quadrature error before trim: whole oscillator and buffers, stage 1 at code 8 and stage 2 at 8
 * (the middle codes; --at c1=.. --at c2=.. sets others), band 3, vtune 0.6 V; phase of Q against I at
-* the macro outputs, and their swing, in two windows of 12 cycles after the start-up (40 and 48 ns).
+* the macro outputs, and their swing, in two back-to-back windows of 20 cycles after the start-up (from
+* 38 and 47 ns).
 * Row quad_error (with fixed-seed mismatch): |lag - 90 deg| of the later window (benches/figures.py),
 * which fails a record whose windows differ by more than 0.05 deg or 2% of swing (not settled, design
 * review D2); a run with Q leading I reads about 180 deg and fails (design review R3). Also the
@@ -17,19 +18,22 @@ vck ck 0 0
 ikick xdut.ip xdut.in pulse(0 100u 0.1n 50p 50p 100p 1)
 .control
 save out_ip out_in out_qp out_qn xdut.ip xdut.in xdut.qp xdut.qn
-* 5 ps step: at 10 ps the outputs' crossings (sharper than the tanks') read up to 0.08 deg apart between
-* the two windows in a settled run (fast, sample 3), over the settled check's 0.05 (docs/notes/sim-step-phase.md)
-tran 5p 54n 14n 5p
+* 10 ps step: the later window reads within 0.004 deg of a 5 ps run (8 samples at the four corners), the
+* swing within 0.3% (docs/notes/meas-first-crossing.md)
+tran 10p 57n 14n 10p
 let vi = v(out_ip) - v(out_in)
 let vq = v(out_qp) - v(out_qn)
 let ti = v(xdut.ip) - v(xdut.in)
 let tq = v(xdut.qp) - v(xdut.qn)
-* each window: Q's rising crossing after each of 12 rising crossings of I, averaged (times relative
-* to I's: echo prints 6 digits), the span of the 12 periods, and each output's peak differential swing
+* each window: Q's rising crossing after each of 20 rising crossings of I, averaged (times relative
+* to I's: echo prints 6 digits), the span of the 20 periods, and each output's peak differential swing.
+* Every count starts at the second rising crossing after a window's start: ngspice's meas ... when ...
+* td= extrapolates a crossing that lies between the first two points after td from the two after it
+* (1.8 ps off at 10 ps, 0.06 deg on a window; docs/notes/meas-first-crossing.md)
 * the window read before the settled check (two crossings from 15 ns, 35 periods apart), printed to
 * show how far it lay from the settled reading; no row reads it
-meas tran ti1 when vi=0 rise=1 td=15n
-meas tran ti2 when vi=0 rise=36 td=15n
+meas tran ti1 when vi=0 rise=2 td=15n
+meas tran ti2 when vi=0 rise=37 td=15n
 meas tran tq1 when vq=0 rise=1 td=$&ti1
 meas tran tq2 when vq=0 rise=1 td=$&ti2
 let dq1 = tq1 - ti1
@@ -40,11 +44,13 @@ echo "quadold dq1 $&dq1 span $&spn dq2 $&dq2 ncyc 35"
 * tanks before the buffers (record quadtank): quad's dq less quadtank's splits the error into the tanks' part
 * and the buffers' part
 let w = 1
-* windows of 12 cycles from 40 and 48 ns: the tanks settle by about 22 ns, but the outputs' phase follows
+* windows of 20 cycles from 38 and 47 ns: the tanks settle by about 22 ns, but the outputs' phase follows
 * the buffers' offset loop (their gate bias fed back from the outputs) with about 10 ns: at cold, sample 8
 * read 92.356 deg at 26 ns, 92.427 at 34, 92.460 at 42, 92.481 at 50 and 92.485 at 54 (8-cycle averages,
-* docs/notes/corequad-reading.md), so windows from 26 and 36 ns failed the settled check there
-foreach tw 40n 48n
+* docs/notes/corequad-reading.md), so windows from 26 and 36 ns failed the settled check there. 20 cycles
+* rather than 12: at 10 ps each crossing's step error repeats with the beat of period and step (+-0.07 deg
+* over three crossings at fast, sample 7), which 20 average out
+foreach tw 38n 47n
   let s = 0
   while s < 2
     if s = 0
@@ -62,23 +68,24 @@ foreach tw 40n 48n
     end
     let k = 1
     let acc = 0
-    while k <= 12
-      meas tran ta when a=0 rise=$&k td=$tw
+    while k <= 20
+      let kk = k + 1
+      meas tran ta when a=0 rise=$&kk td=$tw
       meas tran tb when b=0 rise=1 td=$&ta
       let acc = acc + tb - ta
       let k = k + 1
     end
-    meas tran t1 when a=0 rise=1 td=$tw
-    meas tran t2 when a=0 rise=13 td=$tw
+    meas tran t1 when a=0 rise=2 td=$tw
+    meas tran t2 when a=0 rise=22 td=$tw
     meas tran ih max a from=$&t1 to=$&t2
     meas tran il min a from=$&t1 to=$&t2
     meas tran qh max b from=$&t1 to=$&t2
     meas tran ql min b from=$&t1 to=$&t2
-    let dq = acc/12
+    let dq = acc/20
     let spn = t2 - t1
     let oi = (ih - il)/2*1000
     let oq = (qh - ql)/2*1000
-    echo "$rec win $&w dq $&dq span $&spn ncyc 12 $li $&oi $lq $&oq"
+    echo "$rec win $&w dq $&dq span $&spn ncyc 20 $li $&oi $lq $&oq"
     let s = s + 1
   end
   let w = w + 1

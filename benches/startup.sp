@@ -52,8 +52,10 @@ foreach seed 1 2 3 4 5
   let a90 = 0.9*a2
   meas tran t90 when vi=$&a90 rise=1
   let t = (t90 - ten)*1e9
-  meas tran ti1 when vi=0 rise=1 td=80n
-  meas tran ti2 when vi=0 rise=21 td=80n
+  * the mode check's 20 periods from the second rising crossing after 80 ns (ngspice's meas extrapolates
+  * one between the first two points after td from the two after it: docs/notes/meas-first-crossing.md)
+  meas tran ti1 when vi=0 rise=2 td=80n
+  meas tran ti2 when vi=0 rise=22 td=80n
   meas tran tq1 when vq=0 rise=1 td=$&ti1
   let per = (ti2 - ti1)/20
   let lag = (tq1 - ti1)/per*360

@@ -8,12 +8,15 @@
 *    reaches 2.400 GHz with less bank C and more varactor C), while its vtune = 0.2 V lies below.
 * 2. For each band code and trim code: vtune for 2.400 GHz by false position with the Illinois step
 *    (the frequency is flat near vtune = 1.0 V) on short runs at a 10 ps step (frequency of 10 periods
-*    from 9 ns, scaled back by the 0.133% that the 10 ps step reads low), to within 2 MHz of 2402 MHz
+*    from the second rising crossing after 9 ns, scaled back by the 0.133% that the 10 ps step reads
+*    low), to within 2 MHz of 2402 MHz
 *    (the short run reads about 1 MHz above the point's own window at slow).
 *    Codes 0 and 15 start from code 8's vtune; their range's ends are code 8's moved by the frequency
 *    step the code gives there. A code whose range does not reach 2.400 GHz is printed with reach 0.
 * 3. At each point, one run to 24 ns at 5 ps: frequency and both swings in two back-to-back windows of
-*    10 periods from 14 ns; benches/figures.py fails a point whose windows differ by more than 2% of
+*    10 periods from the second rising crossing after 14 ns (ngspice's meas extrapolates a crossing
+*    between the first two points after td from the two after it: docs/notes/meas-first-crossing.md);
+*    benches/figures.py fails a point whose windows differ by more than 2% of
 *    swing (not settled, design review D2) or whose later window lies outside 2.397 to 2.4835 GHz.
 * Every run starts from a kick of about 0.25 V into stage 1's tank, which puts the swing up within a few
 * ns; at slow the tank swing then reads within 0.3% of its value 14 ns later (was a 10 mV kick, searching
@@ -51,8 +54,8 @@ while lo < hi
   reset
   tran 10p 15n 8n 10p
   let vi = v(xdut.ip) - v(xdut.in)
-  meas tran p1 when vi=0 rise=1 td=9n
-  meas tran p2 when vi=0 rise=11 td=9n
+  meas tran p1 when vi=0 rise=2 td=9n
+  meas tran p2 when vi=0 rise=12 td=9n
   let fp = 10e-6/(p2 - p1)*fstep
   set fs = "$&fp"
   destroy all
@@ -85,8 +88,8 @@ while b gt bstop
   reset
   tran 10p 15n 8n 10p
   let vi = v(xdut.ip) - v(xdut.in)
-  meas tran p1 when vi=0 rise=1 td=9n
-  meas tran p2 when vi=0 rise=11 td=9n
+  meas tran p1 when vi=0 rise=2 td=9n
+  meas tran p2 when vi=0 rise=12 td=9n
   let fp = 10e-6/(p2 - p1)*fstep
   set fs = "$&fp"
   destroy all
@@ -118,8 +121,8 @@ while b gt bstop
       reset
       tran 10p 15n 8n 10p
       let vi = v(xdut.ip) - v(xdut.in)
-      meas tran p1 when vi=0 rise=1 td=9n
-      meas tran p2 when vi=0 rise=11 td=9n
+      meas tran p1 when vi=0 rise=2 td=9n
+      meas tran p2 when vi=0 rise=12 td=9n
       let fp = 10e-6/(p2 - p1)*fstep
       set fs = "$&fp"
       destroy all
@@ -158,8 +161,8 @@ while b gt bstop
       reset
       tran 10p 15n 8n 10p
       let vi = v(xdut.ip) - v(xdut.in)
-      meas tran p1 when vi=0 rise=1 td=9n
-      meas tran p2 when vi=0 rise=11 td=9n
+      meas tran p1 when vi=0 rise=2 td=9n
+      meas tran p2 when vi=0 rise=12 td=9n
       let fp = 10e-6/(p2 - p1)*fstep
       set fs = "$&fp"
       destroy all
@@ -205,11 +208,11 @@ while b gt bstop
       tran 5p 24n 13n 5p
       let vi = v(xdut.ip) - v(xdut.in)
       let vq = v(xdut.qp) - v(xdut.qn)
-      * 21 rising crossings of I from 14 ns: window 1 from the first to the eleventh, window 2 from
-      * the eleventh to the twenty-first
-      meas tran ti1 when vi=0 rise=1 td=14n
-      meas tran ti2 when vi=0 rise=11 td=14n
-      meas tran tj2 when vi=0 rise=21 td=14n
+      * 21 rising crossings of I from the second after 14 ns: window 1 from the first to the eleventh,
+      * window 2 from the eleventh to the twenty-first
+      meas tran ti1 when vi=0 rise=2 td=14n
+      meas tran ti2 when vi=0 rise=12 td=14n
+      meas tran tj2 when vi=0 rise=22 td=14n
       meas tran ih1 max vi from=$&ti1 to=$&ti2
       meas tran il1 min vi from=$&ti1 to=$&ti2
       meas tran qh1 max vq from=$&ti1 to=$&ti2

@@ -10,10 +10,10 @@
 * run as post, makes the figures).
 * Pins as in every other bench: vdd, band 3 and vtune 0.6 V through benches/pins.inc (the band pins'
 * source impedance moves the error: an ideal source there read 0.2 deg below quad, design review D5).
-* Time line (about 360 ns at a 10 ps step; was 470 ns: design review D7 and the note 'top took
-* 1126 s a corner', addendum): a kick near the settled swing, readings before from 24 and 38 ns, test_en
-* at 52.5 ns, 8 decisions of 33.3 ns (120 MHz bench clock, 25 ns from each trial's code to the
-* comparator's clock edge), readings from 14 and 28 ns after done.
+* Time line (about 340 ns at a 10 ps step; was 470 ns: design review D7, the note 'top took 1126 s a
+* corner', addendum, and docs/notes/meas-first-crossing.md): a kick near the settled swing, readings
+* before from 22 and 31 ns, test_en at 44.2 ns, 8 decisions of 33.3 ns (120 MHz bench clock, 25 ns from
+* each trial's code to the comparator's clock edge), readings from 8 and 17 ns after done.
 .param band=3 vt=0.6
 .include spice/welquad.spice
 .include benches/pins.inc
@@ -21,8 +21,8 @@
 .include benches/inject.inc
 ven en 0 {vdd}
 * tester: 120 MHz clock (rising edges at 2.5 ns + 8.333 ns k); reset low from time 0 (the controller's
-* outputs are known from the start) to 10 ns; start at 30 ns, taken at the edges of 35.8 and 44.2 ns, so
-* that test_en rises at the edge of 52.5 ns, after the readings before the search (24 to 47 ns at most).
+* outputs are known from the start) to 10 ns; start at 21.7 ns, taken at the edges of 27.5 and 35.8 ns, so
+* that test_en rises at the edge of 44.2 ns, after the readings before the search (22 to 41 ns at most).
 * With SETTLE = 3 (wq_ctrl's default) each trial code or inv change is held 3 cycles, 25 ns, before
 * clk_cmp rises. The phase at the outputs is within 0.03 deg of its final
 * value 12 to 14 ns after a 4-LSB trim step; the detector's output follows it through the filter, and at
@@ -31,7 +31,7 @@ ven en 0 {vdd}
 * 4 cycles, 33.3 ns, 8 decisions 267 ns
 vclk clk 0 pulse(0 {vdd} 2.5n 100p 100p 4.0667n 8.3333n)
 vrst rst_n 0 pwl(0 0 10n 0 10.1n {vdd})
-vstart start 0 pwl(0 0 30n 0 30.1n {vdd})
+vstart start 0 pwl(0 0 21.7n 0 21.8n {vdd})
 vp13 p13 0 {vdd}
 vp12 p12 0 0
 vp11 p11 0 0
@@ -56,14 +56,14 @@ ikick xdut.ip xdut.in pulse(0 2.5m 0.1n 50p 50p 100p 1)
 .control
 save out_ip out_in out_qp out_qn done sat inv test_en clk_cmp cmp c13 c12 c11 c10 c23 c22 c21 c20 t13 t12 t11 t10
 * run until done (at most 1 us: the longest search, with the rail repeat, takes 20 decisions, 667 ns from
-* 52.5 ns), then 38 ns more with the found codes
-* at a 10 ps step: at 20 ps the outputs' crossings carry step noise, and at fast the readings before the
-* search moved 0.071 deg between windows (1.806 then 1.877 deg; the settled check allows 0.05; note 'top
-* took 1126 s a corner', addendum), as the quad bench's outputs did at 10 ps (docs/notes/sim-step-phase.md)
+* 44.2 ns), then 27 ns more with the found codes
+* at a 10 ps step: at 13, 16 and 20 ps the step control held the step near 12 ps at tt and rejected 870
+* to 3250 points in 120 ns, for no less time (docs/notes/meas-first-crossing.md); an earlier failure at 20 ps
+* (fast: 1.806 then 1.877 deg before the search) was the reading's first crossing, not the step
 stop when v(done) > 0.6
 tran 10p 1u 0 10p
 let tdone = time[length(time)-1]
-let tend = tdone + 38e-9
+let tend = tdone + 27e-9
 delete all
 stop when time > $&tend
 resume
@@ -71,23 +71,25 @@ let vi = v(out_ip) - v(out_in)
 let vq = v(out_qp) - v(out_qn)
 * the controller must still be idle at the end of the readings before the search
 meas tran tten when v(test_en)=0.6 rise=1
-* readings: windows from 24 and 38 ns (before), and from 14 and 28 ns after done (the found codes
+* readings: windows from 22 and 31 ns (before), and from 8 and 17 ns after done (the found codes
 * were applied at done); each as in the quad bench: Q's crossing after each of 20 crossings of I,
-* averaged, relative to I's (echo prints 6 digits: an absolute time keeps 10 ps at 1 us)
-let ta0 = tdone + 14e-9
-let tb0 = tdone + 28e-9
+* averaged, relative to I's (echo prints 6 digits: an absolute time keeps 10 ps at 1 us); every count
+* starts at the second rising crossing after the window's start, as in the quad bench
+let ta0 = tdone + 8e-9
+let tb0 = tdone + 17e-9
 let wn = 0
-foreach tw 24e-9 38e-9 $&ta0 $&tb0
+foreach tw 22e-9 31e-9 $&ta0 $&tb0
   let k = 1
   let acc = 0
   while k <= 20
-    meas tran ta when vi=0 rise=$&k td=$tw
+    let kk = k + 1
+    meas tran ta when vi=0 rise=$&kk td=$tw
     meas tran tb when vq=0 rise=1 td=$&ta
     let acc = acc + tb - ta
     let k = k + 1
   end
-  meas tran t1 when vi=0 rise=1 td=$tw
-  meas tran t2 when vi=0 rise=21 td=$tw
+  meas tran t1 when vi=0 rise=2 td=$tw
+  meas tran t2 when vi=0 rise=22 td=$tw
   meas tran ih max vi from=$&t1 to=$&t2
   meas tran il min vi from=$&t1 to=$&t2
   meas tran qh max vq from=$&t1 to=$&t2

@@ -37,10 +37,12 @@ while code < 8
     let vi = v(out_ip) - v(out_in)
     let vq = v(out_qp) - v(out_qn)
     * 17 rising crossings of I from 15 ns: window 1 from the first to the ninth, window 2 from the
-    * ninth to the seventeenth (24 ns holds them down to 2.0 GHz)
-    meas tran ti1 when vi=0 rise=1 td=15n
-    meas tran ti2 when vi=0 rise=9 td=15n
-    meas tran tj2 when vi=0 rise=17 td=15n
+    * ninth to the seventeenth (24 ns holds them down to 2.1 GHz); counted from the second crossing
+    * after 15 ns, since ngspice's meas extrapolates one between the first two points after td from the
+    * two after it (docs/notes/meas-first-crossing.md)
+    meas tran ti1 when vi=0 rise=2 td=15n
+    meas tran ti2 when vi=0 rise=10 td=15n
+    meas tran tj2 when vi=0 rise=18 td=15n
     meas tran tq1 when vq=0 rise=1 td=$&ti2
     meas tran ah1 max vi from=$&ti1 to=$&ti2
     meas tran al1 min vi from=$&ti1 to=$&ti2

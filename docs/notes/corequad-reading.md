@@ -33,3 +33,8 @@ output phase, read in 8-cycle windows every 4 ns, went 92.356 deg at 26 ns, 92.4
 cycles from 40 and 48 ns and runs to 54 ns (was 20 cycles from 42 and 56 ns, run to 66 ns): on sample 8
 the two would differ by about 0.02 deg. A 30 times larger kick (3 mA for 0.1 ns) did not settle the
 outputs' phase sooner at tt (90.031 deg at 24 ns against 90.028), so the kick stays.
+
+**Later.** The 0.06 deg that a single pair scattered was mostly the first crossing after the window's
+start, which ngspice's meas extrapolates when it falls between the first two points after td (note "The
+first crossing after td was extrapolated, and read as step noise"); every count now starts at the second
+crossing after the window's start, and the 20-pair average stays.

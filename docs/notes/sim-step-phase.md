@@ -25,3 +25,8 @@ the tanks read 96.570 and 96.572 ps, and the same run continued to 130 ns read t
 0.02 deg from 20 to 90 ns: the buffered outputs' crossings carry more step noise than the tanks' at 10 ps. Benches whose
 figure is a frequency (tune, swing's search for 2.400 GHz) stay at 5 ps; stress (a peak over a
 cycle, where a coarser step under-reads the crest) stays at 5 ps.
+
+**Later.** The fast sample 3 failure at 10 ps was not the outputs' step noise: the deck's first crossing of
+a window was extrapolated by ngspice's meas (note "The first crossing after td was extrapolated, and read as
+step noise"). With every count from the second crossing after a window's start, quad reads within 0.004 deg
+of 5 ps at 10 ps on eight samples at the four corners, and runs at 10 ps.

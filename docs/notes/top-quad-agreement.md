@@ -57,3 +57,10 @@ Both pairs agree within 0.1 deg. With the bench clock at 120 MHz (wq_ctrl's own 
 30 ns; the same readings before), top before read 1.817 deg at tt and 1.850 at cold (`signoff sim
 signoff/welquad.toml top --samples 0 -j 4`, 2026-12-24): +0.001 and +0.011 deg from quad. Slow and fast
 quad runs at 8, 7 were not made.
+
+**After the readings were fixed** (every count from the second rising crossing after a window's start,
+docs/notes/meas-first-crossing.md; readings before from 22 and 31 ns, test_en at 44.2 ns, readings after
+from 8 and 17 ns after done; 10 ps step): top before read 1.814 deg at tt and 1.836 at cold (`signoff sim
+signoff/welquad.toml top --samples 0 -j 4`, 2026-12-24), -0.002 and -0.003 deg from the quad runs at 8, 7
+above (5 ps); after the search 0.425 deg at tt and 0.509 at cold (codes 11 and 7 at both), slow 1.700
+before and 0.464 after, fast 1.833 and 0.271. No quad run at the found codes was made with these decks.

@@ -115,3 +115,16 @@ corner and the new time line at tt and cold (table above: 1.826 and 1.828 deg be
 360 ns a run. At 10 ps, fast: before 1.823 deg (moved 0.030 between windows), after 0.254 deg, codes 11
 and 7, search 266.6 ns, 17.6 minutes beside a whole `.ci/run` (`signoff sim signoff/welquad.toml top
 --corner fast --samples 0 -j 1`, 2026-12-24). The 7-minute target is not reached (pending `ci_budget`).
+
+## Addendum: the step and the windows again
+
+With the reading's first crossing fixed (docs/notes/meas-first-crossing.md), a larger step was tried on
+the top deck at tt for 120 ns (copies of the run folder, plain ngspice, one thread, six runs on the
+machine, 2026-12-24): 10 ps took 228 s (12 230 points, none rejected), 13 ps 224 s (10 595, 868
+rejected), 16 ps 231 s (11 877, 2674 rejected), 20 ps 238 s (12 448, 3246 rejected): the step control holds
+the step near 12 ps, so the step stays 10 ps. At 20 ps the four corners' whole runs took longer than at
+10 ps (tt, slow and fast past 9 minutes). The windows moved instead: before from 22 and 31 ns (start at
+21.7 ns, test_en at 44.2 ns), after from 8 and 17 ns after done, the run ending 27 ns after done: about
+340 ns in all (was 360). The four corners read settled (moved before -0.040 to -0.006 deg, after -0.009
+to 0.031 deg; `signoff sim signoff/welquad.toml top --samples 0 -j 4`, 2026-12-24, 12 minutes a run with
+eight to twelve runs on the eight cores).
