@@ -1,20 +1,59 @@
 #!/bin/bash
 # Compiles and runs the controller's Icarus benches from the project's root and prints their
-# figures: `run.sh` runs both (exits non-zero when either fails), `run.sh bench` the self-checking
-# bench alone (failures = N), `run.sh reset` the reset test alone (unknown_outputs = N).
+# figures.
+#   run.sh          all three (the bench `logic` in signoff/welquad.toml): the hand-written bench,
+#                   the bench on the model's vectors and the reset test; prints
+#                   failures = N (hand-written plus vector cases) and unknown_outputs = N
+#   run.sh bench    the hand-written self-checking bench alone (failures = N)
+#   run.sh vectors  the bench on tests/cases/ctrl_vectors.txt alone (failures = N)
+#   run.sh reset    the reset test alone (unknown_outputs = N)
+# Exits non-zero when a bench fails, can't be compiled or run, or doesn't print its figure.
 set -u
 cd "$(dirname "$0")/../.."
 which=${1:-all}
-out=build/logic
+case "$which" in all|bench|vectors|reset) ;; *) echo "run.sh: unknown bench '$which'"; exit 2;; esac
+out=${SIGNOFF_DIR:-build/logic}
 mkdir -p "$out"
+
+# run_tb NAME FILE: compiles and runs one bench; its printout goes to $out/NAME.log
+run_tb() {
+  local name=$1 file=$2
+  iverilog -g2012 -o "$out/$name.vvp" "$file" rtl/wq_ctrl.sv > "$out/$name.compile.log" 2>&1 || {
+    cat "$out/$name.compile.log"; echo "run.sh: $name does not compile"; return 1; }
+  vvp -n "$out/$name.vvp" > "$out/$name.log" 2>&1
+}
+
+# figure NAME KEY: the value printed as "KEY = N" in $out/NAME.log, or nothing
+figure() {
+  sed -n "s/^$2 = \([0-9][0-9]*\)\$/\1/p" "$out/$1.log" 2>/dev/null | tail -n 1
+}
+
 status=0
-if [ "$which" = all ] || [ "$which" = bench ]; then
-  iverilog -g2012 -o "$out/tb_wq_ctrl.vvp" tests/logic/tb_wq_ctrl.sv rtl/wq_ctrl.sv || exit 1
-  vvp -n "$out/tb_wq_ctrl.vvp" || status=1
+if [ "$which" != all ]; then
+  case "$which" in
+    bench)   run_tb tb_wq_ctrl tests/logic/tb_wq_ctrl.sv || status=1; log=tb_wq_ctrl ;;
+    vectors) run_tb tb_vectors tests/logic/tb_vectors.sv || status=1; log=tb_vectors ;;
+    reset)   run_tb tb_reset tests/logic/tb_reset.sv || status=1; log=tb_reset ;;
+  esac
+  cat "$out/$log.log" 2>/dev/null
+  exit $status
 fi
-if [ "$which" = all ] || [ "$which" = reset ]; then
-  iverilog -g2012 -o "$out/tb_reset.vvp" tests/logic/tb_reset.sv rtl/wq_ctrl.sv || exit 1
-  vvp -n "$out/tb_reset.vvp" || status=1
+
+run_tb tb_wq_ctrl tests/logic/tb_wq_ctrl.sv || status=1
+run_tb tb_vectors tests/logic/tb_vectors.sv || status=1
+run_tb tb_reset tests/logic/tb_reset.sv || status=1
+for log in tb_wq_ctrl tb_vectors tb_reset; do
+  echo "== $log"
+  grep -v -E '^(failures|unknown_outputs) = ' "$out/$log.log" 2>/dev/null
+done
+hand=$(figure tb_wq_ctrl failures)
+vec=$(figure tb_vectors failures)
+unk=$(figure tb_reset unknown_outputs)
+if [ -z "$hand" ] || [ -z "$vec" ] || [ -z "$unk" ]; then
+  echo "run.sh: a bench printed no figure (hand-written '${hand}', vectors '${vec}', reset '${unk}')"
+  exit 1
 fi
-case "$which" in all|bench|reset) ;; *) echo "run.sh: unknown bench '$which'"; exit 2;; esac
+echo "hand-written cases: $hand failures; vector cases: $vec failures"
+echo "failures = $((hand + vec))"
+echo "unknown_outputs = $unk"
 exit $status
