@@ -1,17 +1,21 @@
 #!/bin/bash
 # Compiles and runs the controller's Icarus benches from the project's root and prints their
 # figures.
-#   run.sh          all three (the bench `logic` in signoff/welquad.toml): the hand-written bench,
-#                   the bench on the model's vectors and the reset test; prints
-#                   failures = N (hand-written plus vector cases) and unknown_outputs = N
+#   run.sh          all three: the hand-written bench, the bench on the model's vectors and the
+#                   reset test; prints failures = N (hand-written plus vector cases) and
+#                   unknown_outputs = N
+#   run.sh figures  the same for the bench `logic` in signoff/welquad.toml, whose rows judge the
+#                   figures: exits 0 once every bench ran and printed a figure that agrees with
+#                   its exit status, whatever the figures are
 #   run.sh bench    the hand-written self-checking bench alone (failures = N)
 #   run.sh vectors  the bench on tests/cases/ctrl_vectors.txt alone (failures = N)
 #   run.sh reset    the reset test alone (unknown_outputs = N)
-# Exits non-zero when a bench fails, can't be compiled or run, or doesn't print its figure.
+# Exits non-zero when a bench fails (but for `figures`), can't be compiled or run, or doesn't
+# print its figure.
 set -u
 cd "$(dirname "$0")/../.."
 which=${1:-all}
-case "$which" in all|bench|vectors|reset) ;; *) echo "run.sh: unknown bench '$which'"; exit 2;; esac
+case "$which" in all|figures|bench|vectors|reset) ;; *) echo "run.sh: unknown bench '$which'"; exit 2;; esac
 out=${SIGNOFF_DIR:-build/logic}
 mkdir -p "$out"
 
@@ -29,7 +33,7 @@ figure() {
 }
 
 status=0
-if [ "$which" != all ]; then
+if [ "$which" != all ] && [ "$which" != figures ]; then
   case "$which" in
     bench)   run_tb tb_wq_ctrl tests/logic/tb_wq_ctrl.sv || status=1; log=tb_wq_ctrl ;;
     vectors) run_tb tb_vectors tests/logic/tb_vectors.sv || status=1; log=tb_vectors ;;
@@ -39,12 +43,14 @@ if [ "$which" != all ]; then
   exit $status
 fi
 
-run_tb tb_wq_ctrl tests/logic/tb_wq_ctrl.sv || status=1
-run_tb tb_vectors tests/logic/tb_vectors.sv || status=1
-run_tb tb_reset tests/logic/tb_reset.sv || status=1
+# rc_NAME: each bench's exit status
+run_tb tb_wq_ctrl tests/logic/tb_wq_ctrl.sv; rc_hand=$?
+run_tb tb_vectors tests/logic/tb_vectors.sv; rc_vec=$?
+run_tb tb_reset tests/logic/tb_reset.sv; rc_unk=$?
+# each bench's printout but its figure and its $fatal message (the totals below carry them)
 for log in tb_wq_ctrl tb_vectors tb_reset; do
   echo "== $log"
-  grep -v -E '^(failures|unknown_outputs) = ' "$out/$log.log" 2>/dev/null
+  grep -v -E '^(failures|unknown_outputs) = |^FATAL: |^ +Time: ' "$out/$log.log" 2>/dev/null
 done
 hand=$(figure tb_wq_ctrl failures)
 vec=$(figure tb_vectors failures)
@@ -56,4 +62,14 @@ fi
 echo "hand-written cases: $hand failures; vector cases: $vec failures"
 echo "failures = $((hand + vec))"
 echo "unknown_outputs = $unk"
+# a bench passes with exit 0 and a figure of 0, fails with a non-zero exit and a figure over 0;
+# anything else (a crash after its figure, an exit 0 with failures) is a broken run
+for pair in "$rc_hand:$hand" "$rc_vec:$vec" "$rc_unk:$unk"; do
+  rc=${pair%%:*}; n=${pair#*:}
+  if [ "$rc" = 0 ] && [ "$n" = 0 ]; then continue; fi
+  if [ "$rc" != 0 ] && [ "$n" -gt 0 ]; then status=1; continue; fi
+  echo "run.sh: a bench's exit status ($rc) disagrees with its figure ($n)"
+  exit 1
+done
+[ "$which" = figures ] && exit 0
 exit $status
