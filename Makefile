@@ -6,7 +6,7 @@ CORNER ?= tt
 VVP := build/wq_ctrl_cosim.vvp
 JOBS ?= 8
 
-.PHONY: setup build test demo sim logic pytest signoff crossings crossing-runs clean layout caps layout-plot
+.PHONY: setup build test demo sim logic pytest signoff crossings crossing-runs clean layout caps layout-plot curves datasheet
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -84,6 +84,43 @@ $(CROSS_RUNS):
 	@b=$(word 2,$(subst ., ,$@)); c=$(word 3,$(subst ., ,$@)); echo "crossing: $$b at $$c"; \
 	signoff sim benches/crossings.toml $$b --corner $$c --samples 0 --out build/crossings/$$b/$$c \
 	  > build/crossings/$$b.$$c.log 2>&1; echo $$? > build/crossings/$$b.$$c.rc
+
+# Datasheet curves (outside CI): the records behind docs/datasheet.md's curves, from benches/curves.toml
+# (corners copied from the locked ones). Each curve is one `signoff sim` of its bench into build/curves/BENCH,
+# CURVE_JOBS runs at once; BENCH.run holds its command, commit and date, BENCH.log its printout and BENCH.rc
+# its exit status. make curves CURVE_SETS=det runs one. About 2 CPU-hours in all, most of it the tuning curves.
+CURVE_JOBS ?= 2
+CURVE_SETS ?= det power startup quad tune
+CURVE_det := curve_det --corner tt
+CURVE_power := curve_power --corner tt
+CURVE_startup := curve_startup --corner tt,cold
+CURVE_quad := quad --corner tt --at c1=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
+CURVE_tune := curve_tune --corner tt,fast,cold --at band=0,1,2,3,4,5,6,7
+
+curves: build
+	@mkdir -p build/curves
+	@fail=0; for s in $(CURVE_SETS); do $(MAKE) --no-print-directory curve-$$s || fail=1; done; exit $$fail
+
+curve-%:
+	@b=$(word 1,$(CURVE_$*)); args="$(CURVE_$*) --samples 0 -j $(CURVE_JOBS) --out build/curves/$$b"; rm -f build/curves/$$b.rc; \
+	c=$$(git rev-parse --short HEAD); git diff --quiet HEAD -- benches spice layout || c="$$c with uncommitted changes"; \
+	echo "\`signoff sim benches/curves.toml $$args\`, commit $$c, $$(date -u +%F)" > build/curves/$$b.run; \
+	echo "curve: $$b"; signoff sim benches/curves.toml $$args > build/curves/$$b.log 2>&1; rc=$$?; \
+	echo $$rc > build/curves/$$b.rc; tail -n 3 build/curves/$$b.log; exit $$rc
+
+# docs/datasheet.md's tables, power table and curves (docs/plots/ds_*.png) from a sign-off run's records
+# (RUN, CORE_RUN), the curves (CURVES) and the model's series (MODEL, optional); RUN_NOTE and CORE_NOTE name
+# the runs in the text. Fails when a record it needs is missing or unparsed.
+RUN ?= build/signoff/welquad
+CORE_RUN ?= build/signoff/wq_core
+CURVES ?= build/curves
+MODEL ?= build/model
+RUN_NOTE ?=
+CORE_NOTE ?=
+
+datasheet:
+	$(PYTHON) benches/datasheet.py all --run $(RUN) --core $(CORE_RUN) --curves $(CURVES) --model $(MODEL) \
+	  $(if $(RUN_NOTE),--describe "$(RUN_NOTE)") $(if $(CORE_NOTE),--core-describe "$(CORE_NOTE)")
 
 clean:
 	rm -rf build spec
