@@ -99,7 +99,16 @@ while k < 18
   let p1m = p1*1000
   let p2m = p2*1000
   echo "curvedet inv $&inv e_deg $&e phi_deg $&ph filt1_mv $&f1m filt_mv $&f2m pre1_mv $&p1m pre_mv $&p2m"
+  if k = 0
+    let fa = f2m
+  end
+  if k = 8
+    let fb = f2m
+  end
   let k = k + 1
 end
+* the filter's mean slope over -4 to +4 deg with inv = 0, for the run's printout
+let slope = (fb - fa)/8
+echo "slope_mv_deg = $&slope"
 .endc
 .end

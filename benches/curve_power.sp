@@ -90,5 +90,7 @@ let mu = -iu*1000
 let md = -id*1000
 let mx = -ix*1000
 echo "curvepower bias_ma $&mb osc_ma $&mo buf_ma $&mu det_ma $&md bench_ma $&mx"
+let macro = mb + mo + mu + md
+echo "macro_ma = $&macro"
 .endc
 .end

@@ -37,6 +37,7 @@ meas tran t90 when vi=$&a90 rise=1
 let t = (t90 - ten)*1e9
 let tenns = ten*1e9
 echo "curvestartend t90_ns $&t ten_ns $&tenns amp_v $&a2"
+echo "t90_ns = $&t"
 let k = 0
 while k < 90
   let ta = k*1n

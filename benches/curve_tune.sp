@@ -16,6 +16,7 @@ vck ck 0 0
 ikick xdut.ip xdut.in pulse(0 100u 0.1n 50p 50p 100p 1)
 .control
 save out_ip out_in out_qp out_qn
+let n = 0
 foreach v 0 0.2 0.4 0.6 0.8 1.0 1.2
   alterparam vt = $v
   reset
@@ -39,6 +40,8 @@ foreach v 0 0.2 0.4 0.6 0.8 1.0 1.2
   let lag = (tq1 - ti2)*f2*1e6*360
   echo "curvetune band $&bandc vtune $v f1_mhz $&f1 f_mhz $&f2 out1_mv $&a1 out_mv $&a2 q_lag_deg $&lag"
   destroy all
+  let n = n + 1
 end
+echo "points = $&n"
 .endc
 .end
