@@ -40,16 +40,16 @@ the model's rows, the controller's model bench and its flow are among them.
 ### welquad (every row on the extracted core)
 
 <!-- results welquad: written by benches/readme_table.py from spec/table.md; do not edit -->
-From `.ci/run` on a clean clone with an empty HOME at commit 4108383, 2026-12-24 (make test 4020 s, exit 0; SIGNOFF OPEN: every failure on the pending list; every row on the extracted core wq_core, the other blocks schematic; the Status column is signoff's own wording).
+From `.ci/run` on a clean clone with an empty HOME at commit 35a9629, 2026-12-24 (make test 2202 s, exit 0; SIGNOFF OPEN: every failure on the pending list; every row on the extracted core wq_core, the other blocks schematic; the Status column is signoff's own wording).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| 2.400 GHz inside some band code's tuning range (vtune 0.2 to 1.0 V, middle trim), margin | at least 0 | 28.81 | MHz | fast | 28.81 | 39.43 | met on the schematic |
-| 2.4835 GHz inside some band code's tuning range (vtune 0.2 to 1.0 V, middle trim), margin | at least 0 | 23.94 | MHz | fast | 23.94 | 56.24 | met on the schematic |
-| Tank swing, peak differential, each stage | at least 600 | 654.17 | mV | slow | 654.17 | 654.17 | met on the schematic |
+| 2.400 GHz inside some band code's tuning range (vtune 0.2 to 1.0 V, middle trim), margin | at least 0 | 28.86 | MHz | fast | 28.86 | 39.41 | met on the schematic |
+| 2.4835 GHz inside some band code's tuning range (vtune 0.2 to 1.0 V, middle trim), margin | at least 0 | 23.97 | MHz | fast | 23.97 | 56.25 | met on the schematic |
+| Tank swing, peak differential, each stage | at least 600 | 653.18 | mV | slow | 653.18 | 653.18 | met on the schematic |
 | Enable to 90% of final amplitude | at most 150 | 46.858 | ns | cold | 24.85 | 46.858 | met on the schematic |
 | Supply-ramp and enable cases after which the bias reference is not within 10% of its final current 1 us later | at most 0 | 0 | cases | tt | 0 | 0 | met on the schematic |
-| Quadrature error before trim (middle trim codes), under fixed-seed mismatch, every corner | at most 3 | 2.4779 | deg | cold sample 8 | 0.012942 | 2.4779 | met on the schematic |
+| Quadrature error before trim (middle trim codes), under fixed-seed mismatch, every corner | at most 3 | 2.4818 | deg | cold sample 8 | 0.014597 | 2.4818 | met on the schematic |
 | Worst quadrature error left by the controller's search over injected tank mismatch of -5 to +5 deg (model, detector gain and offset from block simulation) | at most 1 |  | deg |  |  |  | not measured |
 | The same, with detector gain and offset from fixed-seed mismatch samples, at typical and cold | at most 1 |  | deg |  |  |  | not measured |
 | Model against transistors, quadrature error, worst point | at most 0.5 |  | deg |  |  |  | not measured |
@@ -58,8 +58,8 @@ From `.ci/run` on a clean clone with an empty HOME at commit 4108383, 2026-12-24
 | Supply draw, enabled, every block on (test mode running) | at most 18 | 16.213 | mW | tt | 16.213 | 16.213 | met on the schematic |
 | Supply current, disabled, at 85 C | at most 2 | 1.2431 | uA | fast temp=85 | 0.036424 | 1.2431 | met on the schematic |
 | Phase noise at 1 MHz offset, estimated from tank Q and device noise from .noise | at most -110 | -108.42 | dBc/Hz | cold | -109.79 | -108.42 | missed on the schematic (stretch) |
-| Whole circuit with its controller: quadrature error after the trim search | at most 1 | 0.41982 | deg | tt | 0.41982 | 0.41982 | met on the schematic |
-| Whole circuit with its controller: quadrature error after the trim search, every corner | at most 1 | 0.51003 | deg | cold | 0.2542 | 0.51003 | met on the schematic |
+| Whole circuit with its controller: quadrature error after the trim search | at most 1 | 0.42543 | deg | tt | 0.42543 | 0.42543 | met on the schematic |
+| Whole circuit with its controller: quadrature error after the trim search, every corner | at most 1 | 0.50895 | deg | cold | 0.27067 | 0.50895 | met on the schematic |
 | Controller's self-checking bench around the model | at most 0 |  | failures |  |  |  | not measured |
 | Controller outputs unknown after reset, in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | Controller, routed: worst setup slack over the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
@@ -73,11 +73,11 @@ From `.ci/run` on a clean clone with an empty HOME at commit 4108383, 2026-12-24
 ### wq_core (the drawn core alone)
 
 <!-- results wq_core: written by benches/readme_table.py from spec/table.md; do not edit -->
-From `.ci/run` on a clean clone with an empty HOME at commit 4108383, 2026-12-24 (SIGNOFF PASS wq_core: drc 0, lvs match, the planted layout fault fails lvs; corequad includes the schematic tanks, coils, buffers and bias around the drawn core, whose devices are in no layout).
+From `.ci/run` on a clean clone with an empty HOME at commit 35a9629, 2026-12-24 (SIGNOFF PASS wq_core: drc 0, lvs match, the planted layout fault fails lvs; corequad includes the schematic tanks, coils, buffers and bias around the drawn core, whose devices are in no layout).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Quadrature error of the drawn core at the tanks before trim (middle trim codes), every corner and under fixed-seed mismatch | at most 3 | 0.62458 | deg | cold sample 4 | 0.0033036 | 0.62458 | met |
+| Quadrature error of the drawn core at the tanks before trim (middle trim codes), every corner and under fixed-seed mismatch | at most 3 | 0.62373 | deg | cold sample 4 | 0.0033036 | 0.62373 | met |
 <!-- end of results wq_core -->
 
 ![The drawn core wq_core: stage 1 left, stage 2 its mirror image, the tank pins and the shielded coupling bus on top metal](docs/plots/wq_core_layout.png)
