@@ -122,8 +122,13 @@ def fmt(x: float) -> str:
     return f"{x:.4g}"
 
 
-def source(row: dict, benches: dict[str, dict], netlists: set[str]) -> str:
-    """What a row's figure comes from: the model, the logic, the flow, the schematic or the extracted core."""
+EXTRACTED_MARK = "extracted by"
+
+
+def source(row: dict, benches: dict[str, dict], run: Path) -> str:
+    """What a row's figure comes from: the model, the logic, the flow, or the netlists that its bench's runs
+    simulated, read from each run folder's cells.spice (signoff heads an extracted cell `* NAME, extracted
+    by ...`): the extracted core with the other blocks schematic, or schematics alone."""
     bench = row["figure"].split(".")[0]
     if bench.startswith("model"):
         return "model"
@@ -131,15 +136,12 @@ def source(row: dict, benches: dict[str, dict], netlists: set[str]) -> str:
         return "logic simulation (Icarus)"
     if bench == "flow":
         return "routed controller (flow)"
-    b = benches.get(bench)
-    if b is None:
+    if bench not in benches:
         return "not built"
-    if "deck" not in b:
-        return "command"
-    deck = (ROOT / b["deck"]).read_text()
-    with_core = any(k in deck for k in ("dut.inc", "welquad.spice", "top.sp", "wq_core"))
-    extracted = any("schematic" not in n for n in netlists if n)
-    if with_core and extracted:
+    cells = sorted((run / "spec" / bench).glob("*/cells.spice"))
+    if not cells:
+        return "not run" if "deck" in benches[bench] else "command"
+    if any(EXTRACTED_MARK in c.read_text() for c in cells):
         return "extracted core, other blocks schematic"
     return "schematic"
 
@@ -152,12 +154,12 @@ def table_block(run: Path, config: Path, describe: str) -> str:
     by_about: dict[str, dict] = {}
     for r in rows:
         by_about.setdefault(r.get("about", r["name"]), r)
-    out = ["| Row | Limit | Worst | Unit | Where | Margin | From | Status |", "|---|---|---|---|---|---|---|---|"]
+    out = ["| Row | Limit | Worst | Unit | Where | Margin | Runs | From | Status |", "|---|---|---|---|---|---|---|---|---|"]
     for t in table:
         spec = by_about.get(t["Row"])
         if spec is None:
             raise Missing(f"{run}: table row {t['Row']!r} is no row of {config}")
-        netlists = {v["netlist"] for v in values if v["row"] == spec["name"]}
+        runs = sum(v["row"] == spec["name"] for v in values)
         m = margin(t["Limit"], t["Worst"])
         if m is None:
             worst, where, mtext, status = "not measured", "", "", t["Status"] or "not measured"
@@ -165,8 +167,8 @@ def table_block(run: Path, config: Path, describe: str) -> str:
             worst, where, mtext, status = t["Worst"], t["Where"], fmt(m), t["Status"]
         if spec.get("stretch"):
             status += "; a stretch row: gates nothing"
-        out.append(f"| {t['Row']} | {t['Limit']} | {worst} | {t['Unit']} | {where} | {mtext} | "
-                   f"{source(spec, benches, netlists)} | {status} |")
+        out.append(f"| {t['Row']} | {t['Limit']} | {worst} | {t['Unit']} | {where} | {mtext} | {runs or ''} | "
+                   f"{source(spec, benches, run)} | {status} |")
     return f"From {describe}.\n\n" + "\n".join(out)
 
 

@@ -46,14 +46,14 @@ def test_table_known_margins_and_sources(tmp_path):
     rows = table_rows(text)
     quad = rows["Quadrature error before trim"]
     # max row: 3 - 2.5; min row: 654 - 600; a stretch row outside its limit: -110 - (-108.5)
-    assert quad[5] == "0.5" and quad[6] == "extracted core, other blocks schematic"
+    assert quad[5] == "0.5" and quad[6] == "2" and quad[7] == "extracted core, other blocks schematic"
     assert rows["Tank swing, peak differential"][5] == "54"
     assert rows["Phase noise at 1 MHz offset"][5] == "-1.5"
-    assert "gates nothing" in rows["Phase noise at 1 MHz offset"][7]
-    # the detector's deck holds no core: schematic, whatever the run's netlist
-    assert rows["Wrong sign decisions"][6] == "schematic"
+    assert "gates nothing" in rows["Phase noise at 1 MHz offset"][8]
+    # the detector's runs hold no extracted cell: schematic
+    assert rows["Wrong sign decisions"][7] == "schematic"
     model = rows["Error left by the search (model)"]
-    assert model[2] == "not measured" and model[5] == "" and model[6] == "model"
+    assert model[2] == "not measured" and model[5] == "" and model[6] == "" and model[7] == "model"
 
 
 def test_margin_sign_both_kinds():
