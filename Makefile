@@ -103,7 +103,7 @@ curves: build
 
 curve-%:
 	@b=$(word 1,$(CURVE_$*)); args="$(CURVE_$*) --samples 0 -j $(CURVE_JOBS) --out build/curves/$$b"; rm -f build/curves/$$b.rc; \
-	c=$$(git rev-parse --short HEAD); git diff --quiet HEAD -- benches spice layout || c="$$c with uncommitted changes"; \
+	c=$$(git rev-parse --short HEAD); git diff --quiet HEAD -- spice layout benches/*.sp benches/*.inc benches/curves.toml || c="$$c with uncommitted changes"; \
 	echo "\`signoff sim benches/curves.toml $$args\`, commit $$c, $$(date -u +%F)" > build/curves/$$b.run; \
 	echo "curve: $$b"; signoff sim benches/curves.toml $$args > build/curves/$$b.log 2>&1; rc=$$?; \
 	echo $$rc > build/curves/$$b.rc; tail -n 3 build/curves/$$b.log; exit $$rc
