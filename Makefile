@@ -6,7 +6,7 @@ CORNER ?= tt
 VVP := build/wq_ctrl_cosim.vvp
 JOBS ?= 8
 
-.PHONY: setup build test demo sim logic pytest signoff crossings crossing-runs clean layout caps layout-plot curves datasheet
+.PHONY: setup build test demo sim logic flow pytest signoff crossings crossing-runs clean layout caps layout-plot curves datasheet
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -40,6 +40,10 @@ test: build logic caps
 
 logic:
 	bash tests/logic/run.sh
+
+# the controller through the kit's stock OpenROAD flow in build/flow (about 2 minutes)
+flow:
+	bash flow/run.sh
 
 pytest:
 	$(PYTHON) -m pytest -q tests
