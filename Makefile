@@ -90,27 +90,30 @@ $(CROSS_RUNS):
 	  > build/crossings/$$b.$$c.log 2>&1; echo $$? > build/crossings/$$b.$$c.rc
 
 # Datasheet curves (outside CI): the records behind docs/datasheet.md's curves, from benches/curves.toml
-# (corners copied from the locked ones). Each curve is one `signoff sim` of its bench into build/curves/BENCH,
-# CURVE_JOBS runs at once; BENCH.run holds its command, commit and date, BENCH.log its printout and BENCH.rc
-# its exit status. make curves CURVE_SETS=det runs one. About 2 CPU-hours in all, most of it the tuning curves.
+# (corners copied from the locked ones). Each set is one `signoff sim` into build/curves/SET with CURVE_JOBS
+# runs at once; SET.run holds its command, commit and date, SET.log its printout and SET.rc its exit status.
+# make curves CURVE_SETS=det runs one set. About 2.5 CPU-hours in all, most of it the tuning curves.
 CURVE_JOBS ?= 2
-CURVE_SETS ?= det power startup quad tune
+CURVE_SETS ?= det power startup quad tune_tt tune_fast tune_cold
 CURVE_det := curve_det --corner tt
 CURVE_power := curve_power --corner tt
 CURVE_startup := curve_startup --corner tt,cold
 CURVE_quad := quad --corner tt --at c1=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
-CURVE_tune := curve_tune --corner tt,fast,cold --at band=0,1,2,3,4,5,6,7
+CURVE_tune_tt := curve_tune --corner tt --at band=0,1,2,3,4,5,6,7
+CURVE_tune_fast := curve_tune --corner fast --at band=0,1,2,3,4,5,6,7
+CURVE_tune_cold := curve_tune --corner cold --at band=0,1,2,3,4,5,6,7
 
 curves: build
 	@mkdir -p build/curves
 	@fail=0; for s in $(CURVE_SETS); do $(MAKE) --no-print-directory curve-$$s || fail=1; done; exit $$fail
 
 curve-%:
-	@b=$(word 1,$(CURVE_$*)); args="$(CURVE_$*) --samples 0 -j $(CURVE_JOBS) --out build/curves/$$b"; rm -f build/curves/$$b.rc; \
-	c=$$(git rev-parse --short HEAD); git diff --quiet HEAD -- spice layout benches/*.sp benches/*.inc benches/curves.toml || c="$$c with uncommitted changes"; \
-	echo "\`signoff sim benches/curves.toml $$args\`, commit $$c, $$(date -u +%F)" > build/curves/$$b.run; \
-	echo "curve: $$b"; signoff sim benches/curves.toml $$args > build/curves/$$b.log 2>&1; rc=$$?; \
-	echo $$rc > build/curves/$$b.rc; tail -n 3 build/curves/$$b.log; exit $$rc
+	@mkdir -p build/curves; s=$*; args="$(CURVE_$*) --samples 0 -j $(CURVE_JOBS) --out build/curves/$$s"; \
+	rm -f build/curves/$$s.rc; c=$$(git rev-parse --short HEAD); \
+	git diff --quiet HEAD -- spice layout benches/*.sp benches/*.inc benches/curves.toml || c="$$c with uncommitted changes"; \
+	echo "\`signoff sim benches/curves.toml $$args\`, commit $$c, $$(date -u +%F)" > build/curves/$$s.run; \
+	echo "curve: $$s"; signoff sim benches/curves.toml $$args > build/curves/$$s.log 2>&1; rc=$$?; \
+	echo $$rc > build/curves/$$s.rc; tail -n 3 build/curves/$$s.log; exit $$rc
 
 # docs/datasheet.md's tables, power table and curves (docs/plots/ds_*.png) from a sign-off run's records
 # (RUN, CORE_RUN), the curves (CURVES) and the model's series (MODEL, optional); RUN_NOTE and CORE_NOTE name
