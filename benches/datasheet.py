@@ -11,9 +11,9 @@ records and the curve runs of benches/curves.toml (`make datasheet`).
 Each block sits between `<!-- datasheet NAME: ... -->` and `<!-- end of datasheet NAME -->` in the doc.
 Records: RUN (a run of signoff/welquad.toml) gives table.md, values.csv, spec/quad/*/run.log (the output
 swing), spec/pnoise/*/run.log and spec/power/tt/run.log; CORE_RUN (signoff/wq_core.toml) its table;
-CURVES/BENCH (make curves: signoff sim benches/curves.toml BENCH --corner ... --out that folder) the
-curves, with CURVES/BENCH.run (the command, commit and date that make curves wrote at the start) and
-CURVES/BENCH.rc (its exit status). A record that is missing, unparsed or from a failed run is an
+CURVES/SET (make curves: each set one signoff sim of benches/curves.toml with --out that folder) the
+curves, with CURVES/SET.run (the command, commit and date that make curves wrote at its start) and
+CURVES/SET.rc (its exit status). A record that is missing, unparsed or from a failed run is an
 error (exit 1), listed on stderr.
 The model's series are optional: M/quad_vs_code.csv (columns code1,err_deg: the model's error against
 stage 1's code at tt, no mismatch) and M/after_trim.csv (inject_deg,resid_deg: the error left by the
@@ -39,9 +39,11 @@ from figures import BenchError  # noqa: E402
 # The specification's band (MHz) and the architecture's output level (mV peak differential, no row)
 BAND_MHZ = (2400.0, 2483.5)
 OUT_AIM_MV = 550.0
-# The curves that `make curves` runs and the datasheet draws: bench -> corners
-CURVES = {"curve_tune": ("tt", "fast", "cold"), "quad": ("tt",), "curve_det": ("tt",),
-          "curve_startup": ("tt", "cold"), "curve_power": ("tt",)}
+# The sets of curve runs that `make curves` runs (each one signoff sim into CURVES/SET) and their benches
+SETS = {"det": "curve_det", "power": "curve_power", "startup": "curve_startup", "quad": "quad",
+        "tune_tt": "curve_tune", "tune_fast": "curve_tune", "tune_cold": "curve_tune"}
+TUNE_CORNERS = ("tt", "fast", "cold")
+STARTUP_CORNERS = ("tt", "cold")
 TUNE_BANDS = range(8)
 QUAD_CODES = range(16)
 SIGNOFF_CORNERS = ("tt", "slow", "fast", "cold")
@@ -214,16 +216,16 @@ def printed(text: str, name: str, where: Path) -> float:
         raise Missing(f"{where}: {name} = {vals[-1]!r} is not a number") from None
 
 
-def curve_run(curves: Path, bench: str) -> tuple[Path, str]:
-    """A curve run's folder of records (CURVES/BENCH/spec/BENCH, one folder a corner and swept value) and
-    its note (the command, commit and date that make curves wrote at its start), after checking that make
-    curves recorded it as finished with exit status 0 (CURVES/BENCH.rc)."""
-    note, rc = curves / f"{bench}.run", curves / f"{bench}.rc"
+def curve_run(curves: Path, name: str) -> tuple[Path, str]:
+    """A set of curve runs' folder of records (CURVES/SET/spec/BENCH, one folder a corner and swept value)
+    and its note (the command, commit and date that make curves wrote at its start), after checking that
+    make curves recorded it as finished with exit status 0 (CURVES/SET.rc)."""
+    note, rc = curves / f"{name}.run", curves / f"{name}.rc"
     if not note.is_file() or not rc.is_file():
-        raise Missing(f"{curves}: no finished run of {bench} ({note.name}, {rc.name})")
+        raise Missing(f"{curves}: no finished run of the set {name} ({note.name}, {rc.name})")
     if rc.read_text().strip() != "0":
-        raise Missing(f"{curves}: the run of {bench} exited {rc.read_text().strip()}")
-    folder = curves / bench / "spec" / bench
+        raise Missing(f"{curves}: the run of the set {name} exited {rc.read_text().strip()}")
+    folder = curves / name / "spec" / SETS[name]
     if not folder.is_dir():
         raise Missing(f"{folder}: missing")
     return folder, note.read_text().strip()
@@ -285,11 +287,11 @@ def read_model(path: Path, cols: tuple[str, str]) -> list[tuple[float, float]] |
 
 def plot_tune(curves: Path, plots: Path) -> str:
     plt = plt_setup()
-    corners = CURVES["curve_tune"]
-    fig, axes = plt.subplots(1, len(corners), figsize=(9, 3.2), sharey=True)
-    folder, note = curve_run(curves, "curve_tune")
-    unsettled, leading = 0, 0
-    for ax, corner in zip(axes, corners):
+    fig, axes = plt.subplots(1, len(TUNE_CORNERS), figsize=(9, 3.2), sharey=True)
+    notes, unsettled, leading = [], 0, 0
+    for ax, corner in zip(axes, TUNE_CORNERS):
+        folder, note = curve_run(curves, f"tune_{corner}")
+        notes.append(note)
         logs = swept(folder, corner, "band", TUNE_BANDS)
         ax.axhspan(*BAND_MHZ, color="tab:green", alpha=0.12, lw=0)
         ax.axvspan(0.2, 1.0, color="0.5", alpha=0.07, lw=0)
@@ -321,7 +323,7 @@ def plot_tune(curves: Path, plots: Path) -> str:
         extra.append(f"{leading} points (x) with Q leading I")
     return (f"Tuning curves of every band code, middle trim codes, the extracted core: frequency at the outputs against "
             f"vtune (grey: the specification's 0.2 to 1.0 V; green: 2400 to 2483.5 MHz). "
-            f"{note}"
+            f"{'; '.join(notes)}"
             + (f". Marked: {'; '.join(extra)}" if extra else ". Every point settled, Q lagging I") + ".")
 
 
@@ -375,7 +377,7 @@ def plot_after_trim(model: Path, plots: Path) -> str:
 
 def plot_det(curves: Path, plots: Path) -> str:
     plt = plt_setup()
-    folder, note = curve_run(curves, "curve_det")
+    folder, note = curve_run(curves, "det")
     try:
         pts = curve_records.det_points(read_log(folder / "tt" / "run.log"))
     except BenchError as err:
@@ -394,10 +396,15 @@ def plot_det(curves: Path, plots: Path) -> str:
         ax.legend(fontsize=7)
     unsettled = sum(not p["settled"] for inv in (0, 1) for p in pts[inv])
     save(fig, plots / "ds_detector.png")
-    g = {inv: (pts[inv][-1]["filt_mv"] - pts[inv][0]["filt_mv"]) / 8 for inv in (0, 1)}
-    return (f"The detector's output against the phase error in each Q polarity, tt: the filter's output and the "
-            f"comparator's input (the comparator at rest), mean of the last 10 ns of each 1 deg step; slope at the "
-            f"filter {g[0]:.2f} mV/deg (inv = 0) and {g[1]:.2f} mV/deg (inv = 1) over -4 to +4 deg; "
+    span = curve_records.DET_E[-1] - curve_records.DET_E[0]
+    g = {inv: (pts[inv][-1]["filt_mv"] - pts[inv][0]["filt_mv"]) / span for inv in (0, 1)}
+    gc = {inv: (pts[inv][-1]["pre_mv"] - pts[inv][0]["pre_mv"]) / span for inv in (0, 1)}
+    zero = {inv: next(p for p in pts[inv] if p["e_deg"] == 0) for inv in (0, 1)}
+    return (f"The detector's output against the phase error in each Q polarity, tt, no mismatch: the filter's output "
+            f"and the comparator's input (the comparator at rest), mean of the last 10 ns of each 1 deg step. Mean "
+            f"slope over -4 to +4 deg at the filter {g[0]:.2f} mV/deg (inv = 0) and {g[1]:.2f} mV/deg (inv = 1), at the "
+            f"comparator's input {gc[0]:.1f} and {gc[1]:.1f} mV/deg; at e = 0 the filter reads {zero[0]['filt_mv']:.3f} "
+            f"and {zero[1]['filt_mv']:.3f} mV; "
             + (f"{unsettled} steps not settled to 0.1 deg. " if unsettled else "every step settled to 0.1 deg. ")
             + f"benches/curve_det.sp (detsign.sp's drive): {note}.")
 
@@ -406,8 +413,8 @@ def plot_startup(curves: Path, plots: Path) -> str:
     plt = plt_setup()
     fig, ax = plt.subplots(figsize=(5, 3.2))
     t90s = []
-    folder, note = curve_run(curves, "curve_startup")
-    for corner in CURVES["curve_startup"]:
+    folder, note = curve_run(curves, "startup")
+    for corner in STARTUP_CORNERS:
         try:
             r = curve_records.startup_points(read_log(folder / corner / "run.log"))
         except BenchError as err:
@@ -490,7 +497,7 @@ def plot_pnoise(run: Path, describe: str, plots: Path) -> str:
 def power_block(run: Path, curves: Path) -> str:
     total_log = run / "spec" / "power" / "tt" / "run.log"
     on_mw = printed(read_log(total_log), "on_mw", total_log)
-    folder, note = curve_run(curves, "curve_power")
+    folder, note = curve_run(curves, "power")
     try:
         cur = curve_records.power_currents(read_log(folder / "tt" / "run.log"))
     except BenchError as err:

@@ -250,3 +250,36 @@ def test_power_deck_instances_are_the_top_netlists():
     want = instances(top, {"vdd"})
     got = instances(deck, {"vdd_bias", "vdd_osc", "vdd_buf", "vdd_det"})
     assert got == want
+
+
+def make_set(curves, name, bench, run, text):
+    d = curves / name / "spec" / bench / run
+    d.mkdir(parents=True)
+    (d / "run.log").write_text(text)
+    (curves / f"{name}.run").write_text(f"`signoff sim benches/curves.toml {bench} ...`, commit abc, 2026-12-24")
+    (curves / f"{name}.rc").write_text("0\n")
+
+
+def test_detector_curve_known_slope(tmp_path):
+    curves = tmp_path / "curves"
+    make_set(curves, "det", "curve_det", "tt", det_text(gain=3.0, offset=0.25))
+    caption = datasheet.plot_det(curves, tmp_path)
+    assert "3.00 mV/deg (inv = 0) and -3.00 mV/deg (inv = 1)" in caption
+    assert "30.0 and -30.0 mV/deg" in caption and "reads 0.250 and 0.250 mV" in caption
+    assert (tmp_path / "ds_detector.png").stat().st_size < 80_000
+
+
+def test_power_block_known_shares(tmp_path):
+    curves = tmp_path / "curves"
+    make_set(curves, "power", "curve_power", "tt",
+             "curvepower bias_ma 0.5 osc_ma 9.0 buf_ma 4.0 det_ma 0.5 bench_ma 0.25")
+    run = tmp_path / "welquad"
+    (run / "spec" / "power" / "tt").mkdir(parents=True)
+    (run / "spec" / "power" / "tt" / "run.log").write_text("noise\non_mw = 17.1\n")
+    text = datasheet.power_block(run, curves)
+    # 14 mA in the macro: the oscillator 9/14 of it, 16.8 mW; with the bench's cells 17.1 mW
+    assert "| oscillator (wq_core, both wq_tank and wq_ind) | 9.000 | 10.80 | 64% |" in text
+    assert "| 14.000 | 16.80 | 100% |" in text and "17.10 mW, against 17.10 mW here" in text
+    (run / "spec" / "power" / "tt" / "run.log").write_text("on_mw = lots\n")
+    with pytest.raises(datasheet.Missing):
+        datasheet.power_block(run, curves)
