@@ -98,7 +98,8 @@ CURVE_SETS ?= det power startup quad tune_tt tune_fast tune_cold
 CURVE_det := curve_det --corner tt
 CURVE_power := curve_power --corner tt
 CURVE_startup := curve_startup --corner tt,cold
-CURVE_quad := quad --corner tt --at c1=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
+# stage 2 at 7, the production test's pin code (benches/top.sp), as the model's series has it
+CURVE_quad := quad --corner tt --at c1=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 --at c2=7
 CURVE_tune_tt := curve_tune --corner tt --at band=0,1,2,3,4,5,6,7
 CURVE_tune_fast := curve_tune --corner fast --at band=0,1,2,3,4,5,6,7
 CURVE_tune_cold := curve_tune --corner cold --at band=0,1,2,3,4,5,6,7
@@ -116,12 +117,13 @@ curve-%:
 	echo $$rc > build/curves/$$s.rc; tail -n 3 build/curves/$$s.log; exit $$rc
 
 # docs/datasheet.md's tables, power table and curves (docs/plots/ds_*.png) from a sign-off run's records
-# (RUN, CORE_RUN), the curves (CURVES) and the model's series (MODEL, optional); RUN_NOTE and CORE_NOTE name
+# (RUN, CORE_RUN), the curves (CURVES) and the model's series (MODEL, optional: the model_trim bench's run
+# folder at tt, where it writes after_trim.csv and quad_vs_code.csv); RUN_NOTE and CORE_NOTE name
 # the runs in the text. Fails when a record it needs is missing or unparsed.
 RUN ?= build/signoff/welquad
 CORE_RUN ?= build/signoff/wq_core
 CURVES ?= build/curves
-MODEL ?= build/model
+MODEL ?= $(RUN)/spec/model_trim/tt
 RUN_NOTE ?=
 CORE_NOTE ?=
 

@@ -15,8 +15,9 @@ CURVES/SET (make curves: each set one signoff sim of benches/curves.toml with --
 curves, with CURVES/SET.run (the command, commit and date that make curves wrote at its start) and
 CURVES/SET.rc (its exit status). A record that is missing, unparsed or from a failed run is an
 error (exit 1), listed on stderr.
-The model's series are optional: M/quad_vs_code.csv (columns code1,err_deg: the model's error against
-stage 1's code at tt, no mismatch) and M/after_trim.csv (inject_deg,resid_deg: the error left by the
+The model's series are optional, from the model_trim bench's run folder at tt (M, by default
+RUN/spec/model_trim/tt): M/quad_vs_code.csv (columns code1,err_deg: the model's error against stage 1's
+code with stage 2 at its pin code, tt, no mismatch) and M/after_trim.csv (inject_deg,resid_deg: the error left by the
 controller's search over injected tank mismatch). When a file is absent the script prints a note, the
 curve is drawn without the series (or, for the after-trim curve, not drawn) and its caption says so.
 """
@@ -46,6 +47,8 @@ TUNE_CORNERS = ("tt", "fast", "cold")
 STARTUP_CORNERS = ("tt", "cold")
 TUNE_BANDS = range(8)
 QUAD_CODES = range(16)
+# stage 2's code in the quad curve: the production test's pin code (benches/top.sp), as in the model's series
+QUAD_CODE2 = 7
 SIGNOFF_CORNERS = ("tt", "slow", "fast", "cold")
 # the supply of the typical corner (V), at which the power table turns currents into power
 VDD_TT = 1.2
@@ -231,9 +234,10 @@ def curve_run(curves: Path, name: str) -> tuple[Path, str]:
     return folder, note.read_text().strip()
 
 
-def swept(folder: Path, corner: str, param: str, values) -> dict[int, str]:
-    """The logs of a run swept with --at PARAM=... (signoff names each CORNER_PARAM_VALUE)."""
-    return {v: read_log(folder / f"{corner}_{param}_{float(v):.1f}" / "run.log") for v in values}
+def swept(folder: Path, corner: str, param: str, values, rest: str = "") -> dict[int, str]:
+    """The logs of a run swept with --at PARAM=... (signoff names each CORNER_PARAM_VALUE, followed by
+    _NAME_VALUE for each further --at: rest)."""
+    return {v: read_log(folder / f"{corner}_{param}_{float(v):.1f}{rest}" / "run.log") for v in values}
 
 
 def corner_of(where: str) -> str:
@@ -330,7 +334,7 @@ def plot_tune(curves: Path, plots: Path) -> str:
 def plot_quad(curves: Path, model: Path, plots: Path) -> str:
     plt = plt_setup()
     folder, note = curve_run(curves, "quad")
-    logs = swept(folder, "tt", "c1", QUAD_CODES)
+    logs = swept(folder, "tt", "c1", QUAD_CODES, f"_c2_{float(QUAD_CODE2):.1f}")
     codes, errs = [], []
     for c in QUAD_CODES:
         try:
@@ -344,12 +348,13 @@ def plot_quad(curves: Path, model: Path, plots: Path) -> str:
     if series:
         ax.plot([p[0] for p in series], [p[1] for p in series], "s--", ms=3, label="model")
     ax.axhline(0, color="k", lw=0.6)
-    ax.set_xlabel("stage 1 trim code (stage 2 at 8)")
+    ax.set_xlabel(f"stage 1 trim code (stage 2 at {QUAD_CODE2})")
     ax.set_ylabel("quadrature error (deg)")
     ax.legend(fontsize=7)
     save(fig, plots / "ds_quad_code.png")
     lsb = (errs[-1] - errs[0]) / (codes[-1] - codes[0])
-    return (f"Quadrature error at the outputs against stage 1's trim code, tt, no mismatch, no injected error: "
+    return (f"Quadrature error at the outputs against stage 1's trim code, stage 2 at {QUAD_CODE2} (the production test's "
+            f"pin code), band 3, vtune 0.6 V, tt, no mismatch, no injected error: "
             f"{errs[0]:.2f} deg at code 0 to {errs[-1]:.2f} deg at code 15, {lsb:.3f} deg a code on average. "
             f"The sign-off's benches/quad.sp: {note}. "
             + ("The model's series from its quad_vs_code.csv." if series else
@@ -522,7 +527,8 @@ def power_block(run: Path, curves: Path) -> str:
 def run_all(a) -> list[str]:
     """Every block and curve; returns the list of failures (each a missing or unparsed record)."""
     doc, plots = Path(a.doc), Path(a.plots)
-    run, core, curves, model = Path(a.run), Path(a.core), Path(a.curves), Path(a.model)
+    run, core, curves = Path(a.run), Path(a.core), Path(a.curves)
+    model = Path(a.model) if a.model else run / "spec" / "model_trim" / "tt"
     failures = []
     steps = [
         ("rows-welquad", lambda: table_block(run, ROOT / "signoff" / f"{run.name}.toml",
@@ -559,7 +565,7 @@ def main(argv: list[str]) -> int:
     al.add_argument("--run", default="build/signoff/welquad")
     al.add_argument("--core", default="build/signoff/wq_core")
     al.add_argument("--curves", default="build/curves")
-    al.add_argument("--model", default="build/model")
+    al.add_argument("--model", help="the model_trim bench's run folder at tt (default: RUN/spec/model_trim/tt)")
     al.add_argument("--describe")
     al.add_argument("--core-describe")
     al.add_argument("--doc", default=str(ROOT / "docs" / "datasheet.md"))

@@ -111,7 +111,7 @@ def quad_log(err_deg, swing=450.0, period=410e-12):
 def make_quad_curves(tmp_path, errs):
     curves = tmp_path / "curves"
     for c, e in enumerate(errs):
-        d = curves / "quad" / "spec" / "quad" / f"tt_c1_{float(c):.1f}"
+        d = curves / "quad" / "spec" / "quad" / f"tt_c1_{float(c):.1f}_c2_7.0"
         d.mkdir(parents=True)
         (d / "run.log").write_text(quad_log(e))
     (curves / "quad.run").write_text("`signoff sim benches/curves.toml quad ...`, commit abc, 2026-12-24")
@@ -147,8 +147,8 @@ def test_after_trim_absent_is_said(tmp_path, capsys):
 
 def test_quad_curve_missing_or_failed_run_fails(tmp_path):
     curves = make_quad_curves(tmp_path, [0.1 * c for c in range(16)])
-    shutil.rmtree(curves / "quad" / "spec" / "quad" / "tt_c1_7.0")
-    with pytest.raises(datasheet.Missing, match="tt_c1_7.0"):
+    shutil.rmtree(curves / "quad" / "spec" / "quad" / "tt_c1_7.0_c2_7.0")
+    with pytest.raises(datasheet.Missing, match="tt_c1_7.0_c2_7.0"):
         datasheet.plot_quad(curves, tmp_path, tmp_path)
     curves = make_quad_curves(tmp_path / "b", [0.1 * c for c in range(16)])
     (curves / "quad.rc").write_text("1\n")
