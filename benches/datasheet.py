@@ -263,9 +263,9 @@ def plt_setup():
     return plt
 
 
-def save(fig, path: Path) -> None:
+def save(fig, path: Path, dpi: int = 100) -> None:
     fig.tight_layout()
-    fig.savefig(path, dpi=100)
+    fig.savefig(path, dpi=dpi)
     import matplotlib.pyplot as plt
     plt.close(fig)
     print(f"datasheet: wrote {path} ({path.stat().st_size // 1024} kB)")
@@ -318,8 +318,8 @@ def plot_tune(curves: Path, plots: Path) -> str:
         ax.set_title(corner)
         ax.set_xlabel("vtune (V)")
     axes[0].set_ylabel("frequency (MHz)")
-    axes[-1].legend(title="band", fontsize=6, title_fontsize=6, ncol=2, loc="upper right")
-    save(fig, plots / "ds_tune.png")
+    axes[-1].legend(title="band", fontsize=6, title_fontsize=6, loc="center left", bbox_to_anchor=(1.02, 0.5))
+    save(fig, plots / "ds_tune.png", dpi=85)
     extra = []
     if unsettled:
         extra.append(f"{unsettled} points (x) whose two windows differ by more than 1 MHz or 2% of swing")

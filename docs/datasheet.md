@@ -54,10 +54,13 @@ Every row holds at 1.08 to 1.32 V and -40 to 85 C, at the sign-off corners tt (t
 slow (ss, 1.08 V, 85 C, slow passives), fast (ff, 1.32 V, -40 C, fast passives) and cold (ss, 1.08 V,
 -40 C, slow passives); rows under mismatch run ten fixed-seed samples at each of their corners. Worst
 is the worst figure over the row's corners and samples, Where the run that gave it, and Margin how
-far it lies inside the limit (negative: outside). From says what the figure comes from: the model,
-the logic simulation, the schematic, or the drawn core extracted from its layout with the other
-blocks as schematics. Rows that the run shows as not measured are parts not built yet; the sign-off
-lists them with their reasons.
+far it lies inside the limit (negative: outside), Runs the number of corner, temperature and sample
+runs that the row judged. From says what the figure comes from: the model, the logic simulation, the
+routed controller, the schematic, or the drawn core extracted from its layout with the other blocks
+as schematics (read from each run's netlist, whose extracted cell signoff heads as such). The Status
+column is signoff's own wording, which in this configuration (kind models) says "on the schematic"
+for every transistor row, the extracted core's rows too. Rows that the run shows as not measured
+were not built at the run's commit; signoff/pending lists what is still open, with its reasons.
 
 ### welquad
 
