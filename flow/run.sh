@@ -5,9 +5,10 @@
 #   hold_slack_ns = X    worst hold (and removal) slack over the slow and fast corners
 #   violations = N       detailed routing's DRC violations plus check_antennas' violating nets
 # Each corner is timed alone (flow/sta.tcl) on the final database with its extracted
-# parasitics and flow/constraint.sdc (5% derate). Exits non-zero when the flow fails or a report
-# is missing or can't be read. FLOW_JOBS (default 1) sets the flow's threads, FLOW_WORK its
-# folder (default build/flow, emptied first).
+# parasitics and flow/constraint.sdc (5% derate). The routed netlist then runs the controller's
+# three Icarus benches (tests/logic/run.sh gates). Exits non-zero when the flow fails, a report
+# is missing or can't be read, or the routed netlist fails a bench. FLOW_JOBS (default 1) sets
+# the flow's threads, FLOW_WORK its folder (default build/flow, emptied first).
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
 cd "$root"
@@ -71,6 +72,12 @@ if [ -s "$reports/5_route_drc.rpt" ]; then
   [ "$listed" -gt "$drc" ] && drc=$listed
 fi
 echo "detailed routing: $drc DRC violations; antenna: $antenna violating nets"
+
+# the routed netlist must still be the controller: the three Icarus benches on its cells'
+# Liberty functions (tests/logic/run.sh gates)
+SIGNOFF_DIR=$work/gates bash tests/logic/run.sh gates "$results/6_final.v" > "$work/gates.log" 2>&1 || {
+  tail -n 20 "$work/gates.log"; echo "run.sh: the routed netlist fails the controller's benches"; exit 1; }
+echo "routed netlist: $(grep -E '^(failures|unknown_outputs) = ' "$work/gates.log" | tr '\n' ' ')in the controller's benches"
 echo "flow: $(( $(date +%s) - t0 )) s in all"
 echo "setup_slack_ns = $setup"
 echo "hold_slack_ns = $hold"

@@ -10,19 +10,38 @@
 #   run.sh bench    the hand-written self-checking bench alone (failures = N)
 #   run.sh vectors  the bench on tests/cases/ctrl_vectors.txt alone (failures = N)
 #   run.sh reset    the reset test alone (unknown_outputs = N)
+#   run.sh gates [NETLIST]  all three on the flow's routed netlist (default
+#                   build/flow/results/ihp-sg13g2/wq_ctrl/base/6_final.v), each cell replaced by
+#                   Yosys with the function that the kit's Liberty gives it: the kit's Verilog
+#                   cell models race under Icarus at zero delay (flops built of primitives that
+#                   update in the clock's own time step), these don't
 # Exits non-zero when a bench fails (but for `figures`), can't be compiled or run, or doesn't
 # print its figure.
 set -u
 cd "$(dirname "$0")/../.."
 which=${1:-all}
-case "$which" in all|figures|bench|vectors|reset) ;; *) echo "run.sh: unknown bench '$which'"; exit 2;; esac
+case "$which" in all|figures|gates|bench|vectors|reset) ;; *) echo "run.sh: unknown bench '$which'"; exit 2;; esac
 out=${SIGNOFF_DIR:-build/logic}
 mkdir -p "$out"
+
+# the design under test: the RTL, or for `gates` the routed netlist's functional view
+dut=(rtl/wq_ctrl.sv)
+if [ "$which" = gates ]; then
+  out=${SIGNOFF_DIR:-build/logic}/gates
+  mkdir -p "$out"
+  net=${2:-build/flow/results/ihp-sg13g2/wq_ctrl/base/6_final.v}
+  lib=${FLOW_HOME:-/opt/orfs/flow}/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+  for f in "$net" "$lib"; do [ -s "$f" ] || { echo "run.sh: missing $f"; exit 1; }; done
+  yosys -q -l "$out/yosys.log" -p "read_liberty -ignore_miss_func $lib; read_verilog $net; \
+    hierarchy -check -top wq_ctrl; flatten; opt_clean; write_verilog -noattr $out/wq_ctrl_gates.v" \
+    > /dev/null 2>&1 || { tail -n 20 "$out/yosys.log"; echo "run.sh: Yosys can't read $net"; exit 1; }
+  dut=(-DGATES "$out/wq_ctrl_gates.v")
+fi
 
 # run_tb NAME FILE: compiles and runs one bench; its printout goes to $out/NAME.log
 run_tb() {
   local name=$1 file=$2
-  iverilog -g2012 -o "$out/$name.vvp" "$file" rtl/wq_ctrl.sv > "$out/$name.compile.log" 2>&1 || {
+  iverilog -g2012 -o "$out/$name.vvp" "$file" "${dut[@]}" > "$out/$name.compile.log" 2>&1 || {
     cat "$out/$name.compile.log"; echo "run.sh: $name does not compile"; return 1; }
   vvp -n "$out/$name.vvp" > "$out/$name.log" 2>&1
 }
@@ -33,7 +52,7 @@ figure() {
 }
 
 status=0
-if [ "$which" != all ] && [ "$which" != figures ]; then
+if [ "$which" != all ] && [ "$which" != figures ] && [ "$which" != gates ]; then
   case "$which" in
     bench)   run_tb tb_wq_ctrl tests/logic/tb_wq_ctrl.sv || status=1; log=tb_wq_ctrl ;;
     vectors) run_tb tb_vectors tests/logic/tb_vectors.sv || status=1; log=tb_vectors ;;

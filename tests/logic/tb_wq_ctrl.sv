@@ -26,7 +26,12 @@ module tb_wq_ctrl #(
   logic [3:0] trim1, trim2, code1, code2;
   logic       inv, test_en, clk_cmp, done, sat;
 
+  // GATES: the flow's routed netlist (no parameter; SETTLE = 3 synthesised)
+`ifdef GATES
+  wq_ctrl dut (
+`else
   wq_ctrl #(.SETTLE(SETTLE)) dut (
+`endif
     .clk, .rst_n, .start, .cmp, .trim1_pin, .trim2_pin,
     .trim1, .trim2, .inv, .test_en, .clk_cmp, .done, .sat, .code1, .code2
   );
