@@ -20,4 +20,4 @@ Liberty states (Yosys `read_liberty` without `-lib`, then `write_verilog`): flop
 the routed netlist passes all three benches (failures = 0, unknown_outputs = 0), and
 `flow/run.sh` runs it after each flow. The check is not blind: of ten netlists with one
 sg13g2_nor2_1 swapped for a sg13g2_nand2_1 (the 1st, 3rd, ... 19th), nine failed (5 to 1546
-failures); the one that passed swapped the gate on zchk_q, whose effect the benches don't see.
+failures); the one that passed swapped a gate on zchk_q; whether that change can reach an output was not analysed.
