@@ -1,111 +1,159 @@
-"""Describing functions of the core's switching pairs, from block simulations at one corner.
+"""Describing functions of the core and tanks, from a driven transient at one corner.
 
-A Gm pair (cross-coupled: gates on the other side of its own tank) and a Gmc pair (gates on the
-other stage's tank, 90 deg behind its own) of wq_stage's size are driven by ideal sinusoids at the
-oscillation frequency, with the tail of wq_stage (units on a 30 uA diode). The fundamental of the
-differential current that each pair injects into its tank, J = -(i_1 - i_2)/2, is taken relative
-to the phase of the voltage that drives it, for several amplitudes A (peak differential). The
-model (model/phasor.py) uses J(A) in place of the hard-switching (2/pi) I of Seifi and Miar-Naimi,
-section 2, equations 6 and 7: its magnitude follows the amplitude (the pairs are not ideal
-switches) and its phase carries the pairs' own lag or lead.
+Seifi and Miar-Naimi, section 2, equations 6 and 7, give each pair's current fundamental as
+(2/pi) I of its tail for ideal switches; here it is measured. wq_core, biased by wq_bias, with
+both wq_tank (band 3, vtune 0.6 V, pins as the benches drive them) and both wq_buf on the same
+nodes, has its four tank nodes driven by ideal sinusoids at the frequency f_d: V_1 = A (stage 1,
+I) and V_2 = A exp(j theta_2) (stage 2, Q) with theta_2 = -90 deg (Q lags, the design's mode) and
++90 deg (Q leads). The differential current that everything but the coils injects into each tank,
+J_n = (i_p - i_n)/2 taken from the driving sources, is a sum of a part that follows the stage's
+own tank and a part that follows the other tank (its Gmc pair's gates, the shared pins); the two
+signs of theta_2 separate them:
+    J_1 = y_gm1(A) V_1 + y_gmc1(A) V_2,   J_2 = y_gm2(A) V_2 + y_gmc2(A) V_1.
+y_gm holds the Gm pair's switching current and every current of the tank, its buffer and the
+core's capacitances at that amplitude (the varactors' large-signal capacitance too); y_gmc the
+Gmc pair's. Both stages are measured at codes 0 and 15 and the model interpolates in the tail
+current (model/trim.py); the smallest amplitude gives the small-signal admittances of the growth
+rates. Not measured: a dependence on the other tank's amplitude beyond the Gmc gates' (both tanks
+are driven at the same amplitude).
 """
 from __future__ import annotations
 
-import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
-if __package__ in (None, ""):
-    sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model.kit import header, run
+from model import spice
 
-AMPLITUDES = (0.5, 0.7, 0.85, 1.0, 1.15)
+AMPLITUDES = (0.05, 0.35, 0.5, 0.65, 0.85, 1.2)
+CODES = (0, 15)                 # one transient each, from its own operating point: a code change
+                                # moves the bias line, which takes tens of ns to settle
+SETTLE, MEASURE = 2, 3          # periods a segment: settling, then read (at an 8 ps step these read within
+                                # 1% and 0.2 deg of 3 and 4 periods at 2 ps, stage 1 against stage 2 within 0.05 deg)
+RAMP = 20e-12                   # edges of the control levels
+BAND, VTUNE = 3, 0.6            # the tanks' band code and vtune in the transient (the production test's)
 
-DECK = """* pair describing function
-{header}
+DECK = """* driven core: currents of the pairs against amplitude, both modes, two codes
 vdd vdd 0 {{vdd}}
-ib vdd nb 30u
-xd nb nb 0 0 sg13_lv_nmos w=4u l=0.5u
-* Gm pair: drains at its tank (p, n), gates crossed; tail 76 units (code 8)
-vp p 0 dc {{vdd}} sin({{vdd}} {a2} {f} 0 0 0)
-vn n 0 dc {{vdd}} sin({{vdd}} {a2} {f} 0 0 180)
-xm1 p n tg 0 sg13_lv_nmos w=24u l=0.13u ng=8
-xm2 n p tg 0 sg13_lv_nmos w=24u l=0.13u ng=8
-xt tg nb 0 0 sg13_lv_nmos w=304u l=0.5u ng=76
-* Gmc pair: drains at its own tank (pc, nc), gates at the other tank, 90 deg behind
-vpc pc 0 dc {{vdd}} sin({{vdd}} {a2} {f} 0 0 0)
-vnc nc 0 dc {{vdd}} sin({{vdd}} {a2} {f} 0 0 180)
-vgp gp 0 dc {{vdd}} sin({{vdd}} {a2} {f} 0 0 -90)
-vgn gn 0 dc {{vdd}} sin({{vdd}} {a2} {f} 0 0 90)
-xm3 pc gp tc 0 sg13_lv_nmos w=24u l=0.13u ng=8
-xm4 nc gn tc 0 sg13_lv_nmos w=24u l=0.13u ng=8
-xtc tc nb 0 0 sg13_lv_nmos w=304u l=0.5u ng=76
+ven en 0 {{vdd}}
+xbias vdd 0 en nb_gm nb_gmc nb_buf nb_pre vcm vsw vvar vg wq_bias
+* bias lines' wire load, as welquad's estimate (about 200 um)
+cw1 nb_gm 0 20f
+cw2 nb_gmc 0 20f
+* control levels: amplitude a (V, peak differential), sense sg of Q (-1: lags, +1: leads)
+va a 0 pwl({pa})
+vsg sg 0 pwl({psg})
+bip ip 0 v = {{vdd}} + v(a)/2*cos(2*pi*{f}*time)
+bin in 0 v = {{vdd}} - v(a)/2*cos(2*pi*{f}*time)
+bqp qp 0 v = {{vdd}} - v(sg)*v(a)/2*sin(2*pi*{f}*time)
+bqn qn 0 v = {{vdd}} + v(sg)*v(a)/2*sin(2*pi*{f}*time)
+* every trim pin of both stages at {pin} (code {code})
+vt t 0 {pin}
+xcore vdd 0 en ip in qp qn nb_gm nb_gmc t t t t t t t t wq_core
+* the tanks and their buffers on the same nodes, so that the varactors' and switches' large-signal
+* currents are in the describing functions; pins as benches/pins.inc drives them (band {band}, vtune {vtune} V)
+.param band={band}
+.param b2v={{floor(band/4)}} b1v={{floor(band/2)-2*floor(band/4)}} b0v={{band-2*floor(band/2)}}
+vb2 pb2 0 {{vdd*b2v}}
+vb1 pb1 0 {{vdd*b1v}}
+vb0 pb0 0 {{vdd*b0v}}
+rb2 pb2 b2 1k
+rb1 pb1 b1 1k
+rb0 pb0 b0 1k
+vvt pvt 0 {vtune}
+rvt pvt vtune 10k
+cvt vtune 0 20p
+xt1 vdd 0 en ip in vtune vvar vsw b2 b1 b0 wq_tank
+xt2 vdd 0 en qp qn vtune vvar vsw b2 b1 b0 wq_tank
+xbi vdd 0 ip in oip oin nb_buf en wq_buf
+xbq vdd 0 qp qn oqp oqn nb_buf en wq_buf
+co1 oip 0 160f
+co2 oin 0 160f
+co3 oqp 0 160f
+co4 oqn 0 160f
 .control
-save @n.xm1.nsg13_lv_nmos[ids] @n.xm2.nsg13_lv_nmos[ids] @n.xm3.nsg13_lv_nmos[ids] @n.xm4.nsg13_lv_nmos[ids]
-tran 2p {tstop} 0 2p
-linearize
-let t0 = {t0}
-let w = 2*pi*{f}
-let sel = time ge t0
-let tt = time
-* fundamentals over whole cycles: sum of x * exp(-j w t) dt
-let c = cos(w*tt)*sel
-let s = sin(w*tt)*sel
-let igm = -(@n.xm1.nsg13_lv_nmos[ids] - @n.xm2.nsg13_lv_nmos[ids])/2
-let igc = -(@n.xm3.nsg13_lv_nmos[ids] - @n.xm4.nsg13_lv_nmos[ids])/2
-let n = mean(sel)
-let gre = 2*mean(igm*s)/n
-let gim = 2*mean(igm*c)/n
-let cre = 2*mean(igc*s)/n
-let cim = 2*mean(igc*c)/n
-echo "VAL gm_re $&gre"
-echo "VAL gm_im $&gim"
-echo "VAL gmc_re $&cre"
-echo "VAL gmc_im $&cim"
+set wr_singlescale
+save i(bip) i(bin) i(bqp) i(bqn)
+tran {step} {tstop} 0 {step}
+linearize i(bip) i(bin) i(bqp) i(bqn)
+wrdata model_pairs_{code}.txt i(bip) i(bin) i(bqp) i(bqn)
 .endc
-.end
 """
 
 
 @dataclass(frozen=True)
 class PairTable:
-    """Fundamental current (A, complex, relative to the driving voltage's phase) against amplitude."""
+    """Core admittances y[code index, amplitude] (S, complex) at the drive frequency f_d."""
+    f_d: float
     amplitude: np.ndarray
-    j_gm: np.ndarray     # Gm pair, relative to its own tank's phase
-    j_gmc: np.ndarray    # Gmc pair, relative to the phase of the tank that drives its gates
-
-    def gm(self, a: float) -> complex:
-        return complex(np.interp(a, self.amplitude, self.j_gm.real) + 1j * np.interp(a, self.amplitude, self.j_gm.imag))
-
-    def gmc(self, a: float) -> complex:
-        return complex(np.interp(a, self.amplitude, self.j_gmc.real) + 1j * np.interp(a, self.amplitude, self.j_gmc.imag))
+    y_gm1: np.ndarray
+    y_gmc1: np.ndarray
+    y_gm2: np.ndarray
+    y_gmc2: np.ndarray
 
 
-def measure(corner: str = "tt", f: float = 2.45e9, amplitudes=AMPLITUDES) -> PairTable:
-    """Run the block simulation at each amplitude; the sources are sines, so the phasor of a
-    signal x is 2 mean(x (sin + j cos)) over whole cycles, relative to sin(w t)."""
-    period = 1.0 / f
-    t0, tstop = 4 * period, 24 * period
-    gm, gmc = [], []
-    for a in amplitudes:
-        out = run(DECK.format(header=header(corner), a2=a / 2, f=f, t0=t0, tstop=tstop))
-        v = {}
-        for line in out.splitlines():
-            if line.startswith("VAL "):
-                _, k, x = line.split()
-                v[k] = float(x)
-        if len(v) != 4:
-            raise RuntimeError(f"pairs: the deck printed {sorted(v)} at A = {a}")
-        gm.append(v["gm_re"] + 1j * v["gm_im"])
-        # the Gmc gates' drive is at -90 deg: refer its current to that phase
-        gmc.append((v["gmc_re"] + 1j * v["gmc_im"]) * np.exp(1j * np.pi / 2))
-    return PairTable(np.array(amplitudes), np.array(gm), np.array(gmc))
+def schedule(f: float) -> tuple[list[tuple[float, float, float, int]], float]:
+    """Segments (t_start, t_read, amplitude, sense) of one transient, and its stop time."""
+    per = 1.0 / f
+    segs, t = [], 0.0
+    for a in AMPLITUDES:
+        for sg in (-1, +1):
+            segs.append((t, t + SETTLE * per, a, sg))
+            t += (SETTLE + MEASURE) * per
+    return segs, t
 
 
-if __name__ == "__main__":
-    tab = measure(*(sys.argv[1:2] or ["tt"]))
-    for a, g, c in zip(tab.amplitude, tab.j_gm, tab.j_gmc):
-        print(f"A = {a:.2f} V: J_gm = {abs(g) * 1e3:.3f} mA at {np.degrees(np.angle(g)):+.2f} deg, "
-              f"J_gmc = {abs(c) * 1e3:.3f} mA at {np.degrees(np.angle(c)):+.2f} deg")
+def _pwl(points: list[tuple[float, float]]) -> str:
+    return " ".join(f"{t:.6e} {v:g}" for t, v in points)
+
+
+def _run(code: int, f_d: float, step: float) -> dict[tuple[float, int], tuple[complex, complex]]:
+    """One transient at one code: the current phasors (J_1, J_2) of each segment."""
+    segs, tstop = schedule(f_d)
+    pa, psg = [], []
+    for t0, _, a, sg in segs:
+        for pts, v in ((pa, a), (psg, sg)):
+            if not pts:
+                pts.append((0.0, v))
+            elif pts[-1][1] != v:
+                pts += [(t0, pts[-1][1]), (t0 + RAMP, v)]
+    for pts in (pa, psg):
+        pts.append((tstop, pts[-1][1]))
+    deck = DECK.format(pa=_pwl(pa), psg=_pwl(psg), f=f_d, step=step, tstop=tstop, code=code,
+                       pin="{vdd}" if code else "0", band=BAND, vtune=VTUNE)
+    spice.run(f"pairs_{code}", deck, timeout=600)
+    path = spice.env()[2] / f"model_pairs_{code}.txt"
+    if not path.is_file():
+        raise spice.SimError(f"pairs: {path.name} was not written")
+    try:
+        d = np.loadtxt(path, ndmin=2)
+    except ValueError as e:
+        raise spice.SimError(f"pairs: {path.name} does not parse: {e}") from e
+    if d.shape[1] != 5 or d[-1, 0] < tstop * 0.999 or not np.all(np.isfinite(d)):
+        raise spice.SimError(f"pairs: {path.name} holds {d.shape}, to {d[-1, 0] if len(d) else 0:.3e} s")
+    t, ip, in_, qp, qn = d.T
+    j1, j2 = (ip - in_) / 2, (qp - qn) / 2       # current the core injects into each tank (differential)
+    w, per = 2 * np.pi * f_d, 1.0 / f_d
+    ph = {}
+    for _, tr, a, sg in segs:
+        sel = (t >= tr) & (t < tr + MEASURE * per - 1e-15)
+        if sel.sum() < 20 * MEASURE:
+            raise spice.SimError(f"pairs: too few points in the window at {tr:.3e} s")
+        e = np.exp(-1j * w * t[sel])
+        ph[(a, sg)] = (2 * np.mean(j1[sel] * e), 2 * np.mean(j2[sel] * e))
+    return ph
+
+
+def measure(f_d: float, step: float = 8e-12) -> PairTable:
+    shape = (len(CODES), len(AMPLITUDES))
+    y = {k: np.zeros(shape, complex) for k in ("gm1", "gmc1", "gm2", "gmc2")}
+    for ci, code in enumerate(CODES):
+        ph = _run(code, f_d, step)
+        for ai, a in enumerate(AMPLITUDES):
+            (j1lag, j2lag), (j1lead, j2lead) = ph[(a, -1)], ph[(a, +1)]
+            # V_1 = A, V_2 = -j A (lag) or +j A (lead)
+            y["gm1"][ci, ai] = (j1lag + j1lead) / 2 / a
+            y["gmc1"][ci, ai] = (j1lead - j1lag) / (2j) / a
+            y["gmc2"][ci, ai] = (j2lag + j2lead) / 2 / a
+            y["gm2"][ci, ai] = (j2lead - j2lag) / (2j) / a
+    return PairTable(f_d, np.array(AMPLITUDES), y["gm1"], y["gmc1"], y["gm2"], y["gmc2"])

@@ -11,6 +11,10 @@ the phase of V_2; stage 2's Gmc pair is driven crossed by I, so it injects +I_gm
 phase of V_1. Each pair switches hard, so its current's fundamental is (2/pi) I_tail
 (equations 6 and 7). The quadrature error is e = -(theta_2) - 90 deg: the amount by which Q
 lags I beyond 90 deg.
+
+This is the paper's own model (ideal switches, a lumped tank): the tests hold it against the
+paper's closed forms (equations 10 and 29) near m = 1, and model/core.py against it with ideal
+blocks. The design's figures come from model/core.py, with the corner's block simulations.
 """
 from __future__ import annotations
 
@@ -87,38 +91,3 @@ def dl_for_error(s1: Stage, s2: Stage, err_deg: float, psi_c: float = 0.0, stage
         a, b = (replace(s1, dl=dl), s2) if stage == 1 else (s1, replace(s2, dl=dl))
         return solve(a, b, psi_c).err_deg - err_deg
     return brentq(f, -0.08, 0.08, xtol=1e-7)
-
-
-# --- the same equations with the pairs' describing functions (model/pairs.py) ---------------------
-# Equations 6 and 7 with measured currents: each pair injects J(A), a complex fundamental that
-# depends on the amplitude driving it and carries the pair's own phase (section 3 of the paper
-# finds the amplitudes from the same phasor equations). Stage 1's Gmc gates see V_2, stage 2's
-# Gmc gates see -V_1 (the crossing). The table was measured at I_REF of tail current; a stage's
-# currents scale with its tails.
-I_REF = 76 * 30e-6
-
-
-def _residual_driven(x, s1: Stage, s2: Stage, table):
-    omega, theta2, a1, a2 = x[0] * 1e10, x[1], x[2], x[3]
-    e2 = np.exp(1j * theta2)
-    j1 = table.gm(a1) * s1.I_gm / I_REF + table.gmc(a2) * s1.I_gmc / I_REF * e2
-    j2 = table.gm(a2) * s2.I_gm / I_REF * e2 - table.gmc(a1) * s2.I_gmc / I_REF
-    r1 = tank_impedance(s1, omega) * j1 - a1
-    r2 = tank_impedance(s2, omega) * j2 - a2 * e2
-    return [r1.real, r1.imag, r2.real, r2.imag]
-
-
-def solve_driven(s1: Stage, s2: Stage, table, f_guess: float = 2.45e9, a_guess: float = 0.85) -> Solution:
-    """Frequency, phase and both amplitudes with the pairs' describing functions (the design's
-    mode: Q lagging I)."""
-    x0 = [2 * np.pi * f_guess / 1e10, -np.pi / 2, a_guess, a_guess]
-    x, info, ier, msg = fsolve(_residual_driven, x0, args=(s1, s2, table), full_output=True, xtol=1e-12)
-    if ier != 1 or max(abs(np.array(info["fvec"]))) > 1e-9:
-        raise RuntimeError(f"driven phasor solve did not converge: {msg}")
-    theta2 = float(np.angle(np.exp(1j * x[1])))
-    return Solution(x[0] * 1e10 / (2 * np.pi), theta2, float(np.degrees(-theta2) - 90.0), float(x[2]), float(x[3]))
-
-
-def dl_for_error_driven(s1: Stage, s2: Stage, table, err_deg: float) -> float:
-    """Stage 1's coil error that gives err_deg, with the pairs' describing functions."""
-    return brentq(lambda dl: solve_driven(replace(s1, dl=dl), s2, table).err_deg - err_deg, -0.08, 0.08, xtol=1e-7)

@@ -1,83 +1,161 @@
-"""Tank parameters of one stage from a block simulation (AC of the core at one corner).
+"""The tanks and the coil: AC block simulations at one corner, against frequency and vtune.
 
-The core is simulated with its coils removed and both stages' Gm and Gmc tails off (nb_gm and
-nb_gmc at vss), loaded by its two buffers, at a band code and vtune. A differential AC current into
-stage 1's tank gives its admittance Y(j w) near the oscillation; C = Im(Y)/w and G = Re(Y) are the
-tank's capacitance and its losses other than the coil (equation 4 of Seifi and Miar-Naimi,
-section 2, with the coil kept apart). With the pairs off, their capacitance is that of cut-off
-devices: the switching pairs add some tens of fF, which the model's frequency shows as an offset.
+Tanks (equation 4 of Seifi and Miar-Naimi, section 2, with the coil kept apart): both stages'
+wq_tank with their wq_buf loads (150 fF and 10 fF of wire an output), biased by wq_bias (vvar,
+vsw, nb_buf), pins as the benches drive them (benches/pins.inc: band pins through 1 kohm, vtune
+through 10 kohm with 20 pF), tank nodes held at vdd through 1 Gohm (the coils' DC path). The model
+takes the tanks at the production test's vtune from the driven transient (model/pairs.py), with
+their large-signal currents; this AC gives how they move with vtune (design review D9) and the
+figures printed for the record.
+A differential AC current into one tank gives both tanks' voltages; two copies of the circuit,
+one driven at each tank, give the 2 x 2 impedance matrix, whose inverse Y is the tanks'
+admittance matrix (Y12, Y21: coupling through the shared band and vtune pins).
+Coil: wq_ind alone at dl = 0 and dl = DL_PROBE, differential impedance R + j w L.
 """
 from __future__ import annotations
 
-import sys
-from pathlib import Path
+from dataclasses import dataclass
 
-if __package__ in (None, ""):
-    sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model.kit import ROOT, header, run, values
+import numpy as np
 
-DECK = """* tank admittance of stage 1, pairs off
-{header}
-.include {root}/spice/wq_stage.spice
-.include {root}/spice/wq_core.spice
-.include {root}/spice/wq_tank.spice
-.include {root}/spice/wq_buf.spice
-vdd vdd 0 {{vdd}}
+from model import spice
+
+F_GRID = np.linspace(1.8e9, 3.2e9, 15)
+VTUNE = (0.2, 0.4, 0.6, 0.8, 1.0)
+DL_PROBE = 0.02
+
+DECK = """* AC: tank admittance matrix against vtune, and the coil
+.param band={band}
+.subckt tankpair vdd ip in qp qn vtune b2 b1 b0
 ven en 0 {{vdd}}
-vgm nb_gm 0 0
-vgc nb_gmc 0 0
-* buffers' bias: one unit fed 30 uA (the bias block's line)
-ibf vdd nb_buf 30u
-xbd nb_buf nb_buf 0 0 sg13_lv_nmos w=4u l=0.5u
-vvar vvar 0 {vvar}
-vsw vsw 0 {{vdd/2}}
-vtn vtune 0 {vtune}
-vb2 b2 0 {{vdd*{b2}}}
-vb1 b1 0 {{vdd*{b1}}}
-vb0 b0 0 {{vdd*{b0}}}
-vt1 t1 0 {{vdd}}
-vt0 t0 0 0
-* tank nodes held at vdd through large resistors (the coils' DC path) and driven differentially
+xbias vdd 0 en nb_gm nb_gmc nb_buf nb_pre vcm vsw vvar vg wq_bias
+* tank nodes at vdd, as the coils' centre taps hold them
 rip ip vdd 1e9
 rin in vdd 1e9
 rqp qp vdd 1e9
 rqn qn vdd 1e9
-iac ip in dc 0 ac 1
-xc vdd 0 en ip in qp qn nb_gm nb_gmc t1 t0 t0 t0 t0 t1 t1 t1 wq_core
 xt1 vdd 0 en ip in vtune vvar vsw b2 b1 b0 wq_tank
 xt2 vdd 0 en qp qn vtune vvar vsw b2 b1 b0 wq_tank
 xbi vdd 0 ip in oip oin nb_buf en wq_buf
 xbq vdd 0 qp qn oqp oqn nb_buf en wq_buf
-col1 oip 0 150f
-col2 oin 0 150f
-col3 oqp 0 150f
-col4 oqn 0 150f
+* each output: 150 fF of the macro's load and 10 fF of wire
+co1 oip 0 160f
+co2 oin 0 160f
+co3 oqp 0 160f
+co4 oqn 0 160f
+.ends tankpair
+vdd vdd 0 {{vdd}}
+* pins as benches/pins.inc drives them, one set a copy
+vvt pvt 0 0.6
+.param b2v={{floor(band/4)}} b1v={{floor(band/2)-2*floor(band/4)}} b0v={{band-2*floor(band/2)}}
+vb2 pb2 0 {{vdd*b2v}}
+vb1 pb1 0 {{vdd*b1v}}
+vb0 pb0 0 {{vdd*b0v}}
+rb2a pb2 b2a 1k
+rb1a pb1 b1a 1k
+rb0a pb0 b0a 1k
+rvta pvt vta 10k
+cvta vta 0 20p
+rb2b pb2 b2b 1k
+rb1b pb1 b1b 1k
+rb0b pb0 b0b 1k
+rvtb pvt vtb 10k
+cvtb vtb 0 20p
+* copy a driven at stage 1's tank, copy b at stage 2's: 1 A differential into p, out of n
+xa vdd ipa ina qpa qna vta b2a b1a b0a tankpair
+xb vdd ipb inb qpb qnb vtb b2b b1b b0b tankpair
+iaa ina ipa dc 0 ac 1
+ibb qnb qpb dc 0 ac 1
+* the coil alone, nominal and with dl = {dl}
+xl0 l0p l0n 0 wq_ind dl=0
+il0 l0n l0p dc 0 ac 1
+xl1 l1p l1n 0 wq_ind dl={dl}
+il1 l1n l1p dc 0 ac 1
 .control
-ac lin 1 {f} {f}
-let z = (v(in) - v(ip))
-let y = 1/z
-let c = imag(y)/(2*pi*{f})
-let g = real(y)
-echo "VAL C $&c"
-echo "VAL G $&g"
+set wr_singlescale
+{steps}
 .endc
-.end
 """
 
 
-def tank(corner: str = "tt", band: int = 3, vtune: float = 0.6, f: float = 2.44e9, vvar: float = 0.74) -> tuple[float, float]:
-    """Return (C, G) of stage 1's tank, differential, without the coil. vvar: wq_bias's level at tt."""
-    b2, b1, b0 = (band >> 2) & 1, (band >> 1) & 1, band & 1
-    deck = DECK.format(header=header(corner), root=ROOT, vvar=vvar, vtune=vtune, b2=b2, b1=b1, b0=b0, f=f)
-    v = values(run(deck))
-    if "C" not in v or "G" not in v:
-        raise RuntimeError("tank: the AC deck printed no C or G")
-    # the AC source pulls its current out of ip and pushes it into in, so v(in) - v(ip) = Z
-    if v["C"] <= 0 or v["G"] < 0:
-        raise RuntimeError(f"tank: not a passive tank: C = {v['C']}, G = {v['G']}")
-    return v["C"], v["G"]
+@dataclass(frozen=True)
+class Tanks:
+    """Tanks' admittance matrix Y[vtune, f, 2, 2] (S, differential) and the coil's impedance."""
+    f: np.ndarray
+    vtune: np.ndarray
+    y: np.ndarray             # [len(vtune), len(f), 2, 2] complex
+    z_coil: np.ndarray        # [len(f)] complex, dl = 0
+    z_coil_dl: np.ndarray     # [len(f)] complex, dl = DL_PROBE
+
+    def y_at(self, omega: float, vtune: float) -> np.ndarray:
+        """Y at a frequency and vtune, interpolated linearly in both."""
+        if not (self.vtune[0] - 1e-9 <= vtune <= self.vtune[-1] + 1e-9):
+            raise ValueError(f"vtune {vtune} outside the simulated {self.vtune[0]}..{self.vtune[-1]} V")
+        f = omega / (2 * np.pi)
+        if not (self.f[0] <= f <= self.f[-1]):
+            raise ValueError(f"frequency {f / 1e9:.3f} GHz outside the simulated grid")
+        yv = np.empty((2, 2), complex)
+        for i in range(2):
+            for k in range(2):
+                col = _interp_f(self.f, self.y[:, :, i, k], f)   # over vtune
+                yv[i, k] = np.interp(vtune, self.vtune, col.real) + 1j * np.interp(vtune, self.vtune, col.imag)
+        return yv
+
+    def y_at_s(self, s: complex, vtune: float) -> np.ndarray:
+        """Y continued off the j w axis to first order: Y(s) = Y(j w) + (s - j w) dY/d(j w)."""
+        w = s.imag
+        dw = 2 * np.pi * 1e6
+        dy = (self.y_at(w + dw, vtune) - self.y_at(w - dw, vtune)) / (2j * dw)
+        return self.y_at(w, vtune) + (s - 1j * w) * dy
+
+    def coil(self, omega: float) -> tuple[float, float, float]:
+        """(R_s, L, dL/dl / L) of the coil at a frequency."""
+        f = omega / (2 * np.pi)
+        z0 = complex(np.interp(f, self.f, self.z_coil.real) + 1j * np.interp(f, self.f, self.z_coil.imag))
+        z1 = complex(np.interp(f, self.f, self.z_coil_dl.real) + 1j * np.interp(f, self.f, self.z_coil_dl.imag))
+        L0, L1 = z0.imag / omega, z1.imag / omega
+        return z0.real, L0, (L1 - L0) / (DL_PROBE * L0)
+
+    def y_coil(self, s: complex, dl: float) -> complex:
+        """Coil admittance 1 / (R_s + s L (1 + k dl)) at a complex frequency s."""
+        r, L, k = self.coil(abs(s.imag))
+        return 1.0 / (r + s * L * (1 + k * dl))
 
 
-if __name__ == "__main__":
-    c, g = tank(*(sys.argv[1:2] or ["tt"]))
-    print(f"C = {c * 1e15:.1f} fF diff, G = {g * 1e3:.3f} mS diff")
+def _interp_f(fgrid: np.ndarray, y: np.ndarray, f: float) -> np.ndarray:
+    """Interpolate y[vtune, f] at one frequency for every vtune."""
+    return np.array([np.interp(f, fgrid, row.real) + 1j * np.interp(f, fgrid, row.imag) for row in y])
+
+
+def measure(band: int = 3) -> Tanks:
+    folder = spice.env()[2]
+    lines = []
+    for i, vt in enumerate(VTUNE):
+        lines += [f"alter vvt dc = {vt}",
+                  f"ac lin {len(F_GRID)} {F_GRID[0]} {F_GRID[-1]}",
+                  "let z11 = v(ipa) - v(ina)", "let z21 = v(qpa) - v(qna)",
+                  "let z12 = v(ipb) - v(inb)", "let z22 = v(qpb) - v(qnb)",
+                  "let zl0 = v(l0p) - v(l0n)", "let zl1 = v(l1p) - v(l1n)",
+                  f"wrdata model_tank_{i}.txt z11 z21 z12 z22 zl0 zl1"]
+    spice.run("tank", DECK.format(band=band, dl=DL_PROBE, steps="\n".join(lines)))
+    y = np.zeros((len(VTUNE), len(F_GRID), 2, 2), complex)
+    zc = zc1 = None
+    for i, _ in enumerate(VTUNE):
+        path = folder / f"model_tank_{i}.txt"
+        if not path.is_file():
+            raise spice.SimError(f"tank: {path.name} was not written")
+        try:
+            d = np.loadtxt(path, ndmin=2)
+        except ValueError as e:
+            raise spice.SimError(f"tank: {path.name} does not parse: {e}") from e
+        if d.shape != (len(F_GRID), 13) or not np.all(np.isfinite(d)):
+            raise spice.SimError(f"tank: {path.name} holds {d.shape}, not {len(F_GRID)} rows of 13 finite values")
+        if not np.allclose(d[:, 0], F_GRID, rtol=1e-6):
+            raise spice.SimError(f"tank: {path.name} is not on the frequency grid")
+        c = d[:, 1::2] + 1j * d[:, 2::2]
+        z = np.stack([np.stack([c[:, 0], c[:, 2]], -1), np.stack([c[:, 1], c[:, 3]], -1)], -2)
+        y[i] = np.linalg.inv(z)
+        zc, zc1 = c[:, 4], c[:, 5]
+    if np.any(y[:, :, 0, 0].real <= 0) or np.any(y[:, :, 1, 1].real <= 0):
+        raise spice.SimError("tank: a tank with negative loss")
+    return Tanks(F_GRID, np.array(VTUNE), y, zc, zc1)

@@ -1,13 +1,12 @@
-"""Tests of model/phasor.py: symmetric cases, both modes, the small-angle closed form of Seifi and
-Miar-Naimi (section 2, equation 29) near m = 1, the inverse solve, and the driven solve against the
-hard-switching one when the describing functions are those of ideal switches."""
+"""Tests of model/phasor.py, the paper's own model (ideal switches): symmetric cases, both modes, the
+closed forms of Seifi and Miar-Naimi (section 2, equations 10 and 29) near m = 1 against the exact
+solve, and the inverse solve."""
 from dataclasses import replace
 
 import numpy as np
 import pytest
 
-from model.pairs import PairTable
-from model.phasor import Stage, dl_for_error, solve, solve_driven, tank_impedance
+from model.phasor import Stage, dl_for_error, solve, tank_impedance
 
 S = Stage(C=0.93e-12, G=0.18e-3, I_gm=2.28e-3, I_gmc=2.28e-3)
 
@@ -60,17 +59,6 @@ def test_inverse_solve_round_trip():
         assert solve(replace(S, dl=dl), S).err_deg == pytest.approx(target, abs=1e-5)
 
 
-def test_driven_solve_with_ideal_switches_matches_hard_switching():
-    k = 2 / np.pi * 2.28e-3
-    a = np.array([0.2, 1.0, 2.0])
-    ideal = PairTable(a, np.full(3, k + 0j), np.full(3, -k + 0j))
-    for s1 in (S, replace(S, dl=-0.01), replace(S, I_gm=2.0e-3)):
-        hard, driven = solve(s1, S), solve_driven(s1, S, ideal)
-        assert driven.err_deg == pytest.approx(hard.err_deg, abs=1e-6)
-        assert driven.f == pytest.approx(hard.f, rel=1e-9)
-        assert driven.A1 == pytest.approx(hard.A1, rel=1e-6)
-
-
 def test_rail_move_of_stage_two_extends_the_reach():
     # the controller's rail rule (rtl/wq_ctrl.sv, moved_code2): raising stage 1's code lowers the
     # error, so a search that ends on rail 15 needs a larger difference of Gm currents, and stage 2
@@ -83,3 +71,53 @@ def test_rail_move_of_stage_two_extends_the_reach():
     assert err(0, 12) > err(0, 8) > err(0, 4)
     # the move of 4 codes is worth about 4 codes of stage 1, not 4 codes the wrong way
     assert err(15, 4) - err(15, 8) == pytest.approx(err(15, 8) - err(11, 8), rel=0.2)
+
+
+# --- closed forms near m = 1 (section 2): a lossless coil and a parallel loss, as the paper's tank ---
+P = Stage(C=0.93e-12, G=1 / 600, I_gm=2.28e-3, I_gmc=2.28e-3, R_s=0.0)
+
+
+def alpha(m: float) -> float:
+    """Equation 10 for N = 2: alpha_n = (m_n - 1) cos(pi/4) / sqrt(m_n^2 + 2 m_n cos(pi/2) + 1)."""
+    return (m - 1) * np.cos(np.pi / 4) / np.sqrt(m * m + 1)
+
+
+def psi_e1(m1: float, m2: float, dl: float) -> float:
+    """Equation 29 (deg): (Q/2)(dL_2/L)(1 - (alpha_1 + alpha_2)) - (alpha_1 - alpha_2), dL_2 = L_1 - L_2."""
+    q = 1 / (P.G * P.L / np.sqrt(P.L * P.C))   # Q = R_p / (w_0 L)
+    a1, a2 = alpha(m1), alpha(m2)
+    return float(np.degrees(q / 2 * dl * (1 - (a1 + a2)) - (a1 - a2)))
+
+
+def exact(m1: float, m2: float, dl: float) -> float:
+    return solve(replace(P, I_gmc=m1 * P.I_gm, dl=dl), replace(P, I_gmc=m2 * P.I_gm)).err_deg
+
+
+def test_equation_10_is_the_phase_of_the_summed_currents():
+    # equation 8 with theta_1 = 0, theta_2 = pi/2: the angle of -1 + m exp(j pi/2) is 3 pi/4 - alpha
+    for m in (0.85, 0.95, 1.0, 1.05, 1.15):
+        exact_alpha = 3 * np.pi / 4 - np.angle(-1 + 1j * m)
+        assert alpha(m) == pytest.approx(exact_alpha, rel=0.02, abs=1e-12)
+
+
+@pytest.mark.parametrize("m1,m2", [(1.05, 1.0), (1.0, 1.05), (1.05, 0.95), (0.97, 1.02)])
+def test_equation_29_unequal_coupling(m1, m2):
+    # the coupling term alone: the exact solve's error (Q lag beyond 90 deg) is -psi_e1, within 3%
+    assert exact(m1, m2, 0.0) == pytest.approx(-psi_e1(m1, m2, 0.0), rel=0.03)
+
+
+@pytest.mark.parametrize("dl", [-0.004, -0.001, 0.002])
+def test_equation_29_tank_mismatch(dl):
+    # the tank term alone at m = 1: within 8% (the paper takes Q at the tank's own resonance, the
+    # oscillation sits m/(2 Q) above it); a factor of 2 or a sign fails
+    assert exact(1.0, 1.0, dl) == pytest.approx(-psi_e1(1.0, 1.0, dl), rel=0.08)
+
+
+def test_equation_29_both_terms_with_one_sign():
+    # the unequal coupling cancels the tank's error with the same mapping: e = -psi_e1
+    m1, m2, dl = 1.04, 0.98, 0.004
+    assert exact(m1, m2, dl) == pytest.approx(-psi_e1(m1, m2, dl), rel=0.08)
+    # near m = 1, d alpha / d m = 1/2: m_1 - m_2 = Q dL/L cancels the tank's error (trim's principle)
+    q = 1 / (P.G * P.L / np.sqrt(P.L * P.C))
+    d = q * 0.004
+    assert abs(exact(1 + d / 2, 1 - d / 2, 0.004)) < 0.1 * abs(exact(1.0, 1.0, 0.004))

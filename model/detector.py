@@ -1,0 +1,153 @@
+"""The detector: gain and offset in each Q polarity, from a short transient of the detector chain.
+
+The chain as the macro has it (wq_bias, both wq_buf with 150 fF and 10 fF of wire an output,
+wq_mux, wq_mix, wq_lpf, wq_pre with 5 fF an output, wq_comp with its clock low, as between
+decisions), driven at the buffer inputs as benches/detsign.sp drives them: each tank side a sine
+around vdd behind 300 ohm, Q lagging I by 90 deg + e, at the model's amplitude and frequency.
+One transient of four segments, the filter settled in each (about 30 ns at cold):
+    inv = 0, e = 0;  inv = 0, e = +E;  inv = 1, e = -E;  inv = 1, e = 0
+(the second to the third keeps the comparator's input nearly still). The comparator's input
+difference v = v(pp) - v(pn), averaged over the last READ periods of each segment, gives in each
+polarity v = offset + slope * e (slope > 0 with inv = 0, < 0 with inv = 1). The comparator
+decides cmp = 1 when v > 0. The buffers' own skew (their outputs' lag beyond 90 deg at e = 0) is
+read too (the outputs' lag less the buffer inputs' lag, in both segments at e = 0): the error at the
+macro outputs is e_tank + skew.
+Not here: the comparator's own offset (its input pair and latch), noise.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from model import spice
+
+E_DEG = 1.5               # phase step of the gain segments (deg)
+T_FIRST = 40e-9           # first segment (from the operating point)
+T_SEG = 35e-9             # later segments
+READ = 12                 # LO periods read at the end of each segment
+RAMP = 0.5e-9             # edges of inv and of the phase step
+
+DECK = """* detector chain: comparator input against phase error, both Q polarities
+vdd vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+vte test_en 0 {{vdd}}
+vclk clk 0 0
+xbias vdd 0 en nb_gm nb_gmc nb_buf nb_pre vcm vsw vvar vg wq_bias
+* phase error e (deg) and inv, both piecewise linear
+vphi phi 0 pwl({pphi})
+vinvc invc 0 pwl({pinv})
+binv inv 0 v = v(vdd)*v(invc)
+* tank-like drive: each side a sine around vdd behind 300 ohm; Q lags I by 90 deg + e, started at its
+* own zero crossing (as benches/detsign.sp: no DC step across Q's buffer inputs)
+bip sip 0 v = {{vdd}} + {amp2}*sin(2*pi*{f}*time)
+bin sin 0 v = {{vdd}} - {amp2}*sin(2*pi*{f}*time)
+bqp sqp 0 v = {{vdd}} + {amp2}*sin(2*pi*{f}*time - pi/2 - v(phi)*pi/180)*(time >= 0.25/{f})
+bqn sqn 0 v = {{vdd}} - {amp2}*sin(2*pi*{f}*time - pi/2 - v(phi)*pi/180)*(time >= 0.25/{f})
+rip sip tip 300
+rin sin tin 300
+rqp sqp tqp 300
+rqn sqn tqn 300
+xbi vdd 0 tip tin out_ip out_in nb_buf en wq_buf
+xbq vdd 0 tqp tqn out_qp out_qn nb_buf en wq_buf
+co1 out_ip 0 160f
+co2 out_in 0 160f
+co3 out_qp 0 160f
+co4 out_qn 0 160f
+xmux vdd 0 test_en inv out_ip out_in out_qp out_qn li_p li_n lq_p lq_n wq_mux
+xmix vdd 0 vcm vg li_p li_n lq_p lq_n dp dn wq_mix
+xlpf 0 dp dn fp fn wq_lpf
+xpre vdd 0 test_en fp fn pp pn nb_pre wq_pre
+cw1 pp 0 5f
+cw2 pn 0 5f
+xcmp vdd 0 clk pp pn cmpp cmpn test_en wq_comp
+.control
+set wr_singlescale
+save v(pp) v(pn) v(fp) v(fn) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(tip) v(tin) v(tqp) v(tqn)
+tran {step} {tstop} 0 {step}
+let vc = v(pp) - v(pn)
+let vf = v(fp) - v(fn)
+let vi = v(out_ip) - v(out_in)
+let vq = v(out_qp) - v(out_qn)
+let ui = v(tip) - v(tin)
+let uq = v(tqp) - v(tqn)
+linearize vc vf vi vq ui uq
+wrdata model_detector.txt vc vf vi vq ui uq
+.endc
+"""
+
+
+@dataclass(frozen=True)
+class Detector:
+    """Comparator input v = offset + slope * e (V, V/deg) in each polarity; filter slope; skew."""
+    offset: tuple[float, float]     # inv = 0, inv = 1
+    slope: tuple[float, float]
+    slope_filter: float             # at the filter output, inv = 0 (V/deg)
+    skew_deg: float                 # the buffers' outputs: lag beyond 90 deg at e = 0
+
+    def cmp(self, e_tank_deg: float, inv: int) -> int:
+        """The comparator's bit for a quadrature error at the tanks (1: v > 0)."""
+        return int(self.offset[inv] + self.slope[inv] * e_tank_deg > 0)
+
+    def flip_deg(self, inv: int) -> float:
+        """The tank error at which the bit flips, in one polarity."""
+        return -self.offset[inv] / self.slope[inv]
+
+
+def segments() -> list[tuple[float, float, int]]:
+    """(end time, e, inv) of the four segments."""
+    t1 = T_FIRST
+    return [(t1, 0.0, 0), (t1 + T_SEG, E_DEG, 0), (t1 + 2 * T_SEG, -E_DEG, 1), (t1 + 3 * T_SEG, 0.0, 1)]
+
+
+def measure(amp: float, f: float, step: float = 20e-12) -> Detector:
+    segs = segments()
+    pphi, pinv = [(0.0, 0.0)], [(0.0, 0.0)]
+    t0 = 0.0
+    for tend, e, inv in segs:
+        if e != pphi[-1][1]:
+            pphi += [(t0, pphi[-1][1]), (t0 + RAMP, e)]
+        if inv != pinv[-1][1]:
+            pinv += [(t0, pinv[-1][1]), (t0 + RAMP, inv)]
+        t0 = tend
+    tstop = segs[-1][0]
+    pphi.append((tstop, pphi[-1][1]))
+    pinv.append((tstop, pinv[-1][1]))
+    pwl = lambda pts: " ".join(f"{t:.6e} {v:g}" for t, v in pts)
+    deck = DECK.format(pphi=pwl(pphi), pinv=pwl(pinv), amp2=amp / 2, f=f, step=step, tstop=tstop)
+    spice.run("detector", deck, timeout=600)
+    path = spice.env()[2] / "model_detector.txt"
+    if not path.is_file():
+        raise spice.SimError("detector: model_detector.txt was not written")
+    try:
+        d = np.loadtxt(path, ndmin=2)
+    except ValueError as e:
+        raise spice.SimError(f"detector: model_detector.txt does not parse: {e}") from e
+    if d.shape[1] != 7 or d[-1, 0] < tstop * 0.999 or not np.all(np.isfinite(d)):
+        raise spice.SimError(f"detector: model_detector.txt holds {d.shape}")
+    t, vc, vf, vi, vq, ui, uq = d.T
+    win = READ / f
+    means = []
+    for tend, _, _ in segs:
+        sel = (t >= tend - win) & (t < tend)
+        if sel.sum() < 10:
+            raise spice.SimError(f"detector: too few points before {tend:.3e} s")
+        means.append((vc[sel].mean(), vf[sel].mean()))
+    (c0, f0), (c1, f1), (c2, _), (c3, _) = means
+    slope0 = (c1 - c0) / E_DEG
+    slope1 = (c2 - c3) / (-E_DEG)
+    # skew: the outputs' lag beyond the buffer inputs' (both from their fundamentals over the read
+    # windows of the two segments at e = 0), so that the reading's own error cancels
+    skews = []
+    for tend in (segs[0][0], segs[3][0]):
+        sel = (t >= tend - win) & (t < tend)
+        ph = np.exp(-2j * np.pi * f * t[sel])
+        def lag(a, b):
+            return np.degrees(np.angle(np.mean(a[sel] * ph) / np.mean(b[sel] * ph)))
+        skews.append(lag(vi, vq) - lag(ui, uq))
+    skew = float(np.mean(skews))
+    det = Detector((c0, c3), (slope0, slope1), (f1 - f0) / E_DEG, skew)
+    if not (slope0 > 0 > slope1):
+        raise spice.SimError(f"detector: slopes {slope0 * 1e3:.3f} and {slope1 * 1e3:.3f} mV/deg "
+                             "do not have the signs of a working detector (inv = 0 rising, inv = 1 falling)")
+    return det

@@ -1,0 +1,67 @@
+"""The production test on the model: injected tank mismatch, the controller's search, the error left.
+
+For each injected error (deg, at the pin codes) stage 1's coil error is found with the exact
+solve (model/core.py, dl_for_error), then the controller's search (model/search.py) runs with a
+comparator that sees the model's error at the trial codes through the detector's measured gain
+and offset in each polarity (model/detector.py). The error after the search is taken at the
+macro outputs (tanks + the buffers' skew), at the codes the search returns.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+from functools import lru_cache
+from typing import Callable
+
+import numpy as np
+
+from model import core
+from model.core import CornerParams
+from model.detector import Detector
+from model.search import SearchResult, search
+
+
+@dataclass(frozen=True)
+class Point:
+    inj_deg: float       # injected error at the pin codes
+    dl: float            # stage 1's coil error that injects it
+    code1: int
+    code2: int
+    sat: bool
+    err_after_deg: float  # at the macro outputs, found codes
+    decisions: int
+
+
+class Plant:
+    """The model's error at the tanks at any codes, for one coil error (solves cached)."""
+
+    def __init__(self, p: CornerParams, dl: float, vtune: float = core.VTUNE):
+        self.p, self.dl, self.vtune = p, dl, vtune
+        self._guess = core.solve(p, core.CODE1_PIN, core.CODE2_PIN, dl1=dl, vtune=vtune)
+        self.err = lru_cache(maxsize=None)(self._err)
+
+    def _err(self, code1: int, code2: int) -> float:
+        return core.solve(self.p, code1, code2, dl1=self.dl, vtune=self.vtune, guess=self._guess).err_deg
+
+
+def trial(err: Callable[[int, int], float], det: Detector, extra_v: float = 0.0) -> tuple[SearchResult, float]:
+    """The controller's search on a plant err(code1, code2) (deg at the tanks) through the detector;
+    returns the search's result and the error at the macro outputs at its codes. extra_v: an added
+    offset at the comparator's input (V), the same in both polarities, as an offset behind the mixer is."""
+    def cmp(trial1: int, code2: int, inv: int) -> int:
+        return int(det.offset[inv] + extra_v + det.slope[inv] * err(trial1, code2) > 0)
+
+    r = search(cmp, core.CODE2_PIN)
+    return r, err(r.code1, r.code2) + det.skew_deg
+
+
+def run_point(p: CornerParams, det: Detector, inj_deg: float, extra_v: float = 0.0,
+              dl: float | None = None) -> Point:
+    """One production test at an injected error (deg at the pin codes) on the model."""
+    if dl is None:
+        dl = core.dl_for_error(p, inj_deg)
+    r, after = trial(Plant(p, dl).err, det, extra_v)
+    return Point(inj_deg, dl, r.code1, r.code2, r.sat, after, len(r.decisions))
+
+
+def sweep(p: CornerParams, det: Detector, n: int = 21, span: float = 5.0) -> list[Point]:
+    return [run_point(p, det, float(x)) for x in np.linspace(-span, span, n)]

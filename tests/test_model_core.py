@@ -1,0 +1,89 @@
+"""model/core.py with ideal blocks (lumped tanks, ideal coil, pairs that switch hard) gives the
+paper's own exact solve (model/phasor.py, Seifi and Miar-Naimi section 2, equations 3 to 7): the
+error, frequency and amplitudes in both modes, with trim codes and a coil error; the inverse
+solve; and the two small-signal roots are the two modes."""
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from model import core
+from model.core import CornerParams
+from model.pairs import PairTable
+from model.phasor import Stage, solve
+from model.tank import Tanks
+from model.trim import TrimLaw
+
+C, G, L, R = 0.9e-12, 0.18e-3, 5e-9, 7.665
+UNIT, I_GMC = 30e-6, 76 * 30e-6
+AMP = np.array([0.05, 0.3, 0.6, 1.0, 1.5, 2.5])
+
+
+def i_gm(code: int, half: int) -> float:
+    return (60 + 2 * code + half) * UNIT
+
+
+def ideal() -> CornerParams:
+    f = np.linspace(1.8e9, 3.2e9, 57)
+    w = 2 * np.pi * f
+    y = np.zeros((2, len(f), 2, 2), complex)
+    y[:, :, 0, 0] = y[:, :, 1, 1] = G + 1j * w * C
+    k = 2 / np.pi
+    # hard switching: J = (2/pi) I whatever the amplitude; stage 1's Gmc injects -, stage 2's +
+    col = lambda i: np.outer([1, 1], k * i / AMP)  # noqa: E731
+    # J injected into the tank: the pairs' (2/pi) I less the tank's own current (Y V)
+    y_gm1 = np.stack([k * i_gm(0, 0) / AMP, k * i_gm(15, 0) / AMP]).astype(complex)
+    y_gm2 = np.stack([k * i_gm(0, 1) / AMP, k * i_gm(15, 1) / AMP]).astype(complex)
+    # the tanks are in the driven measurement: their admittance at the drive frequency joins y_gm
+    f_d = 2.4e9
+    y_tank = G + 2j * np.pi * f_d * C
+    pairs = PairTable(f_d, AMP, y_gm1 - y_tank, -col(I_GMC).astype(complex), y_gm2 - y_tank,
+                      col(I_GMC).astype(complex))
+    trim = TrimLaw(np.array([i_gm(c, 0) + I_GMC for c in range(16)]), np.array([i_gm(c, 1) + I_GMC for c in range(16)]))
+    tanks = Tanks(f, np.array([0.2, 1.0]), y, R + 1j * w * L, R + 1j * w * L * 1.02)
+    return CornerParams("ideal", trim, tanks, pairs)
+
+
+def stages(code1, code2, dl=0.0):
+    s1 = Stage(C=C, G=G, I_gm=i_gm(code1, 0), I_gmc=I_GMC, L=L, R_s=R, dl=dl)
+    s2 = Stage(C=C, G=G, I_gm=i_gm(code2, 1), I_gmc=I_GMC, L=L, R_s=R)
+    return s1, s2
+
+
+@pytest.mark.parametrize("code1,code2,dl,mode", [(8, 7, 0.0, "lag"), (0, 15, 0.0, "lag"), (15, 3, -0.02, "lag"),
+                                                  (8, 7, 0.01, "lag"), (8, 7, 0.0, "lead")])
+def test_ideal_blocks_give_the_papers_solve(code1, code2, dl, mode):
+    p = ideal()
+    got = core.solve(p, code1, code2, dl1=dl, mode=mode)
+    ref = solve(*stages(code1, code2, dl), mode=mode)
+    assert got.err_deg == pytest.approx(ref.err_deg, abs=1e-6)
+    assert got.f == pytest.approx(ref.f, rel=1e-9)
+    assert got.A1 == pytest.approx(ref.A1, rel=1e-6)
+    assert got.A2 == pytest.approx(ref.A2, rel=1e-6)
+
+
+def test_inverse_solve_adds_the_asked_error():
+    p = ideal()
+    dl = core.dl_for_error(p, 3.0)
+    e0 = core.solve_at(p, 8, 7, 0.0)[0]
+    assert core.solve_at(p, 8, 7, dl)[0] - e0 == pytest.approx(3.0, abs=1e-5)
+    # the same coil error in the paper's solve
+    s1, s2 = stages(8, 7, dl)
+    assert solve(s1, s2).err_deg - solve(*stages(8, 7)).err_deg == pytest.approx(3.0, abs=1e-5)
+
+
+def test_small_signal_roots_are_the_two_modes():
+    p = ideal()
+    # small signal: the pairs as transconductors (gm/2 of a differential pair), not switches
+    t = p.pairs
+    y_tank = G + 2j * np.pi * t.f_d * C
+    for y, g in ((t.y_gm1, 4.5e-3 - y_tank), (t.y_gmc1, -4.5e-3), (t.y_gm2, 4.5e-3 - y_tank), (t.y_gmc2, 4.5e-3)):
+        y[:, 0] = g
+    lag, lead = core.solve(p, 8, 7), core.solve(p, 8, 7, mode="lead")
+    g1, f1, r1 = core.growth_rate(p, 8, 7, lag.f)
+    g2, f2, r2 = core.growth_rate(p, 8, 7, lead.f)
+    assert np.degrees(np.angle(r1)) == pytest.approx(-90, abs=10)
+    assert np.degrees(np.angle(r2)) == pytest.approx(90, abs=10)
+    assert f1 > f2
+    # both grow from rest with pairs this strong; the coil's series loss favours the upper mode (R3)
+    assert g1 > g2 > 0

@@ -1,0 +1,38 @@
+# The model described its own copy of the core
+
+**Failure.** model/pairs.py simulated its own pair of devices with the sizes copied from wq_stage
+(24u/0.13u, 304u/0.5u tails) on an ideal 30 uA diode, and model/kit.py kept its own table of the
+corners' model libraries (design review D4). Once the core was drawn (fingers re-split, wiring
+extracted) the model went on describing the old schematic, and no check could see it. The
+describing functions were also scaled linearly with the tail current (capacitive currents too),
+and the tank's capacitance was taken from an AC with the pairs off, so the switching pairs' extra
+capacitance showed up as a frequency offset.
+
+**Fix.** Every block simulation of the model (model/spice.py) includes `$SIGNOFF_HEADER` and
+`$SIGNOFF_NETLIST`, which signoff sets for the command bench model_trim at its corner and sample;
+without them the scripts stop with a message. The kit's compiled device models are found beside
+the libraries the header loads; model/kit.py is gone. The blocks:
+
+- trim law: one DC sweep of a code source (trim pins from floor() of it) through wq_core and
+  wq_bias, tank nodes at vdd (model/trim.py); 16 operating points one at a time took 23 CPU-s on
+  the extracted core, the sweep 4 CPU-s.
+- tanks: AC of both wq_tank with their wq_buf loads and wq_bias, two copies driven one tank each,
+  giving the 2 x 2 admittance matrix at 15 frequencies and 5 vtune points; the coil (wq_ind) alone at
+  dl = 0 and 0.02 (model/tank.py). The core is not in it.
+- core: the drawn core driven at its four tank nodes by ideal sines, Q at -90 and +90 deg in turn,
+  which separates each stage's current into the part that follows its own tank and the part that
+  follows the other (model/pairs.py); every capacitive current of the core is in it. Two transients,
+  codes 0 and 15, each from its own operating point: within one transient a code change moved the
+  bias line for tens of ns (code 15 read 3.23 mS small-signal 6 ns after the change, 4.20 mS from
+  its own operating point); the model interpolates in the measured tail current.
+- detector: the chain from the buffers to the comparator's input (model/detector.py).
+
+**Checked.** quad on transistors at tt, codes 8 and 7 (signoff sim signoff/welquad.toml quad --corner tt
+--at c1=8 --at c2=7 --at dli=0,-0.034423, 2026-12-24): -0.486 deg at dl = 0 and +2.472 deg at the
+model's +3 deg coil error (-3.44%): 2.96 deg moved, against the model's 3.00; the model's error at
+dl = 0 is -0.53 deg at the outputs (tanks -0.555, buffers' skew +0.03), its frequency 2.499 GHz
+against quad's 2.481.
+
+**Also found.** The small-signal roots of the growth rates lie about 1 /ns off the j w axis; a plain
+Newton or secant from the axis wandered off the simulated frequency grid. A damped Newton (steps held
+to 2 pi 50 MHz) finds both.
