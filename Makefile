@@ -7,6 +7,7 @@ VVP := build/wq_ctrl_cosim.vvp
 JOBS ?= 8
 
 .PHONY: setup build test demo sim logic flow pytest signoff crossings crossing-runs clean layout caps layout-plot curves datasheet
+.PHONY: inject inject-runs model-sweep
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -133,3 +134,24 @@ datasheet:
 
 clean:
 	rm -rf build spec
+
+# The model's runs outside the sign-off (benches/model.toml). inject: stage 1's coil error that the model
+# puts at +3 deg at each of the four corners (design review D6), three corners at once, then
+# benches/inject.inc (a generated file) from their records. model-sweep: the error after trim over
+# -5..+5 deg in 0.1 deg steps and 100 detector offset draws at tt, written to docs/model-sweep.md.
+INJECT_CORNERS := tt slow fast cold
+INJECT_RUNS := $(addprefix inject.,$(INJECT_CORNERS))
+
+inject: layout
+	$(MAKE) -j3 inject-runs
+	$(PYTHON) model/inject.py write build/model/inject
+
+inject-runs: $(INJECT_RUNS)
+
+.PHONY: $(INJECT_RUNS)
+$(INJECT_RUNS):
+	signoff sim benches/model.toml inject --corner $(subst inject.,,$@) --samples 0 --out build/model/inject/$(subst inject.,,$@)
+
+model-sweep: layout
+	signoff sim benches/model.toml sweep --corner tt --samples 0 --out build/model/sweep
+	cp build/model/sweep/spec/sweep/tt/model_sweep.md docs/model-sweep.md
