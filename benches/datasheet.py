@@ -289,14 +289,27 @@ def read_model(path: Path, cols: tuple[str, str]) -> list[tuple[float, float]] |
     return sorted(pts)
 
 
-def plot_tune(curves: Path, plots: Path) -> str:
+def tune_row_records(run: Path, corner: str) -> dict[tuple[int, float], float]:
+    """The tune bench's frequencies (band, vtune) -> MHz in a sign-off run, at one corner."""
+    log = run / "spec" / "tune" / corner / "run.log"
+    try:
+        recs = figures.records(read_log(log), "tune")
+    except BenchError as err:
+        raise Missing(f"{log}: {err}") from None
+    if not recs:
+        raise Missing(f"{log}: no tune records")
+    return {(int(r["band"]), round(r["vtune"], 6)): r["f_mhz"] for r in recs}
+
+
+def plot_tune(curves: Path, run: Path, plots: Path) -> str:
     plt = plt_setup()
     fig, axes = plt.subplots(1, len(TUNE_CORNERS), figsize=(9, 3.2), sharey=True)
-    notes, unsettled, leading = [], 0, 0
+    notes, unsettled, leading, agree = [], 0, 0, 0.0
     for ax, corner in zip(axes, TUNE_CORNERS):
         folder, note = curve_run(curves, f"tune_{corner}")
         notes.append(note)
         logs = swept(folder, corner, "band", TUNE_BANDS)
+        row = tune_row_records(run, corner)
         ax.axhspan(*BAND_MHZ, color="tab:green", alpha=0.12, lw=0)
         ax.axvspan(0.2, 1.0, color="0.5", alpha=0.07, lw=0)
         for band in TUNE_BANDS:
@@ -306,6 +319,9 @@ def plot_tune(curves: Path, plots: Path) -> str:
                 raise Missing(f"curve_tune at {corner}, band {band}: {err}") from None
             if any(p["band"] != band for p in pts):
                 raise Missing(f"curve_tune at {corner}: the run of band {band} printed another band code")
+            for p in pts:
+                if (band, round(p["vtune"], 6)) in row:
+                    agree = max(agree, abs(p["f_mhz"] - row[(band, round(p["vtune"], 6))]))
             v = [p["vtune"] for p in pts]
             f = [p["f_mhz"] for p in pts]
             line, = ax.plot(v, f, "-", lw=1, label=f"{band}")
@@ -326,7 +342,8 @@ def plot_tune(curves: Path, plots: Path) -> str:
     if leading:
         extra.append(f"{leading} points (x) with Q leading I")
     return (f"Tuning curves of every band code, middle trim codes, the extracted core: frequency at the outputs against "
-            f"vtune (grey: the specification's 0.2 to 1.0 V; green: 2400 to 2483.5 MHz). "
+            f"vtune (grey: the specification's 0.2 to 1.0 V; green: 2400 to 2483.5 MHz). The points at 0.2 and 1.0 V "
+            f"read within {agree:.2f} MHz of the tune row's records in the sign-off run. "
             f"{'; '.join(notes)}"
             + (f". Marked: {'; '.join(extra)}" if extra else ". Every point settled, Q lagging I") + ".")
 
@@ -414,7 +431,7 @@ def plot_det(curves: Path, plots: Path) -> str:
             + f"benches/curve_det.sp (detsign.sp's drive): {note}.")
 
 
-def plot_startup(curves: Path, plots: Path) -> str:
+def plot_startup(curves: Path, run: Path, plots: Path) -> str:
     plt = plt_setup()
     fig, ax = plt.subplots(figsize=(5, 3.2))
     t90s = []
@@ -427,7 +444,15 @@ def plot_startup(curves: Path, plots: Path) -> str:
         t = [x - r["ten_ns"] for x in r["t_ns"]]
         line, = ax.plot(t, r["amp_mv"], lw=1, label=f"{corner}: t90 {r['t90_ns']:.1f} ns")
         ax.axvline(r["t90_ns"], color=line.get_color(), lw=0.6, ls=":")
-        t90s.append(f"{r['t90_ns']:.1f} ns at {corner}")
+        log = run / "spec" / "startup" / corner / "run.log"
+        try:
+            first = [s for s in figures.records(read_log(log), "startup") if s.get("seed") == 1]
+        except BenchError as err:
+            raise Missing(f"{log}: {err}") from None
+        if len(first) != 1 or "t90_ns" not in first[0]:
+            raise Missing(f"{log}: no record of seed 1")
+        t90s.append(f"{r['t90_ns']:.1f} ns at {corner} (the startup bench's record in the sign-off run: "
+                    f"{first[0]['t90_ns']:.1f} ns)")
     ax.set_xlabel("time after en (ns)")
     ax.set_ylabel("stage 1 tank, peak differential (mV)")
     ax.legend(fontsize=7)
@@ -536,11 +561,11 @@ def run_all(a) -> list[str]:
         ("rows-wq_core", lambda: table_block(core, ROOT / "signoff" / f"{core.name}.toml",
                                              a.core_describe or default_describe(core))),
         ("power", lambda: power_block(run, curves)),
-        ("curve-tune", lambda: plot_tune(curves, plots)),
+        ("curve-tune", lambda: plot_tune(curves, run, plots)),
         ("curve-quad", lambda: plot_quad(curves, model, plots)),
         ("curve-after-trim", lambda: plot_after_trim(model, plots)),
         ("curve-detector", lambda: plot_det(curves, plots)),
-        ("curve-startup", lambda: plot_startup(curves, plots)),
+        ("curve-startup", lambda: plot_startup(curves, run, plots)),
         ("curve-swing", lambda: plot_swing(run, a.describe or default_describe(run), plots)),
         ("curve-pnoise", lambda: plot_pnoise(run, a.describe or default_describe(run), plots)),
     ]
