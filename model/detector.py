@@ -25,7 +25,8 @@ from model import spice
 E_DEG = 1.5               # phase step of the gain segments (deg)
 T_FIRST = 40e-9           # first segment (from the operating point)
 T_SEG = 35e-9             # later segments
-READ = 12                 # LO periods read at the end of each segment
+READ = 12                 # LO periods read at the end of each segment (comparator input)
+SKEW_READ = 48            # LO periods of the skew reading (12 scattered it by 0.2 deg between runs)
 RAMP = 0.5e-9             # edges of inv and of the phase step
 
 DECK = """* detector chain: comparator input against phase error, both Q polarities
@@ -140,7 +141,7 @@ def measure(amp: float, f: float, step: float = 20e-12) -> Detector:
     # windows of the two segments at e = 0), so that the reading's own error cancels
     skews = []
     for tend in (segs[0][0], segs[3][0]):
-        sel = (t >= tend - win) & (t < tend)
+        sel = (t >= tend - SKEW_READ / f) & (t < tend)
         ph = np.exp(-2j * np.pi * f * t[sel])
         def lag(a, b):
             return np.degrees(np.angle(np.mean(a[sel] * ph) / np.mean(b[sel] * ph)))

@@ -25,7 +25,7 @@ import numpy as np
 
 from model import spice
 
-AMPLITUDES = (0.05, 0.35, 0.5, 0.65, 0.85, 1.2)
+AMPLITUDES = (0.05, 0.25, 0.4, 0.55, 0.7, 0.9, 1.2)
 CODES = (0, 15)                 # one transient each, from its own operating point: a code change
                                 # moves the bias line, which takes tens of ns to settle
 SETTLE, MEASURE = 2, 3          # periods a segment: settling, then read (at an 8 ps step these read within
