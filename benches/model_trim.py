@@ -13,8 +13,8 @@ and the coil, a driven transient of the core, a transient of the detector chain)
     resid_deg = the worst |error after the search| at the macro outputs; rail_points = points
     whose final pair of searches ended on a rail (sat);
   - trim_dnl_lsb: the largest |step - mean step| of stage 1's tail current over codes 0..15 (LSB).
-Not modelled: the comparator's own offset, noise, the varactors' large-signal capacitance (the AC
-gives the small-signal one), the oscillator's settling between decisions.
+Not modelled: the comparator's own offset, noise, the oscillator's settling between decisions, a
+stage's currents' dependence on the other tank's amplitude beyond its Gmc gates' (model/pairs.py).
 Exit 1 when a simulation fails or prints no value.
 """
 from __future__ import annotations
