@@ -305,6 +305,7 @@ def plot_tune(curves: Path, run: Path, plots: Path) -> str:
     plt = plt_setup()
     fig, axes = plt.subplots(1, len(TUNE_CORNERS), figsize=(9, 3.2), sharey=True)
     notes, unsettled, leading, agree = [], 0, 0, 0.0
+    low_moves, high_moves = [], []  # each code's frequency change from 0.2 to 0.6 V and from 0.6 to 1.0 V
     for ax, corner in zip(axes, TUNE_CORNERS):
         folder, note = curve_run(curves, f"tune_{corner}")
         notes.append(note)
@@ -319,6 +320,9 @@ def plot_tune(curves: Path, run: Path, plots: Path) -> str:
                 raise Missing(f"curve_tune at {corner}, band {band}: {err}") from None
             if any(p["band"] != band for p in pts):
                 raise Missing(f"curve_tune at {corner}: the run of band {band} printed another band code")
+            at = {round(p["vtune"], 6): p["f_mhz"] for p in pts}
+            low_moves.append(at[0.6] - at[0.2])
+            high_moves.append(at[1.0] - at[0.6])
             for p in pts:
                 if (band, round(p["vtune"], 6)) in row:
                     agree = max(agree, abs(p["f_mhz"] - row[(band, round(p["vtune"], 6))]))
@@ -343,7 +347,9 @@ def plot_tune(curves: Path, run: Path, plots: Path) -> str:
         extra.append(f"{leading} points (x) with Q leading I")
     return (f"Tuning curves of every band code, middle trim codes, the extracted core: frequency at the outputs against "
             f"vtune (grey: the specification's 0.2 to 1.0 V; green: 2400 to 2483.5 MHz). The points at 0.2 and 1.0 V "
-            f"read within {agree:.2f} MHz of the tune row's records in the sign-off run. "
+            f"read within {agree:.2f} MHz of the tune row's records in the sign-off run. Over the codes and corners the "
+            f"frequency moves by {min(low_moves):.0f} to {max(low_moves):.0f} MHz from 0.2 to 0.6 V and by "
+            f"{min(high_moves):+.0f} to {max(high_moves):+.0f} MHz from 0.6 to 1.0 V. "
             f"{'; '.join(notes)}"
             + (f". Marked: {'; '.join(extra)}" if extra else ". Every point settled, Q lagging I") + ".")
 
