@@ -7,7 +7,7 @@ VVP := build/wq_ctrl_cosim.vvp
 JOBS ?= 8
 
 .PHONY: setup build test demo sim logic flow pytest signoff crossings crossing-runs clean layout caps layout-plot curves datasheet
-.PHONY: inject inject-runs model-sweep
+.PHONY: inject inject-runs model-sweep channels channel-runs
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -155,3 +155,18 @@ $(INJECT_RUNS):
 model-sweep: layout
 	signoff sim benches/model.toml sweep --corner tt --samples 0 --out build/model/sweep
 	cp build/model/sweep/spec/sweep/tt/model_sweep.md docs/model-sweep.md
+
+# The radio's channels on transistors (benches/model.toml, bench channels): the band code and vtune of
+# 2.400, 2.440 and 2.4835 GHz at each corner (about 15 runs of a minute each a corner), four corners at
+# once, then benches/channels.csv and benches/channels.inc (generated files) from their records.
+CHANNEL_RUNS := $(addprefix channels.,$(INJECT_CORNERS))
+
+channels: layout
+	$(MAKE) -j4 channel-runs
+	$(PYTHON) benches/channels_gen.py build/model/channels
+
+channel-runs: $(CHANNEL_RUNS)
+
+.PHONY: $(CHANNEL_RUNS)
+$(CHANNEL_RUNS):
+	signoff sim benches/model.toml channels --corner $(subst channels.,,$@) --samples 0 --out build/model/channels/$(subst channels.,,$@)
