@@ -23,7 +23,6 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 from scipy.optimize import brentq, fsolve
 
-from model import pairs
 from model.pairs import PairTable
 from model.tank import Tanks
 from model.trim import TrimLaw
@@ -90,9 +89,8 @@ def core_y(p: CornerParams, code1: int, code2: int, a1: float, a2: float, s: com
 
 
 def network(p: CornerParams, s: complex, vtune: float, dl1: float, dl2: float) -> np.ndarray:
-    """The coils, and the tanks' change with vtune from the transient's: diag(Y_L1, Y_L2) +
-    Y(s, vtune) - Y(s, VTUNE) (the tanks themselves are in the driven transient, model/pairs.py)."""
-    y = p.tanks.y_at_s(s, vtune) - p.tanks.y_at_s(s, pairs.VTUNE) if vtune != pairs.VTUNE else 0
+    """Tanks and coils: Y(s) + diag(Y_L1, Y_L2)."""
+    y = p.tanks.y_at_s(s, vtune)
     return y + np.diag([p.tanks.y_coil(s, dl1), p.tanks.y_coil(s, dl2)])
 
 

@@ -95,13 +95,26 @@ class Detector:
         return -self.offset[inv] / self.slope[inv]
 
 
+def _window(t: np.ndarray, tend: float, periods: int, step: float) -> slice:
+    """The last whole periods before tend on the uniform grid: exactly periods * PER_PERIOD points."""
+    n = periods * PER_PERIOD
+    i1 = int(np.floor(tend / step + 1e-6))
+    if abs(t[min(i1, len(t) - 1)] - min(i1, len(t) - 1) * step) > step * 1e-3:
+        raise spice.SimError("detector: the written time grid is not uniform from 0")
+    return slice(i1 - n, i1)
+
+
 def segments() -> list[tuple[float, float, int]]:
     """(end time, e, inv) of the four segments."""
     t1 = T_FIRST
     return [(t1, 0.0, 0), (t1 + T_SEG, E_DEG, 0), (t1 + 2 * T_SEG, -E_DEG, 1), (t1 + 3 * T_SEG, 0.0, 1)]
 
 
-def measure(amp: float, f: float, step: float = 20e-12) -> Detector:
+PER_PERIOD = 20          # time steps an LO period (about 20 ps): every read window holds whole steps
+
+
+def measure(amp: float, f: float, step: float | None = None) -> Detector:
+    step = step or 1.0 / (PER_PERIOD * f)
     segs = segments()
     pphi, pinv = [(0.0, 0.0)], [(0.0, 0.0)]
     t0 = 0.0
@@ -127,11 +140,10 @@ def measure(amp: float, f: float, step: float = 20e-12) -> Detector:
     if d.shape[1] != 7 or d[-1, 0] < tstop * 0.999 or not np.all(np.isfinite(d)):
         raise spice.SimError(f"detector: model_detector.txt holds {d.shape}")
     t, vc, vf, vi, vq, ui, uq = d.T
-    win = READ / f
     means = []
     for tend, _, _ in segs:
-        sel = (t >= tend - win) & (t < tend)
-        if sel.sum() < 10:
+        sel = _window(t, tend, READ, step)
+        if sel.stop > len(t):
             raise spice.SimError(f"detector: too few points before {tend:.3e} s")
         means.append((vc[sel].mean(), vf[sel].mean()))
     (c0, f0), (c1, f1), (c2, _), (c3, _) = means
@@ -141,7 +153,7 @@ def measure(amp: float, f: float, step: float = 20e-12) -> Detector:
     # windows of the two segments at e = 0), so that the reading's own error cancels
     skews = []
     for tend in (segs[0][0], segs[3][0]):
-        sel = (t >= tend - SKEW_READ / f) & (t < tend)
+        sel = _window(t, tend, SKEW_READ, step)
         ph = np.exp(-2j * np.pi * f * t[sel])
         def lag(a, b):
             return np.degrees(np.angle(np.mean(a[sel] * ph) / np.mean(b[sel] * ph)))

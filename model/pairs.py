@@ -1,21 +1,21 @@
-"""Describing functions of the core and tanks, from a driven transient at one corner.
+"""Describing functions of the core's pairs, from a driven transient of the drawn core at one corner.
 
 Seifi and Miar-Naimi, section 2, equations 6 and 7, give each pair's current fundamental as
-(2/pi) I of its tail for ideal switches; here it is measured. wq_core, biased by wq_bias, with
-both wq_tank (band 3, vtune 0.6 V, pins as the benches drive them) and both wq_buf on the same
-nodes, has its four tank nodes driven by ideal sinusoids at the frequency f_d: V_1 = A (stage 1,
-I) and V_2 = A exp(j theta_2) (stage 2, Q) with theta_2 = -90 deg (Q lags, the design's mode) and
-+90 deg (Q leads). The differential current that everything but the coils injects into each tank,
-J_n = (i_p - i_n)/2 taken from the driving sources, is a sum of a part that follows the stage's
-own tank and a part that follows the other tank (its Gmc pair's gates, the shared pins); the two
-signs of theta_2 separate them:
+(2/pi) I of its tail for ideal switches; here it is measured. wq_core, biased by wq_bias, has
+its four tank nodes driven by ideal sinusoids at the frequency f_d: V_1 = A (stage 1, I) and
+V_2 = A exp(j theta_2) (stage 2, Q) with theta_2 = -90 deg (Q lags, the design's mode) and
++90 deg (Q leads). The core's differential current into each tank, J_n = (i_p - i_n)/2 taken
+from the driving sources, is a sum of a part that follows the stage's own tank and a part that
+follows the other tank (its Gmc pair's gates); the two signs of theta_2 separate them:
     J_1 = y_gm1(A) V_1 + y_gmc1(A) V_2,   J_2 = y_gm2(A) V_2 + y_gmc2(A) V_1.
-y_gm holds the Gm pair's switching current and every current of the tank, its buffer and the
-core's capacitances at that amplitude (the varactors' large-signal capacitance too); y_gmc the
-Gmc pair's. Both stages are measured at codes 0 and 15 and the model interpolates in the tail
-current (model/trim.py); the smallest amplitude gives the small-signal admittances of the growth
-rates. Not measured: a dependence on the other tank's amplitude beyond the Gmc gates' (both tanks
-are driven at the same amplitude).
+Each y (complex, S) holds a pair's switching current and every capacitive current of the core
+(the pairs, tails and wiring of the extraction). Both stages are measured at codes 0 and 15 and
+the model interpolates in the tail current (model/trim.py); the smallest amplitude gives the
+small-signal transconductances of the growth rates. The tanks are not here (model/tank.py, AC):
+driven together with the core, their varactors' and switches' bias nodes (21 kohm to 1.45 pF,
+10 kohm to 20 pF on vtune) kept the drive's history for tens to hundreds of ns, and a 45 deg change
+of the drive's start phase moved the model's error at cold by 2 deg. Not measured: a dependence on
+the other tank's amplitude beyond the Gmc gates' (both tanks are driven at the same amplitude).
 """
 from __future__ import annotations
 
@@ -31,7 +31,6 @@ CODES = (0, 15)                 # one transient each, from its own operating poi
 SETTLE, MEASURE = 2, 3          # periods a segment: settling, then read (at an 8 ps step these read within
                                 # 1% and 0.2 deg of 3 and 4 periods at 2 ps, stage 1 against stage 2 within 0.05 deg)
 RAMP = 20e-12                   # edges of the control levels
-BAND, VTUNE = 3, 0.6            # the tanks' band code and vtune in the transient (the production test's)
 
 DECK = """* driven core: currents of the pairs against amplitude, both modes, two codes
 vdd vdd 0 {{vdd}}
@@ -50,27 +49,6 @@ bqn qn 0 v = {{vdd}} + v(sg)*v(a)/2*sin(2*pi*{f}*time)
 * every trim pin of both stages at {pin} (code {code})
 vt t 0 {pin}
 xcore vdd 0 en ip in qp qn nb_gm nb_gmc t t t t t t t t wq_core
-* the tanks and their buffers on the same nodes, so that the varactors' and switches' large-signal
-* currents are in the describing functions; pins as benches/pins.inc drives them (band {band}, vtune {vtune} V)
-.param band={band}
-.param b2v={{floor(band/4)}} b1v={{floor(band/2)-2*floor(band/4)}} b0v={{band-2*floor(band/2)}}
-vb2 pb2 0 {{vdd*b2v}}
-vb1 pb1 0 {{vdd*b1v}}
-vb0 pb0 0 {{vdd*b0v}}
-rb2 pb2 b2 1k
-rb1 pb1 b1 1k
-rb0 pb0 b0 1k
-vvt pvt 0 {vtune}
-rvt pvt vtune 10k
-cvt vtune 0 20p
-xt1 vdd 0 en ip in vtune vvar vsw b2 b1 b0 wq_tank
-xt2 vdd 0 en qp qn vtune vvar vsw b2 b1 b0 wq_tank
-xbi vdd 0 ip in oip oin nb_buf en wq_buf
-xbq vdd 0 qp qn oqp oqn nb_buf en wq_buf
-co1 oip 0 160f
-co2 oin 0 160f
-co3 oqp 0 160f
-co4 oqn 0 160f
 .control
 set wr_singlescale
 save i(bip) i(bin) i(bqp) i(bqn)
@@ -120,7 +98,7 @@ def _run(code: int, f_d: float, step: float) -> dict[tuple[float, int], tuple[co
     for pts in (pa, psg):
         pts.append((tstop, pts[-1][1]))
     deck = DECK.format(pa=_pwl(pa), psg=_pwl(psg), f=f_d, step=step, tstop=tstop, code=code,
-                       pin="{vdd}" if code else "0", band=BAND, vtune=VTUNE)
+                       pin="{vdd}" if code else "0")
     spice.run(f"pairs_{code}", deck, timeout=600)
     path = spice.env()[2] / f"model_pairs_{code}.txt"
     if not path.is_file():
@@ -136,7 +114,7 @@ def _run(code: int, f_d: float, step: float) -> dict[tuple[float, int], tuple[co
     w, per = 2 * np.pi * f_d, 1.0 / f_d
     ph = {}
     for _, tr, a, sg in segs:
-        sel = (t >= tr) & (t < tr + MEASURE * per - 1e-15)
+        sel = (t >= tr - 1e-15) & (t < tr + MEASURE * per - 1e-15)
         if sel.sum() < 20 * MEASURE:
             raise spice.SimError(f"pairs: too few points in the window at {tr:.3e} s")
         e = np.exp(-1j * w * t[sel])
@@ -144,9 +122,14 @@ def _run(code: int, f_d: float, step: float) -> dict[tuple[float, int], tuple[co
     return ph
 
 
-def measure(f_d: float, step: float = 8e-12) -> PairTable:
+PER_PERIOD = 50                 # time steps a period: the read windows hold whole numbers of steps, so
+                                # the fundamental is read without leakage from the harmonics
+
+
+def measure(f_d: float, step: float | None = None) -> PairTable:
     shape = (len(CODES), len(AMPLITUDES))
     y = {k: np.zeros(shape, complex) for k in ("gm1", "gmc1", "gm2", "gmc2")}
+    step = step or 1.0 / (PER_PERIOD * f_d)
     for ci, code in enumerate(CODES):
         ph = _run(code, f_d, step)
         for ai, a in enumerate(AMPLITUDES):

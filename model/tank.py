@@ -3,10 +3,9 @@
 Tanks (equation 4 of Seifi and Miar-Naimi, section 2, with the coil kept apart): both stages'
 wq_tank with their wq_buf loads (150 fF and 10 fF of wire an output), biased by wq_bias (vvar,
 vsw, nb_buf), pins as the benches drive them (benches/pins.inc: band pins through 1 kohm, vtune
-through 10 kohm with 20 pF), tank nodes held at vdd through 1 Gohm (the coils' DC path). The model
-takes the tanks at the production test's vtune from the driven transient (model/pairs.py), with
-their large-signal currents; this AC gives how they move with vtune (design review D9) and the
-figures printed for the record.
+through 10 kohm with 20 pF), tank nodes held at vdd through 1 Gohm (the coils' DC path). The core
+is not here: its currents, capacitive ones included, come from the driven simulation (model/pairs.py).
+Small-signal: the varactors' capacitance at the tank's swing is not here (model/pairs.py says why).
 A differential AC current into one tank gives both tanks' voltages; two copies of the circuit,
 one driven at each tank, give the 2 x 2 impedance matrix, whose inverse Y is the tanks'
 admittance matrix (Y12, Y21: coupling through the shared band and vtune pins).

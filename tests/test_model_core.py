@@ -31,14 +31,9 @@ def ideal() -> CornerParams:
     k = 2 / np.pi
     # hard switching: J = (2/pi) I whatever the amplitude; stage 1's Gmc injects -, stage 2's +
     col = lambda i: np.outer([1, 1], k * i / AMP)  # noqa: E731
-    # J injected into the tank: the pairs' (2/pi) I less the tank's own current (Y V)
     y_gm1 = np.stack([k * i_gm(0, 0) / AMP, k * i_gm(15, 0) / AMP]).astype(complex)
     y_gm2 = np.stack([k * i_gm(0, 1) / AMP, k * i_gm(15, 1) / AMP]).astype(complex)
-    # the tanks are in the driven measurement: their admittance at the drive frequency joins y_gm
-    f_d = 2.4e9
-    y_tank = G + 2j * np.pi * f_d * C
-    pairs = PairTable(f_d, AMP, y_gm1 - y_tank, -col(I_GMC).astype(complex), y_gm2 - y_tank,
-                      col(I_GMC).astype(complex))
+    pairs = PairTable(2.4e9, AMP, y_gm1, -col(I_GMC).astype(complex), y_gm2, col(I_GMC).astype(complex))
     trim = TrimLaw(np.array([i_gm(c, 0) + I_GMC for c in range(16)]), np.array([i_gm(c, 1) + I_GMC for c in range(16)]))
     tanks = Tanks(f, np.array([0.2, 1.0]), y, R + 1j * w * L, R + 1j * w * L * 1.02)
     return CornerParams("ideal", trim, tanks, pairs)
@@ -76,8 +71,7 @@ def test_small_signal_roots_are_the_two_modes():
     p = ideal()
     # small signal: the pairs as transconductors (gm/2 of a differential pair), not switches
     t = p.pairs
-    y_tank = G + 2j * np.pi * t.f_d * C
-    for y, g in ((t.y_gm1, 4.5e-3 - y_tank), (t.y_gmc1, -4.5e-3), (t.y_gm2, 4.5e-3 - y_tank), (t.y_gmc2, 4.5e-3)):
+    for y, g in ((t.y_gm1, 4.5e-3), (t.y_gmc1, -4.5e-3), (t.y_gm2, 4.5e-3), (t.y_gmc2, 4.5e-3)):
         y[:, 0] = g
     lag, lead = core.solve(p, 8, 7), core.solve(p, 8, 7, mode="lead")
     g1, f1, r1 = core.growth_rate(p, 8, 7, lag.f)
