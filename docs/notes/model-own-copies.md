@@ -27,12 +27,30 @@ the libraries the header loads; model/kit.py is gone. The blocks:
   its own operating point); the model interpolates in the measured tail current.
 - detector: the chain from the buffers to the comparator's input (model/detector.py).
 
-**Checked.** quad on transistors at tt, codes 8 and 7 (signoff sim signoff/welquad.toml quad --corner tt
---at c1=8 --at c2=7 --at dli=0,-0.034423, 2026-12-24): -0.486 deg at dl = 0 and +2.472 deg at the
-model's +3 deg coil error (-3.44%): 2.96 deg moved, against the model's 3.00; the model's error at
-dl = 0 is -0.53 deg at the outputs (tanks -0.555, buffers' skew +0.03), its frequency 2.499 GHz
-against quad's 2.481.
+**Checked.** quad on transistors at codes 8 and 7 (signoff sim signoff/welquad.toml quad --corner tt
+--at c1=8 --at c2=7 --at dli=0,-0.034423, and at cold with dli=0,-0.0425, 2026-12-24), read at the
+tanks (quadtank) and at the outputs, against the model of commit 82657ac (model_trim's
+records, tt and cold):
 
-**Also found.** The small-signal roots of the growth rates lie about 1 /ns off the j w axis; a plain
-Newton or secant from the axis wandered off the simulated frequency grid. A damped Newton (steps held
-to 2 pi 50 MHz) finds both.
+| corner | coil error | quad, tanks | quad, outputs | model, tanks | model frequency / quad |
+|---|---|---|---|---|---|
+| tt | 0 | -0.493 deg | -0.486 deg | -0.569 deg | 2.499 / 2.481 GHz |
+| tt | -3.44% | +2.337 (moved 2.83) | +2.472 (moved 2.96) | +2.239 (moved 2.81) | |
+| cold | 0 | -0.584 | -0.558 | -0.629 | 2.386 / 2.377 GHz |
+| cold | -4.25% | +3.431 (moved 4.02) | +3.207 (moved 3.77) | +2.547 (moved 3.18) | |
+
+At tt the model's sensitivity agrees with the tanks' within 1%; at cold it is 21% low (open: the
+pairs are measured with both tanks at one amplitude, and at cold the coil error splits them most,
+0.55 against 0.43 V). The buffers add 0.13 deg at tt and -0.25 deg at cold to the move at the
+outputs (their delay follows their input's amplitude), which the model's skew, read at e = 0 with
+equal amplitudes, leaves out.
+
+**Also found.** The growth rates' roots lie about 1 /ns off the j w axis; a plain Newton or secant
+from the axis wandered off the simulated frequency grid; a damped Newton (steps held to
+2 pi 50 MHz) finds both. The pairs' fundamentals were first read over windows that held a
+fractional number of time steps: the harmonics leaked into the reading, and a 45 deg change of the
+drive's start phase moved the model's error at cold from -0.891 to -0.437 deg; with 50 steps a
+period and whole-step windows the two read -0.629 and -0.630 deg. The tanks were for a time driven
+inside the core's transient (for the varactors' large-signal capacitance): their bias nodes (21 kohm
+to 1.45 pF, vtune's 10 kohm to 20 pF) kept the drive's history, and the start phase moved the error
+by 2 deg, so the tanks came back to the AC.
