@@ -376,9 +376,11 @@ def plot_quad(curves: Path, model: Path, plots: Path) -> str:
     ax.legend(fontsize=7)
     save(fig, plots / "ds_quad_code.png")
     lsb = (errs[-1] - errs[0]) / (codes[-1] - codes[0])
+    steps = [b - a for a, b in zip(errs, errs[1:])]
     return (f"Quadrature error at the outputs against stage 1's trim code, stage 2 at {QUAD_CODE2} (the production test's "
             f"pin code), band 3, vtune 0.6 V, tt, no mismatch, no injected error: "
-            f"{errs[0]:.2f} deg at code 0 to {errs[-1]:.2f} deg at code 15, {lsb:.3f} deg a code on average. "
+            f"{errs[0]:.2f} deg at code 0 to {errs[-1]:.2f} deg at code 15, {lsb:.3f} deg a code on average, each "
+            f"step from {min(steps, key=abs):.3f} to {max(steps, key=abs):.3f} deg. "
             f"The sign-off's benches/quad.sp: {note}. "
             + ("The model's series from its quad_vs_code.csv." if series else
                "The model's series is not drawn: the model has not written its quad_vs_code.csv."))
