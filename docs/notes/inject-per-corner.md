@@ -16,4 +16,7 @@ own, reads the supply (`.csparam inject_vdd={vdd}`) and the temperature (the con
 `$temp`, which the header's `.temp` sets), `alterparam`s dl_inj to that corner's value and
 `reset`s; an unknown supply and temperature stops the run (`quit 1`). Checked on a small deck
 (a 2.5 nH coil at dl = {dl_inj}) at 1.2 V/27 C, 1.08/85, 1.32/-40, 1.08/-40 (each picked its
-value) and 1.08/27 (stopped, exit 1), ngspice 45, 2026-12-24. top itself was not rerun with it.
+value) and 1.08/27 (stopped, exit 1), ngspice 45, 2026-12-24; and on top's own lines before its
+`.control` (channels.inc, welquad, pins, the controller in d_cosim) with a 2 ns transient at cold
+through signoff sim: stage 1's half coil read 2.4003 nH = 2.5 nH x (1 - 0.039881), cold's value,
+and the transient ran after the reset. top itself was not rerun with it.
