@@ -41,7 +41,13 @@ records, tt and cold):
 
 At tt the model's sensitivity agrees with the tanks' within 1%; at cold it is 21% low (open: the
 pairs are measured with both tanks at one amplitude, and at cold the coil error splits them most,
-0.55 against 0.43 V). The buffers add 0.13 deg at tt and -0.25 deg at cold to the move at the
+0.55 against 0.43 V). Driven split by hand at cold (0.55 and 0.43 V), the core's currents departed
+from the equal-amplitude table by about 1 deg and 1.6%, against 0.5 deg and 2.8% at 0.5 and 0.5 V
+(between the table's 0.4 and 0.55 V points). One attempt, not kept: slopes against the other tank's
+amplitude from segments split by +-10% at 0.4, 0.7 and 1.0 V (code 0) took the model to 3.66 deg at
+tt and 4.29 at cold for the two coil errors above (quad's tanks: 2.83 and 4.02): the slopes, a
+difference of the split reading and the table over 20% of the amplitude, carry the table's own
+interpolation error magnified, and cost 12 CPU-s more a run. The buffers add 0.13 deg at tt and -0.25 deg at cold to the move at the
 outputs (their delay follows their input's amplitude), which the model's skew, read at e = 0 with
 equal amplitudes, leaves out.
 
