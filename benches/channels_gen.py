@@ -55,18 +55,37 @@ def main() -> int:
             rows.append(f"{c},{2483.5 if t == '2484' else float(t)},{int(v[f'band_{t}'])},{v[f'vt_{t}']:.4f},{v[f'f_{t}']:.2f}")
     (ROOT / "benches" / "channels.csv").write_text(f"# {gen}\n" + "\n".join(rows) + "\n")
 
-    def pick(key: str, fmt: str) -> str:
-        v = {c: format(table[c][key], fmt) for c in CORNERS}
-        return (f"{{vdd > 1.26 ? {v['fast']} : (vdd > 1.14 ? {v['tt']} : "
-                f"(temper > 20 ? {v['slow']} : {v['cold']}))}}")
-
+    # a deck cannot read its corner's name, and .param expressions see no temperature: a .control
+    # section tells the corner by supply and temperature and sets the parameters with alterparam,
+    # which the reset at its end applies (as benches/inject.inc does for dl_inj)
+    vdds = {"tt": 1.2, "slow": 1.08, "fast": 1.32, "cold": 1.08}
+    temps = {"tt": 27, "slow": 85, "fast": -40, "cold": -40}
     lines = [f"* {gen}",
-             "* Mid-band (2.440 GHz at the middle trim codes 8 and 8) at each sign-off corner, told apart by",
-             "* supply and temperature: band code and vtune from the quad deck's own reading (10 ps step).",
+             "* Mid-band (2.440 GHz at the middle trim codes 8 and 8) at each sign-off corner: band code and",
+             "* vtune from the quad deck's own reading (10 ps step):",
              *(f"*   {c}: band {int(table[c]['band_2440'])}, vtune {table[c]['vt_2440']:.4f} V, "
                f"{table[c]['f_2440']:.2f} MHz" for c in CORNERS),
-             f".param mid_band = {pick('band_2440', '.0f')}",
-             f".param mid_vt = {pick('vt_2440', '.4f')}"]
+             "* A deck cannot read its corner's name: the corner is told by its supply and temperature, and",
+             "* alterparam sets mid_band and mid_vt before the deck's own .control section runs (reset applies it).",
+             f".param mid_band={int(table['tt']['band_2440'])} mid_vt={table['tt']['vt_2440']:.4f}",
+             ".csparam channels_vdd={vdd}",
+             ".control",
+             "let channels_found = 0"]
+    for c in CORNERS:
+        lines += [f"* {c}",
+                  f"if abs(channels_vdd - {vdds[c]}) < 0.005",
+                  f"  if abs($temp - ({temps[c]})) < 0.5",
+                  f"    alterparam mid_band = {int(table[c]['band_2440'])}",
+                  f"    alterparam mid_vt = {table[c]['vt_2440']:.4f}",
+                  "    let channels_found = 1",
+                  "  end",
+                  "end"]
+    lines += ["if channels_found = 0",
+              '  echo "channels.inc: no mid-band point for this supply and temperature: make channels found the four corners\' only"',
+              "  quit 1",
+              "end",
+              "reset",
+              ".endc"]
     (ROOT / "benches" / "channels.inc").write_text("\n".join(lines) + "\n")
     print("channels_gen: wrote benches/channels.csv and benches/channels.inc")
     return 0

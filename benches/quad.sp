@@ -1,5 +1,6 @@
 * quad — quadrature error before trim: whole oscillator and buffers, stage 1 at code 8 and stage 2 at 8
-* (the middle codes; --at c1=.. --at c2=.. sets others), band 3, vtune 0.6 V; phase of Q against I at
+* (the middle codes; --at c1=.. --at c2=.. sets others), at mid-band: the band code and vtune of 2.440 GHz
+* at this corner (benches/channels.inc; --at band=.. --at vt=.. sets others); phase of Q against I at
 * the macro outputs, and their swing, in two back-to-back windows of 20 cycles after the start-up (from
 * 38 and 47 ns).
 * Row quad_error (with fixed-seed mismatch): |lag - 90 deg| of the later window (benches/figures.py),
@@ -9,7 +10,8 @@
 * smaller of the two). The detector's own offset is not in this figure. Beside each window the same
 * reading at the tanks (quadtank: ip/in and qp/qn, before the buffers), which no row reads: the
 * output's error less the tanks' is the buffers' part.
-.param band=3 c1=8 c2=8 vt=0.6 ten=0 inv=0 dli=0 dlq=0
+.include benches/channels.inc
+.param band={mid_band} c1=8 c2=8 vt={mid_vt} ten=0 inv=0 dli=0 dlq=0
 .include benches/dut.inc
 ven en 0 {vdd}
 vck ck 0 0

@@ -59,9 +59,10 @@ def write(run: Path) -> int:
              f"* then model/inject.py write {run}); do not edit.",
              f"* dl_inj: stage 1's coil error that the model (model/core.py, the exact solve with each corner's block",
              f"* simulations) puts at {DEG:+.1f} deg of quadrature error at the pin codes {core.CODE1_PIN} and "
-             f"{core.CODE2_PIN}, band {core.BAND}, vtune {core.VTUNE} V:"]
+             f"{core.CODE2_PIN}, at each corner's mid-band point (benches/channels.csv):"]
     for r in recs:
-        lines.append(f"*   {r['corner']:5s} {r['vdd']:.2f} V {r['temp']:+5.0f} C: dl = {r['dl']:+.6f} "
+        band, vt = core.production_point(r["corner"])
+        lines.append(f"*   {r['corner']:5s} {r['vdd']:.2f} V {r['temp']:+5.0f} C, band {band}, vtune {vt:.4f} V: dl = {r['dl']:+.6f} "
                      f"(error {r['err0_deg']:+.3f} deg at dl = 0, {r['f_hz'] / 1e9:.4f} GHz)")
     lines += ["* A deck cannot read its corner's name: the corner is told by its supply and temperature, and",
               "* alterparam sets dl_inj before the deck's own .control section runs (reset applies it).",
