@@ -128,9 +128,12 @@ MODEL ?= $(RUN)/spec/model_trim/tt
 RUN_NOTE ?=
 CORE_NOTE ?=
 
+# the notes reach the script through the environment, never through the shell's parsing of the recipe
+# (a note's backquotes or dollar signs stay text)
+datasheet: export DATASHEET_RUN_NOTE = $(RUN_NOTE)
+datasheet: export DATASHEET_CORE_NOTE = $(CORE_NOTE)
 datasheet:
-	$(PYTHON) benches/datasheet.py all --run $(RUN) --core $(CORE_RUN) --curves $(CURVES) --model $(MODEL) \
-	  $(if $(RUN_NOTE),--describe "$(RUN_NOTE)") $(if $(CORE_NOTE),--core-describe "$(CORE_NOTE)")
+	$(PYTHON) benches/datasheet.py all --run $(RUN) --core $(CORE_RUN) --curves $(CURVES) --model $(MODEL)
 
 clean:
 	rm -rf build spec
