@@ -26,6 +26,7 @@ from __future__ import annotations
 import argparse
 import csv
 import datetime
+import os
 import re
 import sys
 import tomllib
@@ -615,6 +616,9 @@ def main(argv: list[str]) -> int:
             return 1
         print(f"datasheet: wrote the rows of {run.name} into {a.doc}")
         return 0
+    # make datasheet passes its notes in the environment (DATASHEET_RUN_NOTE, DATASHEET_CORE_NOTE)
+    a.describe = a.describe or os.environ.get("DATASHEET_RUN_NOTE") or None
+    a.core_describe = a.core_describe or os.environ.get("DATASHEET_CORE_NOTE") or None
     failures = run_all(a)
     for f in failures:
         print(f"datasheet: {f}", file=sys.stderr)
