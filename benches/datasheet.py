@@ -402,8 +402,9 @@ def plot_after_trim(model: Path, plots: Path) -> str:
     ax.set_ylabel("error after trim (deg)")
     ax.legend(fontsize=7)
     save(fig, plots / "ds_after_trim.png")
-    return ("Error left by the controller's search against injected tank mismatch (the model, rows trim_model and "
-            "trim_model_mismatch), from the model's after_trim.csv.")
+    return ("![The error left by the controller's search against injected tank mismatch (model)](plots/ds_after_trim.png)"
+            "\n\nError left by the controller's search against injected tank mismatch, at tt (the model, rows "
+            f"trim_model and trim_model_mismatch), from the model's {model / 'after_trim.csv'}.")
 
 
 def plot_det(curves: Path, plots: Path) -> str:

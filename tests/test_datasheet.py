@@ -143,6 +143,9 @@ def test_quad_curve_model_series_optional(tmp_path, capsys):
 def test_after_trim_absent_is_said(tmp_path, capsys):
     caption = datasheet.plot_after_trim(tmp_path, tmp_path)
     assert "after_trim.csv is absent" in capsys.readouterr().out and "not drawn" in caption
+    (tmp_path / "after_trim.csv").write_text("inject_deg,resid_deg\n-5,0.4\n0,-0.2\n5,0.6\n")
+    caption = datasheet.plot_after_trim(tmp_path, tmp_path)
+    assert "plots/ds_after_trim.png" in caption and (tmp_path / "ds_after_trim.png").is_file()
 
 
 def test_quad_curve_missing_or_failed_run_fails(tmp_path):
