@@ -1,6 +1,6 @@
 # make datasheet ran its run note as a command
 
-**Seen.** `make datasheet RUN_NOTE='`.ci/run` on a clean clone ...'` (2026-12-24) started `.ci/run` in the
+**Seen.** ``make datasheet RUN_NOTE='`.ci/run` on a clean clone ...'`` (2026-12-24) started `.ci/run` in the
 checkout: the recipe put the note inside double quotes on the shell's command line, and the shell ran the
 backquoted words as a command substitution. It reinstalled the venv's packages and ran make test's build,
 logic, caps and pytest steps and the start of `signoff run signoff/welquad.toml` for about ten minutes
