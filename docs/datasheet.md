@@ -113,7 +113,7 @@ From `.ci/run` on a clean clone with an empty HOME at commit 35a9629, 2026-12-24
 |---|---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V | one supply; the coils' centre taps sit on vdd |
 | en | in | CMOS | 1: enabled; 0: every bias line, vcm, vg, vsw and vvar at vss, no current |
-| vtune | in, high impedance | 0.2 to 1.0 V (0 to 1.2 V usable) | varactors' tuning voltage, from the synthesiser's loop filter |
+| vtune | in, high impedance | 0.2 to 1.0 V (the tuning curves run 0 to 1.2 V) | varactors' tuning voltage, from the synthesiser's loop filter |
 | b2, b1, b0 | in | CMOS | band code 0..7 (the capacitor bank; code 7 lowest in frequency) |
 | t1_3..t1_0 | in | CMOS | stage 1's Gm-tail trim code 0..15 (from wq_ctrl's trim1) |
 | t2_3..t2_0 | in | CMOS | stage 2's Gm-tail trim code 0..15 (from wq_ctrl's trim2) |
