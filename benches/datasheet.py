@@ -359,13 +359,15 @@ def plot_quad(curves: Path, model: Path, plots: Path) -> str:
     plt = plt_setup()
     folder, note = curve_run(curves, "quad")
     logs = swept(folder, "tt", "c1", QUAD_CODES, f"_c2_{float(QUAD_CODE2):.1f}")
-    codes, errs = [], []
+    codes, errs, freqs = [], [], []
     for c in QUAD_CODES:
         try:
-            codes.append(c)
-            errs.append(figures.quad(logs[c])["err_deg"])
+            r = figures.quad(logs[c])
         except BenchError as err:
             raise Missing(f"quad at tt, c1 = {c}: {err}") from None
+        codes.append(c)
+        errs.append(r["err_deg"])
+        freqs.append(r["f_mhz"])
     fig, ax = plt.subplots(figsize=(5, 3.2))
     ax.plot(codes, errs, "o-", ms=3, label="transistors (extracted core)")
     series = read_model(model / "quad_vs_code.csv", ("code1", "err_deg"))
@@ -379,7 +381,8 @@ def plot_quad(curves: Path, model: Path, plots: Path) -> str:
     lsb = (errs[-1] - errs[0]) / (codes[-1] - codes[0])
     steps = [b - a for a, b in zip(errs, errs[1:])]
     return (f"Quadrature error at the outputs against stage 1's trim code, stage 2 at {QUAD_CODE2} (the production test's "
-            f"pin code), band 3, vtune 0.6 V, tt, no mismatch, no injected error: "
+            f"pin code), at quad.sp's band code and vtune ({min(freqs):.0f} to {max(freqs):.0f} MHz over the codes), tt, no "
+            f"mismatch, no injected error: "
             f"{errs[0]:.2f} deg at code 0 to {errs[-1]:.2f} deg at code 15, {lsb:.3f} deg a code on average, each "
             f"step from {min(steps, key=abs):.3f} to {max(steps, key=abs):.3f} deg. "
             f"The sign-off's benches/quad.sp: {note}. "

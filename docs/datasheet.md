@@ -192,7 +192,7 @@ Tuning curves of every band code, middle trim codes, the extracted core: frequen
 ![Quadrature error against stage 1's trim code at tt](plots/ds_quad_code.png)
 
 <!-- datasheet curve-quad: written by benches/datasheet.py; do not edit -->
-Quadrature error at the outputs against stage 1's trim code, stage 2 at 7 (the production test's pin code), band 3, vtune 0.6 V, tt, no mismatch, no injected error: 3.90 deg at code 0 to -4.10 deg at code 15, -0.533 deg a code on average, each step from -0.425 to -0.662 deg. The sign-off's benches/quad.sp: `signoff sim benches/curves.toml quad --corner tt --at c1=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 --at c2=7 --samples 0 -j 2 --out build/curves/quad`, commit 68467de, 2026-12-24. The model's series is not drawn: the model has not written its quad_vs_code.csv.
+Quadrature error at the outputs against stage 1's trim code, stage 2 at 7 (the production test's pin code), at quad.sp's band code and vtune (2471 to 2493 MHz over the codes), tt, no mismatch, no injected error: 3.90 deg at code 0 to -4.10 deg at code 15, -0.533 deg a code on average, each step from -0.425 to -0.662 deg. The sign-off's benches/quad.sp: `signoff sim benches/curves.toml quad --corner tt --at c1=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 --at c2=7 --samples 0 -j 2 --out build/curves/quad`, commit 68467de, 2026-12-24. The model's series is not drawn: the model has not written its quad_vs_code.csv.
 <!-- end of datasheet curve-quad -->
 
 ### Error after trim
