@@ -59,13 +59,22 @@ def vt_for(p, c1: int, c2: int, dl: float, f_target: float, guess) -> float | No
     return brentq(df, 0.2, 1.0, xtol=1e-4)
 
 
+def tanks_at(tanks: dict, band: int):
+    if band not in tanks:
+        tanks[band] = tank.measure(band)
+    return tanks[band]
+
+
 def band_err(p, det, tanks, ch, band_m, vt_m) -> None:
     """The error after one production trim at mid-band, over the radio's channels (design review D9):
     for injected errors of -5 to +5 deg (1 deg steps) the model's production test runs at mid-band;
     then, with its codes and the coil error kept, at each band end's band code the loop retunes vtune
     until the model oscillates where it does at that channel's point without coil error or trim
     (codes 8 and 8: the model's own frequency, which lies some MHz from the transistors'), and the
-    error at the outputs is read there. band_err_deg: the worst |error| over the ends and mid-band."""
+    error at the outputs is read there. The coil error moves the frequency by about 1%: where that
+    channel's band code cannot reach it within vtune 0.2 to 1.0 V, the next band code that can (as the
+    radio's band calibration would choose) is taken. band_err_deg: the worst |error| over the ends and
+    mid-band."""
     ends = {}
     for target in (2400.0, 2483.5):
         b, v = ch[target]
@@ -76,13 +85,22 @@ def band_err(p, det, tanks, ch, band_m, vt_m) -> None:
         dl = core.dl_for_error(p, float(inj))
         pt = production.run_point(p, det, float(inj), dl=dl)
         errs = {"mid": pt.err_after_deg}
-        for target, (pb, f_ch) in ends.items():
-            g = core.solve(pb, pt.code1, pt.code2, dl1=dl, vtune=ch[target][1])
-            v = vt_for(pb, pt.code1, pt.code2, dl, f_ch, g)
-            if v is None:
-                raise RuntimeError(f"band_err: at {inj:+.0f} deg the band code of {target} MHz cannot reach "
+        for target, (pb0, f_ch) in ends.items():
+            b0 = ch[target][0]
+            for b in (b0, b0 - 1, b0 + 1):
+                if not 0 <= b <= 7:
+                    continue
+                pb = pb0 if b == b0 else replace(p, tanks=tanks_at(tanks, b))
+                g = core.solve(pb, pt.code1, pt.code2, dl1=dl, vtune=ch[target][1])
+                v = vt_for(pb, pt.code1, pt.code2, dl, f_ch, g)
+                if v is not None:
+                    break
+            else:
+                raise RuntimeError(f"band_err: at {inj:+.0f} deg no band code near {b0} reaches "
                                    f"{f_ch / 1e6:.1f} MHz with codes {pt.code1}/{pt.code2}")
             errs[f"{target:.0f}"] = core.solve(pb, pt.code1, pt.code2, dl1=dl, vtune=v, guess=g).err_deg + det.skew_deg
+            if b != b0:
+                print(f"# band: at {inj:+.0f} deg, {target} MHz on band code {b} (vtune {v:.3f} V)")
         print(f"# band: injected {inj:+.1f} deg, codes {pt.code1}/{pt.code2}: error after trim "
               + ", ".join(f"{k} {e:+.3f}" for k, e in errs.items()) + " deg")
         for k, e in errs.items():
@@ -114,9 +132,7 @@ def main() -> int:
     worst = 0.0
     print("# point      band vtune  c1 c2  dl        | transistors: out  tank  f_MHz  | model: out  tank  f_MHz | diff")
     for name, band, vt, c1, c2, dl in points:
-        if band not in tanks:
-            tanks[band] = tank.measure(band)
-        pb = p if band == band_m else replace(p, tanks=tanks[band])
+        pb = p if band == band_m else replace(p, tanks=tanks_at(tanks, band))
         s = core.solve(pb, c1, c2, dl1=dl, vtune=vt)
         m_out = s.err_deg + det.skew_deg
         r = reading(f"agree_{name}", band=band, vt=vt, c1=c1, c2=c2, dli=dl)
