@@ -34,8 +34,12 @@ Two configurations sign the macro off, and CI runs both, whole:
   includes the schematic blocks around the core (its tanks, coils, buffers and bias) itself, and
   signoff notes their devices as in no layout.
 
-Rows that are not met, and parts not built yet, are listed with their reasons in `signoff/pending`;
-the model's rows, the controller's model bench and its flow are among them.
+The model's rows come from command benches (model_trim, model_agree) that simulate the project's own
+cells at each corner and then solve the model; the controller's rows from Icarus (logic) and the kit's
+OpenROAD flow (flow). The production test runs at mid-band, 2.440 GHz, on each corner's own band code
+and vtune (benches/channels.inc). Rows that are not met, and parts not built yet, are listed with their
+reasons in `signoff/pending`. The datasheet (docs/datasheet.md) gives every row with its margin, the
+pins and modes, power by block and the main curves.
 
 ### welquad (every row on the extracted core)
 
@@ -104,6 +108,13 @@ bench has since moved to a 120 MHz bench clock, a larger kick and two settled wi
     make caps       # extracted capacitance of ip, in, qp, qn and the error it implies
     make crossings  # each block's bench at the crossings of the specification's ranges (outside CI;
                     # benches/crossings.toml, results in docs/crossings.md)
+    make channels   # band code and vtune of 2.400, 2.440 and 2.4835 GHz at each corner on transistors
+                    # (outside CI; writes benches/channels.csv and channels.inc: the production test's mid-band)
+    make inject     # the model's coil error for +3 deg at each corner (outside CI; writes benches/inject.inc)
+    make model-sweep  # the model's error after trim over -5..+5 deg and 100 offset draws (docs/model-sweep.md)
+    make flow       # the controller through the kit's OpenROAD flow (flow/; also the bench `flow` in CI)
+    make curves     # the datasheet's curve runs (outside CI, about 2.5 CPU-hours; benches/curves.toml)
+    make datasheet  # docs/datasheet.md's tables and docs/plots/ds_*.png from a run's records
 
 `make sim BENCH=tune CORNER=slow` runs one bench at one corner while designing. CI (`.ci/run`)
 installs the Python packages in a venv and runs `make test`, then prints each bench's run times
@@ -123,10 +134,11 @@ CI prints.
 | `layout/` | `wq_core.py` (the drawn core), `caps.py` (tank-net capacitances), `plot.py` (the layout picture) |
 | `benches/` | plain ngspice decks, `figures.py` (the benches' figures from their records), the controller's co-simulation boundary, `stress_gen.py` (writes the stress deck), `corequad.sp` (the drawn core's row), `pins.inc` (supply and band pins), `crossings.toml` (the crossings), `readme_table.py` (the results tables above), `run_times.py` (each bench's time in the CI log), `plot_top.py` |
 | `rtl/` | `wq_ctrl.sv`, the production-test controller |
-| `model/` | the phasor model of the coupled stages (`phasor.py`), its block simulations (`tank.py`, `pairs.py`), the gm/ID table (`gmid.py`), the injected-mismatch conversion (`inject.py`) |
+| `model/` | the model of the coupled stages (Seifi and Miar-Naimi, section 2): the exact solve in both modes with their growth rates (`core.py`; `phasor.py` the closed forms' check), its block simulations of the project's own cells through signoff's header and netlist (`spice.py`, `trim.py`, `tank.py`, `pairs.py`, `detector.py`, `blocks.py`), the controller's search (`search.py`), the production test (`production.py`), the injected-mismatch conversion (`inject.py`), the sweep (`sweep.py`), the logic bench's vectors (`vectors.py`) |
+| `flow/` | the controller's OpenROAD flow: config, SDC, scripts |
 | `tests/` | pytest and Icarus tests; `tests/faults` (planted faults), `tests/cases` (own inputs) |
 | `signoff/` | `welquad.toml`, `wq_core.toml`, the locked limits, `pending` |
-| `docs/` | `review.md` (the design-review table), `crossings.md` (the crossings run), `interfaces.md`, `notes/` (design failures, cause and fix), `plots/` |
+| `docs/` | `datasheet.md`, `review.md` (the design-review table), `crossings.md` (the crossings run), `model-sweep.md`, `interfaces.md`, `notes/` (design failures, cause and fix), `plots/` |
 
 The coupled-oscillator analysis follows S. Seifi and H. Miar-Naimi, "Analysis of Oscillation
 Amplitude and Phase Error in Multiphase LC Oscillators", International Journal of Engineering,

@@ -31,7 +31,7 @@ Cases found by reading the plan and the specification, each with the shortest ru
 
 Findings D1 to D9 (the review of the first circuit) and E1 to E5 (the review of the plan for the drawn
 core and the model) that the drawn core's work closes, each with its run. D4, D6, D9, E1 and E3 belong to
-the model and are not run yet (pending `model`, `inject_per_corner`).
+the model: their runs are in the section "The model, the controller's benches and the circuit faults" below.
 
 | id | finding (short) | test or run | result |
 |---|---|---|---|
@@ -59,3 +59,16 @@ the model and are not run yet (pending `model`, `inject_per_corner`).
 | B8 | quad_error at cold missed (3.75 deg) from the output buffers: their input pair's offset shifts each output's DC, and a DC offset moves a rising zero crossing by asin(V_dc / V_pk), 2.6x magnified by the output pole | quad at cold with the phase at the tanks read beside the outputs' (docs/notes/wq_buf-mismatch.md, 2026-12-23) | tanks within 0.75 deg, buffers up to 3.96 deg; with the gate bias fed back from the opposite output and a 2.55 mA tail on 430 ohm loads: worst 1.45 deg at cold and 0.77 at tt over the 10 samples, power 15.72 mW at tt |
 | B9 | bias_startup counted a stuck case at fast: the nb_pre replica read 3.22 uA 1 us after en fell, its gate and drain at -10 uV | the biasup run folder at fast by hand with trap and with gear, and one replica at DC (docs/notes/biasup-trap-ringing.md, 2026-12-23) | 28 fA at DC: the reading was the trapezoidal rule's undamped alternating error on the replica's VCVS-driven drain charge. The deck sets gear: 0.16 fA, stuck 0 at all four corners (`signoff sim signoff/welquad.toml biasup -j 2`, 2026-12-23; settle 22.8 ns at fast, 37.5 at cold) |
 | B10 | core_quad_error gave no value at slow sample 6 in CI ("not settled, 0.074 then 0.134 deg") | the same deck read in 8-cycle windows every 4 ns, each an average of 8 crossing pairs (docs/notes/corequad-reading.md) | settled within 0.004 deg from 18 to 82 ns: one crossing pair a window at 10 ps scatters by about 0.06 deg. corequad now averages 20 pairs a window as quad does: slow, 10 samples, all settled (moved at most 0.002 deg), worst 0.478 deg (`signoff sim signoff/wq_core.toml corequad --corner slow -j 3`, 2026-12-23) |
+
+## The model, the controller's benches and the circuit faults
+
+| id | finding (short) | test or run | result |
+|---|---|---|---|
+| D4 | model/pairs.py simulated its own copy of the pairs' sizes on an ideal bias | every block simulation of the model includes `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` (model/spice.py; model/kit.py and its corner table gone); model_trim and model_agree list their cells in signoff/welquad.toml; a missing or garbled block output raises (tests/test_model_blocks.py) | model_trim at every corner (`signoff sim signoff/welquad.toml model_trim --samples 0 -j 4`, commit e7f12ff, 2026-12-24): trim DC, tank AC, the drawn core driven, the detector chain, about 80 CPU-s a run; resid_deg 0.724 tt, 0.674 slow, 0.871 fast, 0.873 cold; trim_dnl 0.23 to 0.33 LSB; no rail; growth-rate ratio of the two modes 2.18 to 2.30 (docs/notes/model-own-copies.md) |
+| D6 | top injected tt's conversion at every corner | make inject: the model's coil error for +3 deg at each corner's mid-band point into benches/inject.inc (tt -3.64%, slow -3.59%, fast -3.60%, cold -4.00%), chosen in the deck by supply and temperature | top before the search (`signoff sim signoff/welquad.toml top -j 4`, commit e7f12ff, 2026-12-24): 2.995 deg at tt, 2.730 slow, 3.083 fast, 2.573 cold (the transistors' error moved 3.44, 3.10, 3.58 and 3.00 deg from their own -0.45 to -0.50 at codes 8 and 7) (docs/notes/inject-per-corner.md) |
+| D9 | the trim holds only near the vtune at which it was found; the production test ran at 2.48 GHz | the production test at mid-band: top and quad at each corner's 2.440 GHz point (make channels, benches/channels.inc; the model's production point from benches/channels.csv); the stretch row trim_band: after one mid-band trim the model's error at 2.400 and 2.4835 GHz, each on its band code with vtune retuned, over -5 to +5 deg | top at mid-band: after the search 0.405 deg tt, 0.506 slow, 0.358 fast, 0.364 cold (codes 14 and 7); transistors at tt, codes 11 and 7 with a coil error: 0.712 deg at 2.400 GHz, 0.797 at 2.44, 0.812 at 2.4835, so with each channel on its own band code the drift is about 0.1 deg, where band 3 alone over 0.2 to 1.0 V had moved it by 0.7 (docs/notes/production-midband.md); trim_band from the model 0.825 tt, 0.555 slow, 0.986 fast, 0.583 cold (`signoff sim ... model_agree`, 2026-12-24), met, but read through a model that misses model_agreement (below). No tank change was made: the first attempt at the cause is the band code per channel, which the radio's band calibration gives, with the controller's ports unchanged |
+| E1 | D9 as a binding row cannot close | trim_band is a stretch row of the project's own in signoff/welquad.toml; model_agree reads the band's ends on transistors after a +3 deg trim | band ends on transistors after the model's codes (12 and 7): 0.89 to 1.37 deg at the four corners, against 0.01 to 0.34 from the model; top's own search goes on to code 14, which the model's larger step stops short of (docs/notes/model-agreement.md) |
+| E3 | a half-width trim MSB cannot fail trim_model | the fault trim_msb_half (drawn and netlisted alike, `build = "make layout"`) aimed at the project's row trim_dnl from model_trim's DC of the drawn core; model_trim also counts rail points (row trim_rails) | on a patched copy (`make layout`, `signoff sim signoff/welquad.toml model_trim --corner tt`, 2026-12-24): trim_dnl 6.36 LSB against 0.5 (0.24 without the fault), trim_model 1.02 deg and 3 rail points; LVS of wq_core still matched (`signoff run signoff/wq_core.toml --only drc,lvs` on the copy) |
+| B11 | the model's trim step is 18 to 22% larger than the transistors' | model_agree: seven transistor points a corner against the model (codes 0, 8, 15; +-3 deg; the band's ends) | diff_deg 1.189 tt, 1.494 slow, 1.187 fast, 1.694 cold against 0.5: unmet, on the pending list; cause not found, two attempts recorded (docs/notes/model-agreement.md) |
+| B12 | the mux's I path without the cross gates that match its load to Q's | the fault mux_no_crossbar (a patch of spice/wq_mux.spice) aimed at detector_sign | on a patched copy (`signoff sim signoff/welquad.toml detsign --corner tt,cold --samples 0`, 2026-12-24): the residue at the outputs moved from 0.017 deg to -0.70 at tt and -1.10 at cold, where the decision at -1 deg comes out wrong: caught at cold |
+
