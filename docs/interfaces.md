@@ -37,10 +37,10 @@ nb_pre vcm vsw vvar vg`.
 |---|---|
 | tank `ip in qp qn` | CM = vdd (centre tap), about 0.9 V peak differential at tt |
 | buffer outputs `out_*` | CML, CM about vdd - 0.55 V (2.55 mA tail on 430 ohm loads), 0.55 V peak differential into 150 fF a side plus the mux is the aim (reached: at least 460 mV at tt, 293 mV at cold over the quad samples; pending `output_swing`) |
-| mux outputs `li_* lq_*` | the buffer outputs passed through transmission gates (test_en = 1) |
+| mux outputs `li_* lq_*` | the buffer outputs passed through NMOS pass gates behind 400 fF coupling capacitors (test_en = 1), Q straight or crossed by inv |
 | mixer outputs `dp dn` | CM = vcm; DC differential = k x error, k = A/90 mV/deg |
 | preamp outputs | CM about 0.5 V, gain about 10 |
-| comparator `outp outn` | CMOS, held by the SR latch between decisions |
+| comparator `outp outn` | CMOS, held by the SR latch between decisions; outp is the macro's pin `cmp` |
 
 ## Sign of the quadrature error
 
