@@ -69,6 +69,6 @@ the model: their runs are in the section "The model, the controller's benches an
 | D9 | the trim holds only near the vtune at which it was found; the production test ran at 2.48 GHz | the production test at mid-band: top and quad at each corner's 2.440 GHz point (make channels, benches/channels.inc; the model's production point from benches/channels.csv); the stretch row trim_band: after one mid-band trim the model's error at 2.400 and 2.4835 GHz, each on its band code with vtune retuned, over -5 to +5 deg | top at mid-band: after the search 0.405 deg tt, 0.506 slow, 0.358 fast, 0.364 cold (codes 14 and 7); transistors at tt, codes 11 and 7 with a coil error: 0.712 deg at 2.400 GHz, 0.797 at 2.44, 0.812 at 2.4835, so with each channel on its own band code the drift is about 0.1 deg, where band 3 alone over 0.2 to 1.0 V had moved it by 0.7 (docs/notes/production-midband.md); trim_band from the model 0.825 tt, 0.555 slow, 0.986 fast, 0.583 cold (`signoff sim ... model_agree`, 2026-12-24), met, but read through a model that misses model_agreement (below). No tank change was made: the first attempt at the cause is the band code per channel, which the radio's band calibration gives, with the controller's ports unchanged |
 | E1 | D9 as a binding row cannot close | trim_band is a stretch row of the project's own in signoff/welquad.toml; model_agree reads the band's ends on transistors after a +3 deg trim | band ends on transistors after the model's codes (12 and 7): 0.89 to 1.37 deg at the four corners, against 0.01 to 0.34 from the model; top's own search goes on to code 14, which the model's larger step stops short of (docs/notes/model-agreement.md) |
 | E3 | a half-width trim MSB cannot fail trim_model | the fault trim_msb_half (drawn and netlisted alike, `build = "make layout"`) aimed at the project's row trim_dnl from model_trim's DC of the drawn core; model_trim also counts rail points (row trim_rails) | on a patched copy (`make layout`, `signoff sim signoff/welquad.toml model_trim --corner tt`, 2026-12-24): trim_dnl 6.36 LSB against 0.5 (0.24 without the fault), trim_model 1.02 deg and 3 rail points; LVS of wq_core still matched (`signoff run signoff/wq_core.toml --only drc,lvs` on the copy) |
-| B11 | the model's trim step is 18 to 22% larger than the transistors' | model_agree: seven transistor points a corner against the model (codes 0, 8, 15; +-3 deg; the band's ends) | diff_deg 1.189 tt, 1.494 slow, 1.187 fast, 1.694 cold against 0.5: unmet, on the pending list; cause not found, two attempts recorded (docs/notes/model-agreement.md) |
+| B11 | the model's trim step is 18 to 22% larger than the transistors' | model_agree: seven transistor points a corner against the model (codes 0, 8, 15; +-3 deg; the band's ends) | diff_deg 1.189 tt, 1.494 slow, 1.187 fast, 1.694 cold against 0.5: unmet, on the pending list; cause not found, four attempts recorded (docs/notes/model-agreement.md) |
 | B12 | the mux's I path without the cross gates that match its load to Q's | the fault mux_no_crossbar (a patch of spice/wq_mux.spice) aimed at detector_sign | on a patched copy (`signoff sim signoff/welquad.toml detsign --corner tt,cold --samples 0`, 2026-12-24): the residue at the outputs moved from 0.017 deg to -0.70 at tt and -1.10 at cold, where the decision at -1 deg comes out wrong: caught at cold |
 

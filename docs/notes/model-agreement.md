@@ -31,7 +31,7 @@ cold with commit ebcce6b's, 2026-12-24) misses the 0.5 deg row at every corner: 
   the coil error (+3.60 at the tanks, +2.56 at the outputs), while the model adds one skew read at
   e = 0 with equal amplitudes.
 
-**Cause.** Not found. The endpoints code 0 and 15 are measured directly (pairs' transients at those
+**Cause.** Not found (four attempts below). The endpoints code 0 and 15 are measured directly (pairs' transients at those
 codes), so the step's excess is in how the measured currents act in the solve, or in what the driven
 measurement leaves out of the oscillator: the tanks' second harmonic and common-mode ripple (the
 drive is four ideal sines around vdd), and the tanks' large-signal admittance (the AC gives the
@@ -45,5 +45,16 @@ place (the transient of the core at its own swing), and read the buffers' skew a
 2. The tanks driven inside the core's transient, for the varactors' large-signal capacitance (the same
    day): their bias nodes (21 kohm to 1.45 pF, vtune's 10 kohm to 20 pF) kept the drive's history, and
    the drive's start phase moved the error by 2 deg; back to the AC.
-A third attempt is not made yet: the row stays open (signoff/pending, model_agreement) with
-diff_deg 1.69 deg at cold as its figure.
+3. The pairs' measurement settled longer (10 periods a segment in place of 2, so that the bias lines
+   and tail nodes settle after each change of amplitude and sense; a copy of commit 8ae4cc2, `signoff
+   sim signoff/welquad.toml model_trim --corner tt --samples 0`, 2026-12-24): the model's error from
+   code 0 to 15 spans 9.40 deg (9.53 before), against 7.95 on transistors.
+4. The pairs measured again at the model's own solved frequency (2.431 GHz) rather than at the tanks'
+   resonance with the coil (2.331 GHz), whose capacitive parts the solve scales with frequency (the same
+   copy and run): 9.49 deg. Neither is the cause.
+In the plain picture of two stages with one tank admittance each (Seifi and Miar-Naimi, section 2,
+equations 6 and 7, linearised about 90 deg), the error is the two Gm pairs' conductance difference over
+twice the Gmc pair's: the tank's loss drops out, so the step's excess lies in the pairs' currents as
+driven by ideal sines against those in the oscillator (whose tank nodes ride a common-mode ripple at
+twice the frequency through the coils' halves). The row stays open (signoff/pending, model_agreement)
+with diff_deg 1.69 deg at cold as its figure.
