@@ -46,7 +46,7 @@ place (the transient of the core at its own swing), and read the buffers' skew a
    day): their bias nodes (21 kohm to 1.45 pF, vtune's 10 kohm to 20 pF) kept the drive's history, and
    the drive's start phase moved the error by 2 deg; back to the AC.
 3. The pairs' measurement settled longer (10 periods a segment in place of 2, so that the bias lines
-   and tail nodes settle after each change of amplitude and sense; a copy of commit 8ae4cc2, `signoff
+   and tail nodes settle after each change of amplitude and sense; a copy of commit ba0454e, `signoff
    sim signoff/welquad.toml model_trim --corner tt --samples 0`, 2026-12-24): the model's error from
    code 0 to 15 spans 9.40 deg (9.53 before), against 7.95 on transistors.
 4. The pairs measured again at the model's own solved frequency (2.431 GHz) rather than at the tanks'
