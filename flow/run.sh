@@ -22,7 +22,10 @@ rm -rf "$work"
 mkdir -p "$work"
 t0=$(date +%s)
 echo "flow: wq_ctrl in $work ($jobs thread(s)), log in $work/flow.log"
-if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WQ_ROOT="$root" \
+# the flow's own make starts clean of a calling make's flags: under `make test` (make -j2) the jobserver
+# and -j reached the stock flow, whose floorplan step then had no rule for 2_1_floorplan.sdc
+# (docs/notes/flow-inherited-make-flags.md)
+if ! env -u MAKEFLAGS -u MFLAGS -u MAKEOVERRIDES -u MAKELEVEL make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WQ_ROOT="$root" \
      WORK_HOME="$work" NUM_CORES="$jobs" finish > "$work/flow.log" 2>&1; then
   tail -n 40 "$work/flow.log"
   echo "run.sh: the flow failed (see $work/flow.log)"
