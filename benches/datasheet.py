@@ -89,7 +89,8 @@ def read_table(path: Path) -> list[dict]:
         raise Missing(f"{path}: no separator line under the header")
     rows = []
     for ln in lines[2:]:
-        cells = [c.strip() for c in ln.strip("|").split("|")]
+        # a cell may hold an escaped pipe (\|, as in "|step - mean step|"), which does not end it
+        cells = [c.strip() for c in re.split(r"(?<!\\)\|", ln.strip()[1:-1])]
         if len(cells) != len(head):
             raise Missing(f"{path}: a row with {len(cells)} cells: {ln!r}")
         rows.append(dict(zip(head, cells)))
@@ -162,7 +163,7 @@ def table_block(run: Path, config: Path, describe: str) -> str:
         by_about.setdefault(r.get("about", r["name"]), r)
     out = ["| Row | Limit | Worst | Unit | Where | Margin | Runs | From | Status |", "|---|---|---|---|---|---|---|---|---|"]
     for t in table:
-        spec = by_about.get(t["Row"])
+        spec = by_about.get(t["Row"].replace("\\|", "|"))
         if spec is None:
             raise Missing(f"{run}: table row {t['Row']!r} is no row of {config}")
         runs = sum(v["row"] == spec["name"] for v in values)

@@ -65,7 +65,7 @@ were not built at the run's commit; signoff/pending lists what is still open, wi
 ### welquad
 
 <!-- datasheet rows-welquad: written by benches/datasheet.py; do not edit -->
-From `.ci/run` on a clean clone with an empty HOME at commit 35a9629, 2026-12-24 (make test 2202 s, exit 0; SIGNOFF OPEN welquad: every failure on the pending list).
+From `.ci/run` on a clean clone with an empty HOME, commit f590983, 2026-12-24 (make test 2255 s, exit 0; SIGNOFF OPEN).
 
 | Row | Limit | Worst | Unit | Where | Margin | Runs | From | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -74,31 +74,34 @@ From `.ci/run` on a clean clone with an empty HOME at commit 35a9629, 2026-12-24
 | Tank swing, peak differential, each stage | at least 600 | 653.18 | mV | slow | 53.18 | 1 | extracted core, other blocks schematic | met on the schematic |
 | Enable to 90% of final amplitude | at most 150 | 46.858 | ns | cold | 103.1 | 4 | extracted core, other blocks schematic | met on the schematic |
 | Supply-ramp and enable cases after which the bias reference is not within 10% of its final current 1 us later | at most 0 | 0 | cases | tt | 0 | 4 | schematic | met on the schematic |
-| Quadrature error before trim (middle trim codes), under fixed-seed mismatch, every corner | at most 3 | 2.4818 | deg | cold sample 8 | 0.5182 | 40 | extracted core, other blocks schematic | met on the schematic |
-| Worst quadrature error left by the controller's search over injected tank mismatch of -5 to +5 deg (model, detector gain and offset from block simulation) | at most 1 | not measured | deg |  |  |  | model | not measured |
-| The same, with detector gain and offset from fixed-seed mismatch samples, at typical and cold | at most 1 | not measured | deg |  |  |  | model | not measured |
-| Model against transistors, quadrature error, worst point | at most 0.5 | not measured | deg |  |  |  | model | not measured |
+| Quadrature error before trim (middle trim codes), under fixed-seed mismatch, every corner | at most 3 | 2.003 | deg | cold sample 8 | 0.997 | 40 | extracted core, other blocks schematic | met on the schematic |
+| Worst quadrature error left by the controller's search over injected tank mismatch of -5 to +5 deg (model, detector gain and offset from block simulation) | at most 1 | 0.8729 | deg | cold | 0.1271 | 4 | model | met on the schematic |
+| The same, with detector gain and offset from fixed-seed mismatch samples, at typical and cold | at most 1 | 1.0129 | deg | tt sample 2 | -0.0129 | 20 | model | missed on the schematic |
+| Model against transistors, quadrature error, worst point | at most 0.5 | 1.6936 | deg | cold | -1.194 | 4 | model | missed on the schematic |
 | Wrong sign decisions on +1 and -1 deg of error, midpoint of the two Q polarities (schematic) | at most 0 | 0 | decisions | tt | 0 | 4 | schematic | met on the schematic |
 | The same, under fixed-seed mismatch, at typical and cold (schematic) | at most 0 | 0 | decisions | tt sample 1 | 0 | 20 | schematic | met on the schematic |
 | Supply draw, enabled, every block on (test mode running) | at most 18 | 16.213 | mW | tt | 1.787 | 1 | extracted core, other blocks schematic | met on the schematic |
 | Supply current, disabled, at 85 C | at most 2 | 1.2431 | uA | fast temp=85 | 0.7569 | 4 | extracted core, other blocks schematic | met on the schematic |
 | Phase noise at 1 MHz offset, estimated from tank Q and device noise from .noise | at most -110 | -108.42 | dBc/Hz | cold | -1.58 | 4 | extracted core, other blocks schematic | missed on the schematic (stretch); a stretch row: gates nothing |
-| Whole circuit with its controller: quadrature error after the trim search | at most 1 | 0.42543 | deg | tt | 0.5746 | 1 | extracted core, other blocks schematic | met on the schematic |
-| Whole circuit with its controller: quadrature error after the trim search, every corner | at most 1 | 0.50895 | deg | cold | 0.491 | 4 | extracted core, other blocks schematic | met on the schematic |
-| Controller's self-checking bench around the model | at most 0 | not measured | failures |  |  |  | logic simulation (Icarus) | not measured |
+| Whole circuit with its controller: quadrature error after the trim search | at most 1 | 0.40466 | deg | tt | 0.5953 | 1 | extracted core, other blocks schematic | met on the schematic |
+| Whole circuit with its controller: quadrature error after the trim search, every corner | at most 1 | 0.50643 | deg | slow | 0.4936 | 4 | extracted core, other blocks schematic | met on the schematic |
+| Controller's self-checking bench around the model | at most 0 | 0 | failures | tt | 0 | 1 | logic simulation (Icarus) | met |
 | Controller outputs unknown after reset, in Icarus | at most 0 | 0 | outputs | tt | 0 | 1 | logic simulation (Icarus) | met |
-| Controller, routed: worst setup slack over the slow and fast corners, 5% derate | at least 0 | not measured | ns |  |  |  | routed controller (flow) | not measured |
-| Controller, routed: worst hold slack over the slow and fast corners, 5% derate | at least 0 | not measured | ns |  |  |  | routed controller (flow) | not measured |
-| Controller, routed: detailed-routing DRC and antenna violations | at most 0 | not measured | violations |  |  |  | routed controller (flow) | not measured |
+| Controller, routed: worst setup slack over the slow and fast corners, 5% derate | at least 0 | 18.954 | ns | tt | 18.95 | 1 | routed controller (flow) | met |
+| Controller, routed: worst hold slack over the slow and fast corners, 5% derate | at least 0 | 0.1031 | ns | tt | 0.1031 | 1 | routed controller (flow) | met |
+| Controller, routed: detailed-routing DRC and antenna violations | at most 0 | 0 | violations | tt | 0 | 1 | routed controller (flow) | met |
+| Error after one mid-band production trim, at 2.400 and 2.4835 GHz, over injected errors of -5 to +5 deg (model) | at most 1 | 0.986 | deg | fast | 0.014 | 4 | model | met on the schematic (stretch); a stretch row: gates nothing |
 | Largest voltage across any two terminals of a core or buffer device over a cycle | at most 1.5 | 1.5834 | V | fast temp=85 | -0.0834 | 12 | extracted core, other blocks schematic | missed on the schematic |
 | Tune points (band code, vtune) at which Q leads I | at most 0 | 0 | points | tt | 0 | 4 | extracted core, other blocks schematic | met on the schematic |
 | Start-up seeds after which Q leads I | at most 0 | 0 | seeds | tt | 0 | 4 | extracted core, other blocks schematic | met on the schematic |
+| Largest step error of stage 1's Gm tail current over codes 0..15 (\|step - mean step\|), DC of the drawn core | at most 0.5 | 0.3312 | LSB | cold | 0.1688 | 4 | model | met on the schematic |
+| Injected-mismatch points of model_trim (-5..+5 deg) whose final pair of searches ended on a rail | at most 0 | 0 | points | tt | 0 | 4 | model | met on the schematic |
 <!-- end of datasheet rows-welquad -->
 
 ### wq_core, the drawn core alone (DRC, LVS and its extracted netlist's row)
 
 <!-- datasheet rows-wq_core: written by benches/datasheet.py; do not edit -->
-From `.ci/run` on a clean clone with an empty HOME at commit 35a9629, 2026-12-24 (SIGNOFF PASS wq_core: drc 0, lvs match).
+From `.ci/run` on a clean clone with an empty HOME, commit f590983, 2026-12-24 (SIGNOFF PASS wq_core).
 
 | Row | Limit | Worst | Unit | Where | Margin | Runs | From | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -192,13 +195,15 @@ Tuning curves of every band code, middle trim codes, the extracted core: frequen
 ![Quadrature error against stage 1's trim code at tt](plots/ds_quad_code.png)
 
 <!-- datasheet curve-quad: written by benches/datasheet.py; do not edit -->
-Quadrature error at the outputs against stage 1's trim code, stage 2 at 7 (the production test's pin code), at quad.sp's band code and vtune (2471 to 2493 MHz over the codes), tt, no mismatch, no injected error: 3.90 deg at code 0 to -4.10 deg at code 15, -0.533 deg a code on average, each step from -0.425 to -0.662 deg. The sign-off's benches/quad.sp: `signoff sim benches/curves.toml quad --corner tt --at c1=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 --at c2=7 --samples 0 -j 2 --out build/curves/quad`, commit 68467de, 2026-12-24. The model's series is not drawn: the model has not written its quad_vs_code.csv.
+Quadrature error at the outputs against stage 1's trim code, stage 2 at 7 (the production test's pin code), at quad.sp's band code and vtune (2433 to 2453 MHz over the codes), tt, no mismatch, no injected error: 3.59 deg at code 0 to -3.80 deg at code 15, -0.492 deg a code on average, each step from -0.393 to -0.613 deg. The sign-off's benches/quad.sp: `signoff sim benches/curves.toml quad --corner tt --at c1=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 --at c2=7 --samples 0 -j 6 --out build/curves/quad`, commit ebcce6b, 2026-12-24. The model's series from its quad_vs_code.csv.
 <!-- end of datasheet curve-quad -->
 
 ### Error after trim
 
 <!-- datasheet curve-after-trim: written by benches/datasheet.py; do not edit -->
-The error left by the controller's search against injected tank mismatch of -5 to +5 deg is the model's curve (rows trim_model and trim_model_mismatch); it is not drawn: the model has not written its after_trim.csv.
+![The error left by the controller's search against injected tank mismatch (model)](plots/ds_after_trim.png)
+
+Error left by the controller's search against injected tank mismatch, at tt (the model, rows trim_model and trim_model_mismatch), from the model's build/ci_f59/signoff/welquad/spec/model_trim/tt/after_trim.csv.
 <!-- end of datasheet curve-after-trim -->
 
 ### The detector
@@ -222,7 +227,7 @@ Start-up: stage 1's amplitude (largest differential tank voltage in each 1 ns) a
 ![Output swing at each corner over the mismatch samples](plots/ds_out_swing.png)
 
 <!-- datasheet curve-swing: written by benches/datasheet.py; do not edit -->
-Output swing (the smaller of out_ip/out_in and out_qp/out_qn, peak differential into 150 fF a side) at each corner, each point one mismatch sample of the quad row (40 records): least 453 mV at tt, 480 mV at slow, 386 mV at fast, 294 mV at cold. From the quad records of `.ci/run` on a clean clone with an empty HOME at commit 35a9629, 2026-12-24 (make test 2202 s, exit 0; SIGNOFF OPEN welquad: every failure on the pending list).
+Output swing (the smaller of out_ip/out_in and out_qp/out_qn, peak differential into 150 fF a side) at each corner, each point one mismatch sample of the quad row (40 records): least 479 mV at tt, 502 mV at slow, 435 mV at fast, 340 mV at cold. From the quad records of `.ci/run` on a clean clone with an empty HOME, commit f590983, 2026-12-24 (make test 2255 s, exit 0; SIGNOFF OPEN).
 <!-- end of datasheet curve-swing -->
 
 ### Phase noise (an estimate)
@@ -230,7 +235,7 @@ Output swing (the smaller of out_ip/out_in and out_qp/out_qn, peak differential 
 ![Phase-noise estimate at each corner](plots/ds_pnoise.png)
 
 <!-- datasheet curve-pnoise: written by benches/datasheet.py; do not edit -->
-Phase noise, an ESTIMATE: not a periodic noise analysis (ngspice has none). The pnoise bench's figure at 1 MHz (tank current noise from .noise, tank Q and amplitude in Leeson's form) drawn as a 1/f^2 line through it; flicker noise's upconversion is not in it. From the pnoise records of `.ci/run` on a clean clone with an empty HOME at commit 35a9629, 2026-12-24 (make test 2202 s, exit 0; SIGNOFF OPEN welquad: every failure on the pending list).
+Phase noise, an ESTIMATE: not a periodic noise analysis (ngspice has none). The pnoise bench's figure at 1 MHz (tank current noise from .noise, tank Q and amplitude in Leeson's form) drawn as a 1/f^2 line through it; flicker noise's upconversion is not in it. From the pnoise records of `.ci/run` on a clean clone with an empty HOME, commit f590983, 2026-12-24 (make test 2255 s, exit 0; SIGNOFF OPEN).
 <!-- end of datasheet curve-pnoise -->
 
 ## 6. Layout
