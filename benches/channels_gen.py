@@ -6,8 +6,8 @@ sign-off corners (`make channels`): the band code and vtune that put welquad at 
 channels.csv: corner, target, band, vtune, f_mhz (read by the model's command benches).
 channels.inc: .param mid_band and mid_vt for a deck (benches/top.sp), chosen by the run's supply
 and temperature, which tell the four sign-off corners apart (tt 1.2 V 27 C, slow 1.08 V 85 C,
-fast 1.32 V -40 C, cold 1.08 V -40 C); a deck run at another supply or temperature gets the
-nearest corner's point, which the bench's printed frequency shows.
+fast 1.32 V -40 C, cold 1.08 V -40 C); a deck run at another supply or temperature stops with a
+message (a crossing corner with a sign-off corner's supply and temperature gets that corner's point).
 Usage: python3 benches/channels_gen.py RUNS   (RUNS: the --out folder of signoff sim ... channels)
 """
 from __future__ import annotations
