@@ -150,8 +150,4 @@ def main() -> int:
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimError, RuntimeError, ValueError, KeyError, BenchError) as e:
-        print(f"model_agree: FAILED: {e}", file=sys.stderr)
-        sys.exit(1)
+    spice.exit_with("model_agree", main, (KeyError, BenchError))

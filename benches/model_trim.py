@@ -85,8 +85,4 @@ def main() -> int:
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimError, RuntimeError, ValueError) as e:
-        print(f"model_trim: FAILED: {e}", file=sys.stderr)
-        sys.exit(1)
+    spice.exit_with("model_trim", main)

@@ -17,9 +17,10 @@ fingers, its ng, and 8 dummies):
   with the partner, so that each device's centroid is the row's centre; a one-finger dummy at each
   end, so that every finger of the pair has the same poly beside it.
 - Tails: one finger of 16u/0.5u (4 units of wq_bias's 4u) in each slot of 2 rows x 22, each its own
-  diffusion; the 8u LSB and 4u half-LSB slices one finger of their own width. Every slice with an
+  diffusion; the LSB and half-LSB slices one finger of their own width (9.5u and 5.5u, which carry
+  half and a quarter of a 16u finger's current at tt: wq_stage says why). Every slice with an
   even finger count sits point-symmetric about the array's centre; the one odd finger of the Gmc
-  tail, the Gm tail and the 16u and 8u trim slices stand in the centre 2 x 2 slots, the half-LSB
+  tail, the Gm tail and the 16u and 9.5u trim slices stand in the centre 2 x 2 slots, the half-LSB
   slice at a corner, and one corner slot stays empty (tail_slots). No dummies: every finger has
   its own diffusion, so only the poly beside the 4 fingers at the row ends differs; those are 3 of
   the Gmc tail's 19 and the half-LSB slice, the same in both stages by the mirror, so a few percent
@@ -160,7 +161,7 @@ def tail_slots():
 
     Each slot and its image through the array's centre, (r, c) and (1 - r, 21 - c), hold one
     slice, so that a slice with an even finger count has its centroid at the centre. Five slices
-    have an odd count (Gmc tail 19, Gm tail 15, the 16u, 8u and 4u trim fingers): one finger of
+    have an odd count (Gmc tail 19, Gm tail 15, the 16u, LSB and half-LSB trim fingers): one finger of
     each stands in the centre 2 x 2 slots or at a corner, one slot (the last of row 1) stays empty.
     """
     slots = {(0, 10): "nb_gmc", (1, 11): "nb_gm", (0, 11): "g1", (1, 10): "g0", (0, 0): "gh"}
@@ -182,8 +183,8 @@ def main(out):
     pair = pcell(lib, "nmos", w="12u", l="0.13u", ng="2")      # Gm and Gmc groups: 2 x 6u/0.13u
     paird = pcell(lib, "nmos", w="6u", l="0.13u", ng="1")      # their dummies: one finger
     tail = pcell(lib, "nmos", w="16u", l="0.5u", ng="1")       # tail finger: 4 units of 4u/0.5u
-    tail8 = pcell(lib, "nmos", w="8u", l="0.5u", ng="1")       # LSB slice g0: 2 units
-    tail4 = pcell(lib, "nmos", w="4u", l="0.5u", ng="1")       # half-LSB slice: 1 unit
+    tail_lsb = pcell(lib, "nmos", w="9.5u", l="0.5u", ng="1")     # LSB slice g0: 2 units (9.5u: narrow-width)
+    tail_half = pcell(lib, "nmos", w="5.5u", l="0.5u", ng="1")     # half-LSB slice: 1 unit (5.5u: narrow-width)
     foot = pcell(lib, "nmos", w="300u", l="0.13u", ng="15")    # footer: 15 x 20u
     swp = pcell(lib, "nmos", w="1u", l="0.13u", ng="1")        # pass switch
     swn = pcell(lib, "nmos", w="0.5u", l="0.13u", ng="1")      # clamp, inverter NMOS
@@ -293,7 +294,7 @@ def main(out):
         # tail slices: 2 rows x 22 slots of one finger (tail_slots), no dummies (tail_slots says why)
         slots = tail_slots()
         lines = ["nb_gmc", "nb_gm", "g3", "g2", "g1", "g0", "gh"]
-        cells = {"g0": (tail8, 8.0), "gh": (tail4, 4.0)}
+        cells = {"g0": (tail_lsb, 9.5), "gh": (tail_half, 5.5)}
         tpitch = 1.6
         for r, y0 in enumerate(Y_TAIL):
             stripes = {"ts": y0 + 0.5, "tg": y0 + 2.0, "tc": y0 + 3.5}

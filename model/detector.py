@@ -130,15 +130,7 @@ def measure(amp: float, f: float, step: float | None = None) -> Detector:
     pwl = lambda pts: " ".join(f"{t:.6e} {v:g}" for t, v in pts)
     deck = DECK.format(pphi=pwl(pphi), pinv=pwl(pinv), amp2=amp / 2, f=f, step=step, tstop=tstop)
     spice.run("detector", deck, timeout=600)
-    path = spice.env()[2] / "model_detector.txt"
-    if not path.is_file():
-        raise spice.SimError("detector: model_detector.txt was not written")
-    try:
-        d = np.loadtxt(path, ndmin=2)
-    except ValueError as e:
-        raise spice.SimError(f"detector: model_detector.txt does not parse: {e}") from e
-    if d.shape[1] != 7 or d[-1, 0] < tstop * 0.999 or not np.all(np.isfinite(d)):
-        raise spice.SimError(f"detector: model_detector.txt holds {d.shape}")
+    d = spice.table(spice.env()[2] / "model_detector.txt", "detector", 7, t_end=tstop)
     t, vc, vf, vi, vq, ui, uq = d.T
     means = []
     for tend, _, _ in segs:

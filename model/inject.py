@@ -91,12 +91,8 @@ def write(run: Path) -> int:
 
 
 if __name__ == "__main__":
-    try:
-        if sys.argv[1:2] == ["measure"]:
-            sys.exit(measure())
-        if sys.argv[1:2] == ["write"] and len(sys.argv) == 3:
-            sys.exit(write(Path(sys.argv[2])))
-        sys.exit(__doc__)
-    except (spice.SimError, RuntimeError, ValueError) as e:
-        print(f"inject: FAILED: {e}", file=sys.stderr)
-        sys.exit(1)
+    if sys.argv[1:2] == ["measure"]:
+        spice.exit_with("inject", measure)
+    if sys.argv[1:2] == ["write"] and len(sys.argv) == 3:
+        spice.exit_with("inject", lambda: write(Path(sys.argv[2])))
+    sys.exit(__doc__)

@@ -100,15 +100,7 @@ def _run(code: int, f_d: float, step: float) -> dict[tuple[float, int], tuple[co
     deck = DECK.format(pa=_pwl(pa), psg=_pwl(psg), f=f_d, step=step, tstop=tstop, code=code,
                        pin="{vdd}" if code else "0")
     spice.run(f"pairs_{code}", deck, timeout=600)
-    path = spice.env()[2] / f"model_pairs_{code}.txt"
-    if not path.is_file():
-        raise spice.SimError(f"pairs: {path.name} was not written")
-    try:
-        d = np.loadtxt(path, ndmin=2)
-    except ValueError as e:
-        raise spice.SimError(f"pairs: {path.name} does not parse: {e}") from e
-    if d.shape[1] != 5 or d[-1, 0] < tstop * 0.999 or not np.all(np.isfinite(d)):
-        raise spice.SimError(f"pairs: {path.name} holds {d.shape}, to {d[-1, 0] if len(d) else 0:.3e} s")
+    d = spice.table(spice.env()[2] / f"model_pairs_{code}.txt", "pairs", 5, t_end=tstop)
     t, ip, in_, qp, qn = d.T
     j1, j2 = (ip - in_) / 2, (qp - qn) / 2       # current the core injects into each tank (differential)
     w, per = 2 * np.pi * f_d, 1.0 / f_d

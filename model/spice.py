@@ -12,7 +12,11 @@ import os
 import re
 import resource
 import subprocess
+import sys
 from pathlib import Path
+from typing import Callable, NoReturn
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 CPU: dict[str, float] = {}   # CPU-s of each block simulation run so far, by name
@@ -105,3 +109,33 @@ def values(stdout: str, names: list[str], what: str) -> dict[str, float]:
     if bad:
         raise SimError(f"{what}: non-finite {', '.join(bad)}")
     return vals
+
+
+def table(path: Path, what: str, cols: int, rows: int | None = None, t_end: float | None = None) -> np.ndarray:
+    """A deck's wrdata file: it must exist and parse, with `cols` finite columns (and `rows` rows, or a
+    first column of time that reaches `t_end`)."""
+    if not path.is_file():
+        raise SimError(f"{what}: {path.name} was not written")
+    try:
+        d = np.loadtxt(path, ndmin=2)
+    except ValueError as e:
+        raise SimError(f"{what}: {path.name} does not parse: {e}") from e
+    bad = (d.shape[1] != cols or len(d) == 0 or not np.all(np.isfinite(d))
+           or (rows is not None and len(d) != rows) or (t_end is not None and d[-1, 0] < t_end * 0.999))
+    if bad:
+        reach = f", to {d[-1, 0]:.3e} s" if t_end is not None and len(d) else ""
+        want = f"{rows} rows of " if rows is not None else ""
+        raise SimError(f"{what}: {path.name} holds {d.shape}{reach}, not {want}{cols} finite columns"
+                       + (f" to {t_end:.3e} s" if t_end is not None else ""))
+    return d
+
+
+def exit_with(name: str, main: Callable[[], int], errors: tuple[type[Exception], ...] = ()) -> NoReturn:
+    """A command's entry: main()'s status, or status 1 with the reason when a block simulation or a
+    record fails (a check that can't run fails, never passes)."""
+    try:
+        status = main()
+    except (SimError, RuntimeError, ValueError, *errors) as e:
+        print(f"{name}: FAILED: {e}", file=sys.stderr)
+        sys.exit(1)
+    sys.exit(status)

@@ -102,8 +102,4 @@ def main() -> int:
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimError, RuntimeError, ValueError) as e:
-        print(f"sweep: FAILED: {e}", file=sys.stderr)
-        sys.exit(1)
+    spice.exit_with("sweep", main)

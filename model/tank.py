@@ -141,14 +141,7 @@ def measure(band: int = 3) -> Tanks:
     zc = zc1 = None
     for i, _ in enumerate(VTUNE):
         path = folder / f"model_tank_{i}.txt"
-        if not path.is_file():
-            raise spice.SimError(f"tank: {path.name} was not written")
-        try:
-            d = np.loadtxt(path, ndmin=2)
-        except ValueError as e:
-            raise spice.SimError(f"tank: {path.name} does not parse: {e}") from e
-        if d.shape != (len(F_GRID), 13) or not np.all(np.isfinite(d)):
-            raise spice.SimError(f"tank: {path.name} holds {d.shape}, not {len(F_GRID)} rows of 13 finite values")
+        d = spice.table(path, "tank", 13, rows=len(F_GRID))
         if not np.allclose(d[:, 0], F_GRID, rtol=1e-6):
             raise spice.SimError(f"tank: {path.name} is not on the frequency grid")
         c = d[:, 1::2] + 1j * d[:, 2::2]

@@ -5,7 +5,8 @@
 * as matching and wiring allow (tails 16u = 4 units' width, pairs 6u, footer 20u).
 * The tails copy wq_bias's nb_gm/nb_gmc diode, one 16u/0.5u finger at 120 uA: a mirror copies its diode's
 * current density only at the diode's finger width (narrow-width effect: a 16u finger at a 4u diode's VGS
-* carries 1.43x), so the 8u LSB and 4u half slices carry 0.83x and 0.70x their share (LSB 17% short).
+* carries 1.43x), so a 8u LSB and a 4u half slice would carry 0.81x and 0.70x their share (tt). Their widths
+* are set for their share at tt instead: 9.5u carries 1.01x (0.95x cold, 1.03x slow), 5.5u 1.00x (0.86x cold).
 .subckt wq_stage vdd vss en p n cp cn nb_gm nb_gmc t3 t2 t1 t0 half
 
 * Gm pair: 1.15 mA a side at balance, gm/ID about 8 at L=0.13u (fT > 100 GHz); 4 fingers of 6u, two
@@ -23,13 +24,14 @@ xm4 n cn tc vss sg13_lv_nmos w=24u l=0.13u ng=4
 * 15 fingers of 16u (4 units' width a finger: the widest that splits every slice from 64u down evenly)
 xmt0 tg nb_gm ts vss sg13_lv_nmos w=240u l=0.5u ng=15
 * trim slices, binary: 16/8/4/2 units (LSB = 2 units = 60 uA = 2.6% of I_gm at code 8, design review R1);
-* 16u fingers as the fixed slice, the LSB one finger of its own 8u
+* 16u fingers as the fixed slice, the LSB one finger of 9.5u (half a 16u finger's current: see the head)
 xmt3 tg g3 ts vss sg13_lv_nmos w=64u l=0.5u ng=4
 xmt2 tg g2 ts vss sg13_lv_nmos w=32u l=0.5u ng=2
 xmt1 tg g1 ts vss sg13_lv_nmos w=16u l=0.5u ng=1
-xmt0b tg g0 ts vss sg13_lv_nmos w=8u l=0.5u ng=1
-* half-LSB slice: 1 unit (30 uA); wired on in stage 2, tied off in stage 1 (design review R9)
-xmth tg gh ts vss sg13_lv_nmos w=4u l=0.5u ng=1
+xmt0b tg g0 ts vss sg13_lv_nmos w=9.5u l=0.5u ng=1
+* half-LSB slice: 1 unit (30 uA), 5.5u for a quarter of a 16u finger's current; wired on in stage 2,
+* tied off in stage 1 (design review R9)
+xmth tg gh ts vss sg13_lv_nmos w=5.5u l=0.5u ng=1
 * slice gate switches: pass nb_gm when the bit is 1, clamp the gate to vss when 0; minimum devices
 * (they only charge gate capacitance: 64u x 0.5u slice, < 1 pF, in < 5 ns through 1 kohm)
 xp3 nb_gm t3 g3 vss sg13_lv_nmos w=1u l=0.13u

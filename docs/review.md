@@ -53,7 +53,7 @@ the model: their runs are in the section "The model, the controller's benches an
 | B2 | detsign's bias was read before it settled | detsign at cold from en's edge, vcm and the filter's common mode over 800 ns (experiment copy of the deck, 2026-12-23) | vcm 0.162 V at 200 ns, 0.199 at 350 ns, 0.215 at 800 ns: the old probe-0 window (295 to 335 ns) read the mixer's overdrive 83 mV at cold and 119 at tt; with the bias settled from the operating point it is 59 and 80 mV (pending `detector_overdrive`) |
 | B3 | detsign drives 0.9 V peak differential at every corner, while the tank gives about 0.43 V at cold | detsign at slow_cold with the tank's own swing (crossings run C3, docs/crossings.md) | no wrong decision; gain 1.87 mV/deg at the filter, LO 257 mV, buffer 321 mV (pending `detector_gain`) |
 | B4 | the extracted core simulated three times slower than its schematic: the extraction makes one device of each drawn finger (606) | quad at tt on the extracted core against the schematic core (`signoff sim signoff/welquad.toml quad --corner tt --samples 0`, with and without `--schematic`, commit 0c93d1a, 2026-12-23) | 306 s against 105 s. Redrawn in wider fingers (tails 16u, pairs 6u, footer 20u): 196 devices, quad at tt 153 s at a 5 ps step; DRC 0, LVS match, I - Q tank-net difference -0.018 deg (docs/notes/extracted-device-count.md) |
-| B5 | a 16u tail finger mirrored from a 4u diode carries 1.43x its current density (the kit model's narrow-width effect) | the redrawn core at tt: supply current and power (same note) | 18.76 mW, over the 18 mW row; with wq_bias's nb_gm and nb_gmc diodes drawn as one 16u finger at 120 uA: 15.10 mW, 30.1 uA a 4u width, bias start-up 26.6 ns with no case stuck (biasup at tt); the 8u LSB and 4u half slices carry 0.83x and 0.70x their share |
+| B5 | a 16u tail finger mirrored from a 4u diode carries 1.43x its current density (the kit model's narrow-width effect) | the redrawn core at tt: supply current and power (same note) | 18.76 mW, over the 18 mW row; with wq_bias's nb_gm and nb_gmc diodes drawn as one 16u finger at 120 uA: 15.10 mW, 30.1 uA a 4u width, bias start-up 26.6 ns with no case stuck (biasup at tt); the 8u LSB and 4u half slices carry 0.83x and 0.70x their share; redrawn as one finger of 9.5u and one of 5.5u, which carry 1.01 and 1.00 their share at tt (0.95 and 0.86 at cold): trim_dnl 0.041 LSB at tt and 0.097 at cold, trim_model_mismatch 0.813 deg (`signoff sim signoff/welquad.toml model_trim --corner tt,cold`, 2026-12-24; docs/notes/trim-lsb-weight.md) |
 | B6 | the frequency drifted for 50 ns after start-up: the varactors pump charge onto their channel node vt, which relaxes through the vtune pin's 10 kohm | one tune point at fast on the extracted core, averages every 10 ns (copies of the tune run folder, commit 81fc820, 2026-12-23; docs/notes/tune-settling.md) | vt 0.223 V at 10 ns, 0.203 at 60 ns; the gate bias within 1 mV. With 20 pF at the pin (as a loop filter holds it) 0.6 MHz from 20 to 30 ns: tune reads from 20 and 30 ns (39 ns a point, was 80): at fast 28.8 MHz to spare for 2.400 GHz and 24.0 for 2.4835, at cold 32.2 and 32.1, no point with Q leading, every point settled (signoff sim tune at fast and cold, 2026-12-23) |
 | B7 | the stress row at fast and 85 C: a Gmc pair device's drain at the tank's crest while its common source follows gates in the other tank's common-mode dip | stress at fast, 85 C (CI run of commit 0c93d1a; signoff sim at commit 81fc820, 2026-12-23; docs/notes/stress-gmc-fast-hot.md) | 1.578 and 1.580 V against 1.5; the Gmc pair twice as wide read 1.411 V but lost 10% of the swing, which the swing row at slow cannot spare; open (pending `welquad:spec:stress`) |
 | B8 | quad_error at cold missed (3.75 deg) from the output buffers: their input pair's offset shifts each output's DC, and a DC offset moves a rising zero crossing by asin(V_dc / V_pk), 2.6x magnified by the output pole | quad at cold with the phase at the tanks read beside the outputs' (docs/notes/wq_buf-mismatch.md, 2026-12-23) | tanks within 0.75 deg, buffers up to 3.96 deg; with the gate bias fed back from the opposite output and a 2.55 mA tail on 430 ohm loads: worst 1.45 deg at cold and 0.77 at tt over the 10 samples, power 15.72 mW at tt |
