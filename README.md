@@ -44,47 +44,47 @@ pins and modes, power by block and the main curves.
 ### welquad (every row on the extracted core)
 
 <!-- results welquad: written by benches/readme_table.py from spec/table.md; do not edit -->
-From `.ci/run` on a clean clone with an empty HOME at commit f590983, 2026-12-24 (make test 2255 s, exit 0; SIGNOFF OPEN: every failure on the pending list; every row on the extracted core wq_core, the other blocks schematic; model rows from the model's block simulations of those cells; the Status column is signoff's own wording).
+From the clean-clone .ci/run of commit 05ec77d with an empty HOME, 2026-12-24 (make test 2579 s, exit 0).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| 2.400 GHz inside some band code's tuning range (vtune 0.2 to 1.0 V, middle trim), margin | at least 0 | 28.86 | MHz | fast | 28.86 | 39.41 | met on the schematic |
-| 2.4835 GHz inside some band code's tuning range (vtune 0.2 to 1.0 V, middle trim), margin | at least 0 | 23.97 | MHz | fast | 23.97 | 56.25 | met on the schematic |
-| Tank swing, peak differential, each stage | at least 600 | 653.18 | mV | slow | 653.18 | 653.18 | met on the schematic |
-| Enable to 90% of final amplitude | at most 150 | 46.858 | ns | cold | 24.85 | 46.858 | met on the schematic |
+| 2.400 GHz inside some band code's tuning range (vtune 0.2 to 1.0 V, middle trim), margin | at least 0 | 29.18 | MHz | fast | 29.18 | 39.11 | met on the schematic |
+| 2.4835 GHz inside some band code's tuning range (vtune 0.2 to 1.0 V, middle trim), margin | at least 0 | 24.33 | MHz | fast | 24.33 | 56.5 | met on the schematic |
+| Tank swing, peak differential, each stage | at least 600 | 657.47 | mV | slow | 657.47 | 657.47 | met on the schematic |
+| Enable to 90% of final amplitude | at most 150 | 46.857 | ns | cold | 24.851 | 46.857 | met on the schematic |
 | Supply-ramp and enable cases after which the bias reference is not within 10% of its final current 1 us later | at most 0 | 0 | cases | tt | 0 | 0 | met on the schematic |
-| Quadrature error before trim (middle trim codes), under fixed-seed mismatch, every corner | at most 3 | 2.003 | deg | cold sample 8 | 0.0061404 | 2.003 | met on the schematic |
-| Worst quadrature error left by the controller's search over injected tank mismatch of -5 to +5 deg (model, detector gain and offset from block simulation) | at most 1 | 0.8729 | deg | cold | 0.6737 | 0.8729 | met on the schematic |
-| The same, with detector gain and offset from fixed-seed mismatch samples, at typical and cold | at most 1 | 1.0129 | deg | tt sample 2 | 0.4066 | 1.0129 | missed on the schematic |
-| Model against transistors, quadrature error, worst point | at most 0.5 | 1.6936 | deg | cold | 1.1866 | 1.6936 | missed on the schematic |
+| Quadrature error before trim (middle trim codes), under fixed-seed mismatch, every corner | at most 3 | 2.0497 | deg | cold sample 8 | 0.014253 | 2.0497 | met on the schematic |
+| Worst quadrature error left by the controller's search over injected tank mismatch of -5 to +5 deg (model, detector gain and offset from block simulation) | at most 1 | 0.6951 | deg | tt | 0.5659 | 0.6951 | met on the schematic |
+| The same, with detector gain and offset from fixed-seed mismatch samples, at typical and cold | at most 1 | 0.8133 | deg | tt sample 2 | 0.391 | 0.8133 | met on the schematic |
+| Model against transistors, quadrature error, worst point | at most 0.5 | 1.6738 | deg | cold | 1.1325 | 1.6738 | missed on the schematic |
 | Wrong sign decisions on +1 and -1 deg of error, midpoint of the two Q polarities (schematic) | at most 0 | 0 | decisions | tt | 0 | 0 | met on the schematic |
 | The same, under fixed-seed mismatch, at typical and cold (schematic) | at most 0 | 0 | decisions | tt sample 1 | 0 | 0 | met on the schematic |
-| Supply draw, enabled, every block on (test mode running) | at most 18 | 16.213 | mW | tt | 16.213 | 16.213 | met on the schematic |
-| Supply current, disabled, at 85 C | at most 2 | 1.2431 | uA | fast temp=85 | 0.036424 | 1.2431 | met on the schematic |
-| Phase noise at 1 MHz offset, estimated from tank Q and device noise from .noise | at most -110 | -108.42 | dBc/Hz | cold | -109.79 | -108.42 | missed on the schematic (stretch) |
-| Whole circuit with its controller: quadrature error after the trim search | at most 1 | 0.40466 | deg | tt | 0.40466 | 0.40466 | met on the schematic |
-| Whole circuit with its controller: quadrature error after the trim search, every corner | at most 1 | 0.50643 | deg | slow | 0.35802 | 0.50643 | met on the schematic |
+| Supply draw, enabled, every block on (test mode running) | at most 18 | 16.238 | mW | tt | 16.238 | 16.238 | met on the schematic |
+| Supply current, disabled, at 85 C | at most 2 | 1.2434 | uA | fast temp=85 | 0.036431 | 1.2434 | met on the schematic |
+| Phase noise at 1 MHz offset, estimated from tank Q and device noise from .noise | at most -110 | -108.45 | dBc/Hz | cold | -109.82 | -108.45 | missed on the schematic (stretch) |
+| Whole circuit with its controller: quadrature error after the trim search | at most 1 | 0.59787 | deg | tt | 0.59787 | 0.59787 | met on the schematic |
+| Whole circuit with its controller: quadrature error after the trim search, every corner | at most 1 | 0.59787 | deg | tt | 0.52466 | 0.59787 | met on the schematic |
 | Controller's self-checking bench around the model | at most 0 | 0 | failures | tt | 0 | 0 | met |
 | Controller outputs unknown after reset, in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | Controller, routed: worst setup slack over the slow and fast corners, 5% derate | at least 0 | 18.954 | ns | tt | 18.954 | 18.954 | met |
 | Controller, routed: worst hold slack over the slow and fast corners, 5% derate | at least 0 | 0.1031 | ns | tt | 0.1031 | 0.1031 | met |
 | Controller, routed: detailed-routing DRC and antenna violations | at most 0 | 0 | violations | tt | 0 | 0 | met |
-| Error after one mid-band production trim, at 2.400 and 2.4835 GHz, over injected errors of -5 to +5 deg (model) | at most 1 | 0.986 | deg | fast | 0.5546 | 0.986 | met on the schematic (stretch) |
-| Largest voltage across any two terminals of a core or buffer device over a cycle | at most 1.5 | 1.5834 | V | fast temp=85 | 1.0689 | 1.5834 | missed on the schematic |
+| Error after one mid-band production trim, at 2.400 and 2.4835 GHz, over injected errors of -5 to +5 deg (model) | at most 1 | 0.8324 | deg | tt | 0.6369 | 0.8324 | met on the schematic (stretch) |
+| Largest voltage across any two terminals of a core or buffer device over a cycle | at most 1.5 | 1.5858 | V | fast temp=85 | 1.0708 | 1.5858 | missed on the schematic |
 | Tune points (band code, vtune) at which Q leads I | at most 0 | 0 | points | tt | 0 | 0 | met on the schematic |
 | Start-up seeds after which Q leads I | at most 0 | 0 | seeds | tt | 0 | 0 | met on the schematic |
-| Largest step error of stage 1's Gm tail current over codes 0..15 (\|step - mean step\|), DC of the drawn core | at most 0.5 | 0.3312 | LSB | cold | 0.2332 | 0.3312 | met on the schematic |
+| Largest step error of stage 1's Gm tail current over codes 0..15 (\|step - mean step\|), DC of the drawn core | at most 0.5 | 0.0966 | LSB | cold | 0.0404 | 0.0966 | met on the schematic |
 | Injected-mismatch points of model_trim (-5..+5 deg) whose final pair of searches ended on a rail | at most 0 | 0 | points | tt | 0 | 0 | met on the schematic |
 <!-- end of results welquad -->
 
 ### wq_core (the drawn core alone)
 
 <!-- results wq_core: written by benches/readme_table.py from spec/table.md; do not edit -->
-From `.ci/run` on a clean clone with an empty HOME at commit f590983, 2026-12-24 (SIGNOFF PASS wq_core: drc 0, lvs match, the planted layout fault fails lvs; corequad includes the schematic tanks, coils, buffers and bias around the drawn core, whose devices are in no layout).
+From the clean-clone .ci/run of commit 05ec77d with an empty HOME, 2026-12-24 (make test 2579 s, exit 0).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Quadrature error of the drawn core at the tanks before trim (middle trim codes), every corner and under fixed-seed mismatch | at most 3 | 0.62373 | deg | cold sample 4 | 0.0033036 | 0.62373 | met |
+| Quadrature error of the drawn core at the tanks before trim (middle trim codes), every corner and under fixed-seed mismatch | at most 3 | 0.70847 | deg | cold sample 4 | 0.059882 | 0.70847 | met |
 <!-- end of results wq_core -->
 
 ![The drawn core wq_core: stage 1 left, stage 2 its mirror image, the tank pins and the shielded coupling bus on top metal](docs/plots/wq_core_layout.png)

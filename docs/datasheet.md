@@ -65,47 +65,47 @@ were not built at the run's commit; signoff/pending lists what is still open, wi
 ### welquad
 
 <!-- datasheet rows-welquad: written by benches/datasheet.py; do not edit -->
-From `.ci/run` on a clean clone with an empty HOME, commit f590983, 2026-12-24 (make test 2255 s, exit 0; SIGNOFF OPEN).
+From the clean-clone .ci/run of commit 05ec77d, 2026-12-24.
 
 | Row | Limit | Worst | Unit | Where | Margin | Runs | From | Status |
 |---|---|---|---|---|---|---|---|---|
-| 2.400 GHz inside some band code's tuning range (vtune 0.2 to 1.0 V, middle trim), margin | at least 0 | 28.86 | MHz | fast | 28.86 | 4 | extracted core, other blocks schematic | met on the schematic |
-| 2.4835 GHz inside some band code's tuning range (vtune 0.2 to 1.0 V, middle trim), margin | at least 0 | 23.97 | MHz | fast | 23.97 | 4 | extracted core, other blocks schematic | met on the schematic |
-| Tank swing, peak differential, each stage | at least 600 | 653.18 | mV | slow | 53.18 | 1 | extracted core, other blocks schematic | met on the schematic |
-| Enable to 90% of final amplitude | at most 150 | 46.858 | ns | cold | 103.1 | 4 | extracted core, other blocks schematic | met on the schematic |
+| 2.400 GHz inside some band code's tuning range (vtune 0.2 to 1.0 V, middle trim), margin | at least 0 | 29.18 | MHz | fast | 29.18 | 4 | extracted core, other blocks schematic | met on the schematic |
+| 2.4835 GHz inside some band code's tuning range (vtune 0.2 to 1.0 V, middle trim), margin | at least 0 | 24.33 | MHz | fast | 24.33 | 4 | extracted core, other blocks schematic | met on the schematic |
+| Tank swing, peak differential, each stage | at least 600 | 657.47 | mV | slow | 57.47 | 1 | extracted core, other blocks schematic | met on the schematic |
+| Enable to 90% of final amplitude | at most 150 | 46.857 | ns | cold | 103.1 | 4 | extracted core, other blocks schematic | met on the schematic |
 | Supply-ramp and enable cases after which the bias reference is not within 10% of its final current 1 us later | at most 0 | 0 | cases | tt | 0 | 4 | schematic | met on the schematic |
-| Quadrature error before trim (middle trim codes), under fixed-seed mismatch, every corner | at most 3 | 2.003 | deg | cold sample 8 | 0.997 | 40 | extracted core, other blocks schematic | met on the schematic |
-| Worst quadrature error left by the controller's search over injected tank mismatch of -5 to +5 deg (model, detector gain and offset from block simulation) | at most 1 | 0.8729 | deg | cold | 0.1271 | 4 | model | met on the schematic |
-| The same, with detector gain and offset from fixed-seed mismatch samples, at typical and cold | at most 1 | 1.0129 | deg | tt sample 2 | -0.0129 | 20 | model | missed on the schematic |
-| Model against transistors, quadrature error, worst point | at most 0.5 | 1.6936 | deg | cold | -1.194 | 4 | model | missed on the schematic |
+| Quadrature error before trim (middle trim codes), under fixed-seed mismatch, every corner | at most 3 | 2.0497 | deg | cold sample 8 | 0.9503 | 40 | extracted core, other blocks schematic | met on the schematic |
+| Worst quadrature error left by the controller's search over injected tank mismatch of -5 to +5 deg (model, detector gain and offset from block simulation) | at most 1 | 0.6951 | deg | tt | 0.3049 | 4 | model | met on the schematic |
+| The same, with detector gain and offset from fixed-seed mismatch samples, at typical and cold | at most 1 | 0.8133 | deg | tt sample 2 | 0.1867 | 20 | model | met on the schematic |
+| Model against transistors, quadrature error, worst point | at most 0.5 | 1.6738 | deg | cold | -1.174 | 4 | model | missed on the schematic |
 | Wrong sign decisions on +1 and -1 deg of error, midpoint of the two Q polarities (schematic) | at most 0 | 0 | decisions | tt | 0 | 4 | schematic | met on the schematic |
 | The same, under fixed-seed mismatch, at typical and cold (schematic) | at most 0 | 0 | decisions | tt sample 1 | 0 | 20 | schematic | met on the schematic |
-| Supply draw, enabled, every block on (test mode running) | at most 18 | 16.213 | mW | tt | 1.787 | 1 | extracted core, other blocks schematic | met on the schematic |
-| Supply current, disabled, at 85 C | at most 2 | 1.2431 | uA | fast temp=85 | 0.7569 | 4 | extracted core, other blocks schematic | met on the schematic |
-| Phase noise at 1 MHz offset, estimated from tank Q and device noise from .noise | at most -110 | -108.42 | dBc/Hz | cold | -1.58 | 4 | extracted core, other blocks schematic | missed on the schematic (stretch); a stretch row: gates nothing |
-| Whole circuit with its controller: quadrature error after the trim search | at most 1 | 0.40466 | deg | tt | 0.5953 | 1 | extracted core, other blocks schematic | met on the schematic |
-| Whole circuit with its controller: quadrature error after the trim search, every corner | at most 1 | 0.50643 | deg | slow | 0.4936 | 4 | extracted core, other blocks schematic | met on the schematic |
+| Supply draw, enabled, every block on (test mode running) | at most 18 | 16.238 | mW | tt | 1.762 | 1 | extracted core, other blocks schematic | met on the schematic |
+| Supply current, disabled, at 85 C | at most 2 | 1.2434 | uA | fast temp=85 | 0.7566 | 4 | extracted core, other blocks schematic | met on the schematic |
+| Phase noise at 1 MHz offset, estimated from tank Q and device noise from .noise | at most -110 | -108.45 | dBc/Hz | cold | -1.55 | 4 | extracted core, other blocks schematic | missed on the schematic (stretch); a stretch row: gates nothing |
+| Whole circuit with its controller: quadrature error after the trim search | at most 1 | 0.59787 | deg | tt | 0.4021 | 1 | extracted core, other blocks schematic | met on the schematic |
+| Whole circuit with its controller: quadrature error after the trim search, every corner | at most 1 | 0.59787 | deg | tt | 0.4021 | 4 | extracted core, other blocks schematic | met on the schematic |
 | Controller's self-checking bench around the model | at most 0 | 0 | failures | tt | 0 | 1 | logic simulation (Icarus) | met |
 | Controller outputs unknown after reset, in Icarus | at most 0 | 0 | outputs | tt | 0 | 1 | logic simulation (Icarus) | met |
 | Controller, routed: worst setup slack over the slow and fast corners, 5% derate | at least 0 | 18.954 | ns | tt | 18.95 | 1 | routed controller (flow) | met |
 | Controller, routed: worst hold slack over the slow and fast corners, 5% derate | at least 0 | 0.1031 | ns | tt | 0.1031 | 1 | routed controller (flow) | met |
 | Controller, routed: detailed-routing DRC and antenna violations | at most 0 | 0 | violations | tt | 0 | 1 | routed controller (flow) | met |
-| Error after one mid-band production trim, at 2.400 and 2.4835 GHz, over injected errors of -5 to +5 deg (model) | at most 1 | 0.986 | deg | fast | 0.014 | 4 | model | met on the schematic (stretch); a stretch row: gates nothing |
-| Largest voltage across any two terminals of a core or buffer device over a cycle | at most 1.5 | 1.5834 | V | fast temp=85 | -0.0834 | 12 | extracted core, other blocks schematic | missed on the schematic |
+| Error after one mid-band production trim, at 2.400 and 2.4835 GHz, over injected errors of -5 to +5 deg (model) | at most 1 | 0.8324 | deg | tt | 0.1676 | 4 | model | met on the schematic (stretch); a stretch row: gates nothing |
+| Largest voltage across any two terminals of a core or buffer device over a cycle | at most 1.5 | 1.5858 | V | fast temp=85 | -0.0858 | 12 | extracted core, other blocks schematic | missed on the schematic |
 | Tune points (band code, vtune) at which Q leads I | at most 0 | 0 | points | tt | 0 | 4 | extracted core, other blocks schematic | met on the schematic |
 | Start-up seeds after which Q leads I | at most 0 | 0 | seeds | tt | 0 | 4 | extracted core, other blocks schematic | met on the schematic |
-| Largest step error of stage 1's Gm tail current over codes 0..15 (\|step - mean step\|), DC of the drawn core | at most 0.5 | 0.3312 | LSB | cold | 0.1688 | 4 | model | met on the schematic |
+| Largest step error of stage 1's Gm tail current over codes 0..15 (\|step - mean step\|), DC of the drawn core | at most 0.5 | 0.0966 | LSB | cold | 0.4034 | 4 | model | met on the schematic |
 | Injected-mismatch points of model_trim (-5..+5 deg) whose final pair of searches ended on a rail | at most 0 | 0 | points | tt | 0 | 4 | model | met on the schematic |
 <!-- end of datasheet rows-welquad -->
 
 ### wq_core, the drawn core alone (DRC, LVS and its extracted netlist's row)
 
 <!-- datasheet rows-wq_core: written by benches/datasheet.py; do not edit -->
-From `.ci/run` on a clean clone with an empty HOME, commit f590983, 2026-12-24 (SIGNOFF PASS wq_core).
+From the clean-clone .ci/run of commit 05ec77d, 2026-12-24.
 
 | Row | Limit | Worst | Unit | Where | Margin | Runs | From | Status |
 |---|---|---|---|---|---|---|---|---|
-| Quadrature error of the drawn core at the tanks before trim (middle trim codes), every corner and under fixed-seed mismatch | at most 3 | 0.62373 | deg | cold sample 4 | 2.376 | 40 | extracted core, other blocks schematic | met |
+| Quadrature error of the drawn core at the tanks before trim (middle trim codes), every corner and under fixed-seed mismatch | at most 3 | 0.70847 | deg | cold sample 4 | 2.292 | 40 | extracted core, other blocks schematic | met |
 <!-- end of datasheet rows-wq_core -->
 
 ## 3. Pins and modes
@@ -173,7 +173,7 @@ trim1 = code1, trim2 = code2 are held while start is high. Start to done takes 3
 | the macro, enabled, test mode running | 13.510 | 16.21 | 100% |
 | the bench's own kit cells (clock buffer, output load), not the macro | 0.001 | 0.00 | |
 
-Each block's supply current at tt, enabled, with every block on (band 7, codes 8 and 7, test_en = 1, the comparator clocked at 25 MHz): benches/curve_power.sp, `signoff sim benches/curves.toml curve_power --corner tt --samples 0 -j 1 --out build/curves/power`, commit 6716e5a, 2026-12-24. The power bench's figure (row power_enabled), which includes the bench's kit cells on the same supply: 16.21 mW, against 16.21 mW here.
+Each block's supply current at tt, enabled, with every block on (band 7, codes 8 and 7, test_en = 1, the comparator clocked at 25 MHz): benches/curve_power.sp, `signoff sim benches/curves.toml curve_power --corner tt --samples 0 -j 1 --out build/curves/power`, commit 6716e5a, 2026-12-24. The power bench's figure (row power_enabled), which includes the bench's kit cells on the same supply: 16.24 mW, against 16.21 mW here.
 <!-- end of datasheet power -->
 
 ## 5. Curves
@@ -187,7 +187,7 @@ sign-off, the core extracted from its layout); `make datasheet` draws them.
 ![Tuning curves of every band code at tt, fast and cold](plots/ds_tune.png)
 
 <!-- datasheet curve-tune: written by benches/datasheet.py; do not edit -->
-Tuning curves of every band code, middle trim codes, the extracted core: frequency at the outputs against vtune (grey: the specification's 0.2 to 1.0 V; green: 2400 to 2483.5 MHz). The points at 0.2 and 1.0 V read within 0.00 MHz of the tune row's records in the sign-off run. Over the codes and corners the frequency moves by 70 to 120 MHz from 0.2 to 0.6 V and by -13 to +7 MHz from 0.6 to 1.0 V. `signoff sim benches/curves.toml curve_tune --corner tt --at band=0,1,2,3,4,5,6,7 --samples 0 -j 1 --out build/curves/tune_tt`, commit f43265c, 2026-12-24; `signoff sim benches/curves.toml curve_tune --corner fast --at band=0,1,2,3,4,5,6,7 --samples 0 -j 1 --out build/curves/tune_fast`, commit 2aab5bb, 2026-12-24; `signoff sim benches/curves.toml curve_tune --corner cold --at band=0,1,2,3,4,5,6,7 --samples 0 -j 2 --out build/curves/tune_cold`, commit 7dfaa54, 2026-12-24. Every point settled, Q lagging I.
+Tuning curves of every band code, middle trim codes, the extracted core: frequency at the outputs against vtune (grey: the specification's 0.2 to 1.0 V; green: 2400 to 2483.5 MHz). The points at 0.2 and 1.0 V read within 0.84 MHz of the tune row's records in the sign-off run. Over the codes and corners the frequency moves by 70 to 120 MHz from 0.2 to 0.6 V and by -13 to +7 MHz from 0.6 to 1.0 V. `signoff sim benches/curves.toml curve_tune --corner tt --at band=0,1,2,3,4,5,6,7 --samples 0 -j 1 --out build/curves/tune_tt`, commit f43265c, 2026-12-24; `signoff sim benches/curves.toml curve_tune --corner fast --at band=0,1,2,3,4,5,6,7 --samples 0 -j 1 --out build/curves/tune_fast`, commit 2aab5bb, 2026-12-24; `signoff sim benches/curves.toml curve_tune --corner cold --at band=0,1,2,3,4,5,6,7 --samples 0 -j 2 --out build/curves/tune_cold`, commit 7dfaa54, 2026-12-24. Every point settled, Q lagging I.
 <!-- end of datasheet curve-tune -->
 
 ### Quadrature error against the trim code
@@ -203,7 +203,7 @@ Quadrature error at the outputs against stage 1's trim code, stage 2 at 7 (the p
 <!-- datasheet curve-after-trim: written by benches/datasheet.py; do not edit -->
 ![The error left by the controller's search against injected tank mismatch (model)](plots/ds_after_trim.png)
 
-Error left by the controller's search against injected tank mismatch, at tt (the model, rows trim_model and trim_model_mismatch), from the model's build/ci_f59/signoff/welquad/spec/model_trim/tt/after_trim.csv.
+Error left by the controller's search against injected tank mismatch, at tt (the model, rows trim_model and trim_model_mismatch), from the model's build/ci_05e/signoff/welquad/spec/model_trim/tt/after_trim.csv.
 <!-- end of datasheet curve-after-trim -->
 
 ### The detector
@@ -219,7 +219,7 @@ The detector's output against the phase error in each Q polarity, tt, no mismatc
 ![Stage 1's amplitude against time after enable at tt and cold](plots/ds_startup.png)
 
 <!-- datasheet curve-startup: written by benches/datasheet.py; do not edit -->
-Start-up: stage 1's amplitude (largest differential tank voltage in each 1 ns) after enable, from the startup bench's first noise record, band 3, vtune 0.6 V; t90 29.3 ns at tt (the startup bench's record in the sign-off run: 29.3 ns), 46.5 ns at cold (the startup bench's record in the sign-off run: 46.5 ns) (row startup: at most 150 ns). benches/curve_startup.sp: `signoff sim benches/curves.toml curve_startup --corner tt,cold --samples 0 -j 2 --out build/curves/startup`, commit 2085770, 2026-12-24.
+Start-up: stage 1's amplitude (largest differential tank voltage in each 1 ns) after enable, from the startup bench's first noise record, band 3, vtune 0.6 V; t90 29.3 ns at tt (the startup bench's record in the sign-off run: 29.0 ns), 46.5 ns at cold (the startup bench's record in the sign-off run: 46.5 ns) (row startup: at most 150 ns). benches/curve_startup.sp: `signoff sim benches/curves.toml curve_startup --corner tt,cold --samples 0 -j 2 --out build/curves/startup`, commit 2085770, 2026-12-24.
 <!-- end of datasheet curve-startup -->
 
 ### Output swing
@@ -227,7 +227,7 @@ Start-up: stage 1's amplitude (largest differential tank voltage in each 1 ns) a
 ![Output swing at each corner over the mismatch samples](plots/ds_out_swing.png)
 
 <!-- datasheet curve-swing: written by benches/datasheet.py; do not edit -->
-Output swing (the smaller of out_ip/out_in and out_qp/out_qn, peak differential into 150 fF a side) at each corner, each point one mismatch sample of the quad row (40 records): least 479 mV at tt, 502 mV at slow, 435 mV at fast, 340 mV at cold. From the quad records of `.ci/run` on a clean clone with an empty HOME, commit f590983, 2026-12-24 (make test 2255 s, exit 0; SIGNOFF OPEN).
+Output swing (the smaller of out_ip/out_in and out_qp/out_qn, peak differential into 150 fF a side) at each corner, each point one mismatch sample of the quad row (40 records): least 479 mV at tt, 502 mV at slow, 435 mV at fast, 341 mV at cold. From the quad records of the clean-clone .ci/run of commit 05ec77d, 2026-12-24.
 <!-- end of datasheet curve-swing -->
 
 ### Phase noise (an estimate)
@@ -235,7 +235,7 @@ Output swing (the smaller of out_ip/out_in and out_qp/out_qn, peak differential 
 ![Phase-noise estimate at each corner](plots/ds_pnoise.png)
 
 <!-- datasheet curve-pnoise: written by benches/datasheet.py; do not edit -->
-Phase noise, an ESTIMATE: not a periodic noise analysis (ngspice has none). The pnoise bench's figure at 1 MHz (tank current noise from .noise, tank Q and amplitude in Leeson's form) drawn as a 1/f^2 line through it; flicker noise's upconversion is not in it. From the pnoise records of `.ci/run` on a clean clone with an empty HOME, commit f590983, 2026-12-24 (make test 2255 s, exit 0; SIGNOFF OPEN).
+Phase noise, an ESTIMATE: not a periodic noise analysis (ngspice has none). The pnoise bench's figure at 1 MHz (tank current noise from .noise, tank Q and amplitude in Leeson's form) drawn as a 1/f^2 line through it; flicker noise's upconversion is not in it. From the pnoise records of the clean-clone .ci/run of commit 05ec77d, 2026-12-24.
 <!-- end of datasheet curve-pnoise -->
 
 ## 6. Layout
