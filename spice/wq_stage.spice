@@ -5,7 +5,7 @@
 * as matching and wiring allow (tails 16u = 4 units' width, pairs 6u, footer 20u).
 * The tails copy wq_bias's nb_gm/nb_gmc diode, one 16u/0.5u finger at 120 uA: a mirror copies its diode's
 * current density only at the diode's finger width (narrow-width effect: a 16u finger at a 4u diode's VGS
-* carries 1.43x), so a 8u LSB and a 4u half slice would carry 0.81x and 0.70x their share (tt). Their widths
+* carries 1.43x), so an 8u LSB and a 4u half slice would carry 0.81x and 0.67x their share (tt). Their widths
 * are set for their share at tt instead: 9.5u carries 1.01x (0.95x cold, 1.03x slow), 5.5u 1.00x (0.86x cold).
 .subckt wq_stage vdd vss en p n cp cn nb_gm nb_gmc t3 t2 t1 t0 half
 
