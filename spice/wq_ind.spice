@@ -1,10 +1,16 @@
-* wq_ind — lumped differential tank inductor (model, not drawn): 5 nH between p and n,
-* centre tap ct, Q = 10 at 2.44 GHz from a series loss. dl: fractional error of this inductor's
-* inductance (injected tank mismatch); the loss stays that of the nominal coil.
-.subckt wq_ind p n ct dl=0
-* two halves of 2.5 nH; ideal L and R because the specification defines the coil as this model
-L1 p  m1 {2.5n*(1+dl)}
-L2 m2 n  {2.5n*(1+dl)}
+* wq_ind — lumped differential tank inductor (model, not drawn): 5 nH between p and n, centre tap ct,
+* Q = 10 at 2.44 GHz from a series loss; its halves coupled by k, as a symmetric centre-tapped spiral's are.
+* dl: fractional error of this inductor's inductance (injected tank mismatch); the loss stays the nominal coil's.
+* coil_k: the coupling of the halves. k = 0.6: such spirals couple their halves by about 0.5 to 0.7, and
+* 0.6 lifts the tanks' common-mode resonance from about 2f (k = 0: 1.25 nH of common mode) to about twice
+* that; the least k the macro needs is in the datasheet's interface section. A bench may set coil_k.
+.param coil_k=0.6
+.subckt wq_ind p n ct dl=0 k={coil_k}
+* halves of 2.5 nH / (1 + k): differential 2 L_h (1 + k) = 5 nH for any k; common mode (both ends to ct)
+* L_h (1 - k) / 2 = 1.25 nH (1 - k) / (1 + k). Ideal L and R: the specification defines the coil as this model
+L1 p  m1 {2.5n*(1+dl)/(1+k)}
+L2 m2 n  {2.5n*(1+dl)/(1+k)}
+K1 L1 L2 {k}
 * series loss for Q = 10 at 2.44 GHz: R = 2*pi*2.44G*5n/10 = 7.665 ohm, split in two
 R1 m1 ct 3.8325
 R2 ct m2 3.8325
