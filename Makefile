@@ -67,13 +67,14 @@ sim: build
 # Each run is build/crossings/BENCH/CORNER (signoff's folder), its printout BENCH.CORNER.log and its
 # exit status BENCH.CORNER.rc; the last step prints every run's table and fails if any run failed.
 # docs/crossings.md records the figures. make crossings CROSS_BENCHES=idle CROSS_CORNERS=ff_wcs runs one.
+# The core is simulated from its extraction, as in the sign-off, so the drawing is made first.
 CROSS_JOBS ?= 3
 CROSS_CORNERS ?= slow_cold fast_hot_low ss_bcs ff_wcs ss_bcs_high ff_wcs_low
 # longest first, so that the three jobs end together
 CROSS_BENCHES ?= detsign startup biasup tune swing power quad stress idle
 CROSS_RUNS := $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSS_CORNERS),cross.$(b).$(c)))
 
-crossings:
+crossings: layout
 	@mkdir -p build/crossings
 	$(MAKE) -j$(CROSS_JOBS) crossing-runs
 	@fail=0; for r in $(CROSS_RUNS); do b=$$(echo $$r | cut -d. -f2); c=$$(echo $$r | cut -d. -f3); \

@@ -205,6 +205,26 @@ def quad(text: str) -> dict[str, float]:
     return figures
 
 
+def quad_ripple(text: str) -> dict[str, float]:
+    """The tanks' 2f common-mode ripple (mV, amplitude of the 2f component of (v(p) + v(n)) / 2) of
+    I and Q in each window, as quad.sp prints it (quadcm records): window 1 as cm2f_i1_mv and
+    cm2f_q1_mv, window 2 as cm2f_i_mv and cm2f_q_mv."""
+    recs = records(text, "quadcm")
+    need(recs, ("win", "cm2f_i_mv", "cm2f_q_mv"), 2, "quad ripple")
+    by_win = {int(r["win"]): r for r in recs}
+    if sorted(by_win) != [1, 2]:
+        raise BenchError(f"quad ripple: expected windows 1 and 2, got {sorted(by_win)}")
+    if any(r[k] < 0 for r in recs for k in ("cm2f_i_mv", "cm2f_q_mv")):
+        raise BenchError("quad ripple: a negative amplitude")
+    return {"cm2f_i1_mv": by_win[1]["cm2f_i_mv"], "cm2f_q1_mv": by_win[1]["cm2f_q_mv"],
+            "cm2f_i_mv": by_win[2]["cm2f_i_mv"], "cm2f_q_mv": by_win[2]["cm2f_q_mv"]}
+
+
+def quad_bench(text: str) -> dict[str, float]:
+    """The quad bench's figures (quad) and, beside them, the tanks' 2f common-mode ripple."""
+    return quad(text) | quad_ripple(text)
+
+
 def corequad(text: str) -> dict[str, float]:
     r = phase_reading(records(text, "corequad"), "corequad", ("tank_i_mv", "tank_q_mv"))
     return {"err_deg": r["err_deg"], "abs_err_deg": abs(r["err_deg"]), "f_mhz": r["f_mhz"],
@@ -244,7 +264,58 @@ def stress(text: str) -> dict[str, float]:
     return {"vmax_v": max(r["v"] for r in pairs), "vjunc_v": max(r["v"] for r in nodes)}
 
 
-BENCHES = {"corequad": corequad, "tune": tune, "swing": swing, "startup": startup, "quad": quad, "idle": idle, "top": top, "stress": stress}
+# The tanks' common-mode resonance (benches/cmres.sp, design review G4): each tank's f_cm at band 0 and 7
+# over two vtune values, and the tanks' differential resonance at the top of the tuning range.
+CM_TANKS = {1: "i", 2: "q"}
+CM_BANDS = (0, 7)
+
+
+def cmres(text: str) -> dict[str, float]:
+    """f_cm (the lowest peak of |Z_cm| over tanks, bands and vtune), f_max (the higher tank's
+    differential resonance times the deck's offset) and their ratio f_cm / (2 f_max)."""
+    recs = records(text, "cmres")
+    need(recs, ("tank", "band", "vtune", "fcm_mhz", "zcm_ohm", "flo_mhz", "fhi_mhz"), 2 * len(CM_BANDS) * 2, "cmres")
+    points = {(int(r["tank"]), int(r["band"]), r["vtune"]) for r in recs}
+    vtunes = sorted({r["vtune"] for r in recs})
+    if len(points) != len(recs) or len(vtunes) != 2 or {(t, b) for t, b, _ in points} != \
+            {(t, b) for t in CM_TANKS for b in CM_BANDS}:
+        raise BenchError(f"cmres: expected tanks {sorted(CM_TANKS)} at bands {list(CM_BANDS)} and two vtune values, each once")
+    figures: dict[str, float] = {}
+    for r in recs:
+        where = f"cmres: tank {r['tank']:g}, band {r['band']:g}, vtune {r['vtune']:g} V"
+        # a peak on the sweep's end is no resonance found: it lies beyond the sweep, or there is none
+        if not r["flo_mhz"] * (1 + 1e-4) < r["fcm_mhz"] < r["fhi_mhz"] * (1 - 1e-4):
+            raise BenchError(f"{where}: the peak of |Z_cm| at {r['fcm_mhz']:g} MHz lies on the sweep's end")
+    for t, name in CM_TANKS.items():
+        for b in CM_BANDS:
+            figures[f"fcm_{name}_b{b}_mhz"] = min(r["fcm_mhz"] for r in recs if r["tank"] == t and r["band"] == b)
+    low = min(recs, key=lambda r: r["fcm_mhz"])
+    diff = records(text, "cmdiff")
+    need(diff, ("band", "vtune", "fres_i_mhz", "fres_q_mhz", "offset", "coil_k"), 1, "cmres differential")
+    d = diff[0]
+    if d["band"] != 0 or d["offset"] < 1:
+        raise BenchError("cmres: the differential resonance must be read at band 0, with an offset of at least 1")
+    fres = max(d["fres_i_mhz"], d["fres_q_mhz"])
+    fmax = d["offset"] * fres
+    figures.update({"fcm_mhz": low["fcm_mhz"], "fcm_tank": low["tank"], "fcm_band": low["band"],
+                    "fcm_vtune_v": low["vtune"], "fres_mhz": fres, "fmax_mhz": fmax,
+                    "fcm_ratio": low["fcm_mhz"] / (2 * fmax), "coil_k": d["coil_k"]})
+    # the transient check of the estimate (--at osc=1): the oscillator's own frequency there
+    osc = records(text, "cmosc")
+    if osc:
+        need(osc, ("band", "vtune", "f1_mhz", "f_mhz", "q_lag_deg"), 1, "cmres transient")
+        o = osc[0]
+        check_settled(o["f1_mhz"], o["f_mhz"], FREQ_TOL_MHZ, "cmres transient: frequency")
+        if leads(o["q_lag_deg"]):
+            raise BenchError("cmres transient: Q leads I, the other mode")
+        if not fmax >= o["f_mhz"]:
+            raise BenchError(f"cmres: f_max's estimate {fmax:.1f} MHz lies below the oscillation, {o['f_mhz']:.1f} MHz")
+        figures.update({"fosc_mhz": o["f_mhz"], "fmax_over_fosc": fmax / o["f_mhz"]})
+    return figures
+
+
+BENCHES = {"corequad": corequad, "tune": tune, "swing": swing, "startup": startup, "quad": quad_bench, "idle": idle,
+           "top": top, "stress": stress, "cmres": cmres}
 
 
 def main(argv: list[str]) -> int:

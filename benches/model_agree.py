@@ -15,13 +15,12 @@ Also band_err_deg (the project's stretch row trim_band, design review D9): the m
 one production trim at mid-band over the channels at the band's ends (band_err below).
 Transistors: the quad bench's own deck and reading (benches/quadpoint.py: two settled 20-cycle
 windows at the outputs and at the tanks). Model: the exact solve with this corner's block
-simulations (model/blocks.py), the tanks measured again at each band code used, the detector's
-buffer skew added for the outputs. Each point prints both errors at the outputs and at the tanks,
+simulations (model/blocks.py), the tanks measured again at each band code used, the buffers'
+phase at the solve's amplitudes and frequency added for the outputs (model/buffers.py). Each point prints both errors at the outputs and at the tanks,
 and both frequencies. Exit 1 when a simulation fails or a reading has not settled.
 """
 from __future__ import annotations
 
-import csv
 import os
 import sys
 import time
@@ -37,15 +36,6 @@ sys.path.insert(0, str(ROOT / "benches"))
 from model import blocks, core, production, spice, tank  # noqa: E402
 from figures import BenchError  # noqa: E402
 from quadpoint import reading  # noqa: E402
-
-
-def channels(corner: str) -> dict[float, tuple[int, float]]:
-    """{target MHz: (band, vtune)} at the corner, from benches/channels.csv (generated)."""
-    rows = [r for r in csv.DictReader(l for l in (ROOT / "benches" / "channels.csv").read_text().splitlines()
-                                      if not l.startswith("#")) if r["corner"] == corner]
-    if len(rows) != 3:
-        raise RuntimeError(f"benches/channels.csv holds {len(rows)} rows for corner {corner!r}, not 3")
-    return {float(r["target_mhz"]): (int(r["band"]), float(r["vtune"])) for r in rows}
 
 
 def vt_for(p, c1: int, c2: int, dl: float, f_target: float, guess) -> float | None:
@@ -98,7 +88,7 @@ def band_err(p, det, tanks, ch, band_m, vt_m) -> None:
             else:
                 raise RuntimeError(f"band_err: at {inj:+.0f} deg no band code near {b0} reaches "
                                    f"{f_ch / 1e6:.1f} MHz with codes {pt.code1}/{pt.code2}")
-            errs[f"{target:.0f}"] = core.solve(pb, pt.code1, pt.code2, dl1=dl, vtune=v, guess=g).err_deg + det.skew_deg
+            errs[f"{target:.0f}"] = det.out_deg(core.solve(pb, pt.code1, pt.code2, dl1=dl, vtune=v, guess=g))
             if b != b0:
                 print(f"# band: at {inj:+.0f} deg, {target} MHz on band code {b} (vtune {v:.3f} V)")
         print(f"# band: injected {inj:+.1f} deg, codes {pt.code1}/{pt.code2}: error after trim "
@@ -113,7 +103,7 @@ def band_err(p, det, tanks, ch, band_m, vt_m) -> None:
 def main() -> int:
     t0 = time.time()
     corner = os.environ.get("SIGNOFF_CORNER", "")
-    ch = channels(corner)
+    ch = core.channels(corner)
     band_m, vt_m = core.BAND, core.VTUNE     # mid-band at this corner (benches/channels.csv)
     print(f"# model_agree at {spice.corner_name()}: mid-band band {band_m}, vtune {vt_m} V")
     p, det, sol = blocks.measure_all(log=print)
@@ -134,7 +124,7 @@ def main() -> int:
     for name, band, vt, c1, c2, dl in points:
         pb = p if band == band_m else replace(p, tanks=tanks_at(tanks, band))
         s = core.solve(pb, c1, c2, dl1=dl, vtune=vt)
-        m_out = s.err_deg + det.skew_deg
+        m_out = det.out_deg(s)
         r = reading(f"agree_{name}", band=band, vt=vt, c1=c1, c2=c2, dli=dl)
         diff = m_out - r["err_deg"]
         worst = max(worst, abs(diff))
@@ -142,7 +132,8 @@ def main() -> int:
               f"{r['f_mhz']:8.2f} | {m_out:+7.3f} {s.err_deg:+7.3f} {s.f / 1e6:8.2f} | {diff:+.3f}", flush=True)
         print(f"agree {name} band {band} vtune {vt} c1 {c1} c2 {c2} dl {dl:.6f} tr_out_deg {r['err_deg']:.4f} "
               f"tr_tank_deg {r['tank_err_deg']:.4f} tr_f_mhz {r['f_mhz']:.2f} model_out_deg {m_out:.4f} "
-              f"model_tank_deg {s.err_deg:.4f} model_f_mhz {s.f / 1e6:.2f}")
+              f"model_tank_deg {s.err_deg:.4f} model_f_mhz {s.f / 1e6:.2f} tr_a1_mv {r['tank_i_mv']:.1f} "
+              f"tr_a2_mv {r['tank_q_mv']:.1f} model_a1_mv {s.A1 * 1e3:.1f} model_a2_mv {s.A2 * 1e3:.1f}")
     print(f"diff_deg = {worst:.4f}")
     band_err(p, det, tanks, ch, band_m, vt_m)
     print(f"# model_agree: {time.time() - t0:.0f} s wall")

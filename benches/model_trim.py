@@ -13,8 +13,8 @@ and the coil, a driven transient of the core, a transient of the detector chain)
     resid_deg = the worst |error after the search| at the macro outputs; rail_points = points
     whose final pair of searches ended on a rail (sat);
   - trim_dnl_lsb: the largest |step - mean step| of stage 1's tail current over codes 0..15 (LSB).
-Not modelled: the comparator's own offset, noise, the oscillator's settling between decisions, a
-stage's currents' dependence on the other tank's amplitude beyond its Gmc gates' (model/pairs.py).
+Not modelled: the comparator's own offset, noise, the oscillator's settling between decisions, the
+tanks' harmonics and their large-signal capacitance (model/pairs.py, model/tank.py).
 Exit 1 when a simulation fails or prints no value.
 """
 from __future__ import annotations
@@ -73,7 +73,7 @@ def main() -> int:
     (folder / "after_trim.csv").write_text(
         "inject_deg,resid_deg\n" + "".join(f"{q.inj_deg:.3f},{q.err_after_deg:.4f}\n" for q in pts))
     (folder / "quad_vs_code.csv").write_text("code1,err_deg\n" + "".join(
-        f"{c},{core.solve(p, c, core.CODE2_PIN, guess=sol).err_deg + det.skew_deg:.4f}\n" for c in range(16)))
+        f"{c},{det.out_deg(core.solve(p, c, core.CODE2_PIN, guess=sol)):.4f}\n" for c in range(16)))
     resid = max(abs(q.err_after_deg) for q in pts)
     print(f"resid_deg = {resid:.4f}")
     print(f"trim_dnl_lsb = {p.trim.dnl_lsb():.4f}")

@@ -9,9 +9,13 @@
 * output swing, peak differential at out_ip/out_in and out_qp/out_qn into their 150 fF loads (the
 * smaller of the two). The detector's own offset is not in this figure. Beside each window the same
 * reading at the tanks (quadtank: ip/in and qp/qn, before the buffers), which no row reads: the
-* output's error less the tanks' is the buffers' part.
+* output's error less the tanks' is the buffers' part. With quadtank, each window prints the tanks' 2f
+* common-mode ripple (quadcm: the 2f amplitude of (v(p) + v(n))/2 of each tank, mV; design review F1, F2),
+* which no row reads.
 .include benches/channels.inc
 .param band={mid_band} c1=8 c2=8 vt={mid_vt} ten=0 inv=0 dli=0 dlq=0
+* the coil's coupling (spice/wq_ind.spice's coil_k; --at coil_k=K runs the uncoupled-coil crossing)
+.csparam quad_k={coil_k}
 .include benches/dut.inc
 ven en 0 {vdd}
 vck ck 0 0
@@ -27,6 +31,8 @@ let vi = v(out_ip) - v(out_in)
 let vq = v(out_qp) - v(out_qn)
 let ti = v(xdut.ip) - v(xdut.in)
 let tq = v(xdut.qp) - v(xdut.qn)
+let cmi = (v(xdut.ip) + v(xdut.in))/2
+let cmq = (v(xdut.qp) + v(xdut.qn))/2
 * each window: Q's rising crossing after each of 20 rising crossings of I, averaged (times relative
 * to I's: echo prints 6 digits), the span of the 20 periods, and each output's peak differential swing.
 * Every count starts at the second rising crossing after a window's start: ngspice's meas ... when ...
@@ -88,6 +94,24 @@ foreach tw 38n 47n
     let oi = (ih - il)/2*1000
     let oq = (qh - ql)/2*1000
     echo "$rec win $&w dq $&dq span $&spn ncyc 20 $li $&oi $lq $&oq"
+    * the tanks' 2f common-mode ripple over the tanks' window (20 periods, 40 of 2f): the Fourier integral
+    * of each common mode about its mean against cos and sin of 2 w t, amplitude 2 |integral| / window
+    if s = 1
+      let w2 = 4*pi*20/spn
+      meas tran cma avg cmi from=$&t1 to=$&t2
+      let xc = (cmi - cma)*cos(w2*time)
+      let xs = (cmi - cma)*sin(w2*time)
+      meas tran cmc integ xc from=$&t1 to=$&t2
+      meas tran cms integ xs from=$&t1 to=$&t2
+      let ri = 2*sqrt(cmc^2 + cms^2)/spn*1000
+      meas tran cma avg cmq from=$&t1 to=$&t2
+      let xc = (cmq - cma)*cos(w2*time)
+      let xs = (cmq - cma)*sin(w2*time)
+      meas tran cmc integ xc from=$&t1 to=$&t2
+      meas tran cms integ xs from=$&t1 to=$&t2
+      let rq = 2*sqrt(cmc^2 + cms^2)/spn*1000
+      echo "quadcm win $&w cm2f_i_mv $&ri cm2f_q_mv $&rq"
+    end
     let s = s + 1
   end
   let w = w + 1

@@ -52,9 +52,11 @@ def body(pins: dict[str, float]) -> str:
 
 
 def reading(name: str, **pins: float) -> dict[str, float]:
-    """err_deg (at the outputs), f_mhz, out_swing_mv, and tank_err_deg (at the tanks)."""
+    """err_deg (at the outputs), f_mhz, out_swing_mv, and tank_err_deg, tank_i_mv and tank_q_mv (at the
+    tanks: error and each tank's peak differential swing)."""
     out = run(name, body(pins), timeout=900)
     fig = quad(out)
     tank = phase_reading(records(out, "quadtank"), f"{name} at the tanks", ("tank_i_mv", "tank_q_mv"))
     fig["tank_err_deg"] = tank["err_deg"]
+    fig["tank_i_mv"], fig["tank_q_mv"] = tank["tank_i_mv"], tank["tank_q_mv"]
     return fig

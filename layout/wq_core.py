@@ -11,12 +11,12 @@ the footer at the inner end of the first; the Gmc pair; the coupling bus (four T
 each between two vss shields); the Gm pair; and the tank nets on TopMetal1 to the pins at the top.
 
 Fingers are as few and as wide as matching allows, since the extraction makes one device of each
-gate finger and every bench simulates the extracted core (196 devices: the schematic's 188
-fingers, its ng, and 8 dummies):
+gate finger and the benches of the sign-off, the model and the curves simulate the extracted core
+(196 devices: the schematic's 188 fingers, its ng, and 8 dummies):
 - Gm and Gmc pairs: 4 fingers of 6u a device, in two groups of two (source, drain, source), ABBA
   with the partner, so that each device's centroid is the row's centre; a one-finger dummy at each
   end, so that every finger of the pair has the same poly beside it.
-- Tails: one finger of 16u/0.5u (4 units of wq_bias's 4u) in each slot of 2 rows x 22, each its own
+- Tails: one finger of 16u/0.5u (4 units of 4u/0.5u) in each slot of 2 rows x 22, each its own
   diffusion; the LSB and half-LSB slices one finger of their own width (9.5u and 5.5u, which carry
   half and a quarter of a 16u finger's current at tt: wq_stage says why). Every slice with an
   even finger count sits point-symmetric about the array's centre; the one odd finger of the Gmc
@@ -28,9 +28,9 @@ fingers, its ng, and 8 dummies):
   the trim search takes out.
 - Footer: 15 fingers of 20u (a switch, unmatched), drains on an M2 plate with a via every um.
 
-Open: the tail fingers are 16u wide and wq_bias's diodes 4u. In the kit's model a 16u/0.5u finger at
-the 4u diode's gate voltage carries 1.43x four units' current (narrow-width effect, tt), so the tails
-run about 40% over their design currents until the diodes are drawn in 16u fingers too.
+Bias: wq_bias's nb_gm and nb_gmc diodes are one 16u/0.5u finger each at 120 uA, the tails' finger at
+the same 7.5 uA/um, so each 16u tail finger copies its diode's current (narrow-width effect: at a 4u
+diode's gate voltage it carried 1.43x, tt); the 9.5u and 5.5u slices' shares are in wq_stage's head.
 
 Usage: python layout/wq_core.py OUT.gds
 """

@@ -21,6 +21,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from model import spice
+from model.buffers import Buffers
 
 E_DEG = 1.5               # phase step of the gain segments (deg)
 T_FIRST = 40e-9           # first segment (from the operating point)
@@ -80,11 +81,30 @@ wrdata model_detector.txt vc vf vi vq ui uq
 
 @dataclass(frozen=True)
 class Detector:
-    """Comparator input v = offset + slope * e (V, V/deg) in each polarity; filter slope; skew."""
+    """Comparator input v = offset + slope * e (V, V/deg) in each polarity; filter slope; skew.
+    With the buffers' table (model/buffers.py) the error at the outputs and the error the detector
+    sees follow each tank's amplitude; without it, the one skew read here at equal amplitudes."""
     offset: tuple[float, float]     # inv = 0, inv = 1
     slope: tuple[float, float]
     slope_filter: float             # at the filter output, inv = 0 (V/deg)
     skew_deg: float                 # the buffers' outputs: lag beyond 90 deg at e = 0
+    amp: float = 0.0                # the tanks' amplitude of this measurement (V, both)
+    buffers: Buffers | None = None
+
+    def out_deg(self, sol) -> float:
+        """The error at the macro outputs for a solve of the model (model/core.py Solution):
+        e_tank + d_Q(A_2) - d_I(A_1) at its frequency."""
+        if self.buffers is None:
+            return sol.err_deg + self.skew_deg
+        return sol.err_deg + self.buffers.skew(sol.A1, sol.A2, sol.f)
+
+    def seen_deg(self, sol) -> float:
+        """The tank error that gives the detector's inputs the same phase as the solve gives them, at
+        the equal amplitudes of this measurement: e_tank + s(A_1, A_2) - s(amp, amp), s being the
+        buffers' skew in the test mode. offset + slope * seen_deg is the comparator's input."""
+        if self.buffers is None:
+            return sol.err_deg
+        return sol.err_deg + self.buffers.skew_test(sol.A1, sol.A2) - self.buffers.skew_test(self.amp, self.amp)
 
     def cmp(self, e_tank_deg: float, inv: int) -> int:
         """The comparator's bit for a quadrature error at the tanks (1: v > 0)."""
@@ -151,7 +171,7 @@ def measure(amp: float, f: float, step: float | None = None) -> Detector:
             return np.degrees(np.angle(np.mean(a[sel] * ph) / np.mean(b[sel] * ph)))
         skews.append(lag(vi, vq) - lag(ui, uq))
     skew = float(np.mean(skews))
-    det = Detector((c0, c3), (slope0, slope1), (f1 - f0) / E_DEG, skew)
+    det = Detector((c0, c3), (slope0, slope1), (f1 - f0) / E_DEG, skew, amp)
     if not (slope0 > 0 > slope1):
         raise spice.SimError(f"detector: slopes {slope0 * 1e3:.3f} and {slope1 * 1e3:.3f} mV/deg "
                              "do not have the signs of a working detector (inv = 0 rising, inv = 1 falling)")

@@ -66,7 +66,12 @@ def run(name: str, body: str, timeout: int = 300) -> str:
     osdi = _osdi_dir(header)
     init = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
     init += [f"osdi {f}" for f in sorted(osdi.glob("*.osdi"))]
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    text = "\n".join(init) + "\n"
+    rc = folder / ".spiceinit"
+    if not rc.is_file() or rc.read_text() != text:     # written whole, then renamed: runs started at once
+        tmp = folder / f".spiceinit.{name}"            # in one folder never read it half written
+        tmp.write_text(text)
+        os.replace(tmp, rc)
     deck = folder / f"model_{name}.sp"
     deck.write_text(f"* model block simulation: {name}\n.include {header}\n.include {netlist}\n{body}\n.end\n")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)

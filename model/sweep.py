@@ -41,10 +41,10 @@ def main() -> int:
     nominal, offsets = [], []
     for x in inj:
         dl = core.dl_for_error(p, float(x))
-        plant = production.Plant(p, dl)     # one plant a point: its solves are cached over the draws
+        plant = production.Plant(p, det, dl)     # one plant a point: its solves are cached over the draws
 
         def point(v: float) -> production.Point:
-            r, after = production.trial(plant.err, det, v)
+            r, after = production.trial(plant.seen, det, v, plant.out)
             return production.Point(float(x), dl, r.code1, r.code2, r.sat, after, len(r.decisions))
         nominal.append(point(0.0))
         offsets.append([point(float(v)) for v in draws])
@@ -94,7 +94,7 @@ def main() -> int:
     else:
         out.append(f"No miss: every point and draw ends within {LIMIT_DEG:g} deg.")
     out += ["", "Not modelled: the comparator's own offset, noise, the oscillator's settling between decisions, "
-            "a stage's currents' dependence on the other tank's amplitude beyond its Gmc gates' (model/pairs.py)."]
+            "the tanks' harmonics and their large-signal capacitance (model/pairs.py, model/tank.py)."]
     (spice.env()[2] / "model_sweep.md").write_text("\n".join(out) + "\n")
     print(f"sweep_worst_deg = {np.abs(errs).max():.4f}")
     print(f"sweep_misses = {len(misses)}")

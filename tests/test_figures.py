@@ -363,3 +363,139 @@ def test_stress_missing_pair_fails():
     values = [1.0] * (len(figures.device_pairs()) - 1)
     with pytest.raises(figures.BenchError):
         figures.stress(stress_log(values))
+
+
+# ---------------------------------------------------------------- quad: the tanks' 2f common-mode ripple
+
+def quad_text(cm=((1, 4.2, 3.1), (2, 4.0, 3.3)), lag=92.0):
+    """quad.sp's records: the output windows, then a quadcm record (win, I's and Q's 2f ripple) a window."""
+    lines = [quad_win(1, lag), quad_win(2, lag)]
+    lines += [f"quadcm win {w} cm2f_i_mv {ri} cm2f_q_mv {rq}" for w, ri, rq in cm]
+    return "\n".join(lines)
+
+
+def test_quad_ripple_known_values_beside_the_quad_figures():
+    text = quad_text()
+    f = figures.quad_bench(text)
+    assert (f["cm2f_i1_mv"], f["cm2f_q1_mv"], f["cm2f_i_mv"], f["cm2f_q_mv"]) == (4.2, 3.1, 4.0, 3.3)
+    # the quad figures are those of the quad reader alone
+    assert {k: v for k, v in f.items() if not k.startswith("cm2f")} == figures.quad(text)
+    assert f["err_deg"] == pytest.approx(2.0, abs=1e-9)
+
+
+def test_quad_ripple_by_window_in_either_order():
+    f = figures.quad_bench(quad_text(cm=((2, 4.0, 3.3), (1, 4.2, 3.1))))
+    assert (f["cm2f_i1_mv"], f["cm2f_i_mv"], f["cm2f_q1_mv"], f["cm2f_q_mv"]) == (4.2, 4.0, 3.1, 3.3)
+
+
+def test_quad_ripple_missing_or_garbled_fails():
+    with pytest.raises(figures.BenchError, match="quad ripple"):
+        figures.quad_bench(quad_text(cm=()))
+    with pytest.raises(figures.BenchError, match="quad ripple"):
+        figures.quad_bench(quad_text(cm=((1, 4.2, 3.1),)))
+    with pytest.raises(figures.BenchError, match="windows 1 and 2"):
+        figures.quad_bench(quad_text(cm=((1, 4.2, 3.1), (1, 4.0, 3.3))))
+    with pytest.raises(figures.BenchError, match="lacks"):
+        figures.quad_bench(quad_text().replace(" cm2f_q_mv 3.3", ""))
+    with pytest.raises(figures.BenchError, match="not a number"):
+        figures.quad_bench(quad_text().replace("cm2f_i_mv 4.0", "cm2f_i_mv 4.0mV"))
+    with pytest.raises(figures.BenchError, match="negative"):
+        figures.quad_bench(quad_text(cm=((1, 4.2, 3.1), (2, -4.0, 3.3))))
+
+
+def test_quad_cli_prints_the_ripple(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text(quad_text())
+    out = subprocess.run([sys.executable, str(ROOT / "benches" / "figures.py"), "quad", str(log)],
+                         capture_output=True, text=True)
+    assert out.returncode == 0
+    lines = out.stdout.splitlines()
+    assert "cm2f_i1_mv = 4.2" in lines and "cm2f_q_mv = 3.3" in lines and "abs_err_deg = 2" in lines
+    log.write_text(quad_text(cm=()))
+    out = subprocess.run([sys.executable, str(ROOT / "benches" / "figures.py"), "quad", str(log)],
+                         capture_output=True, text=True)
+    assert out.returncode == 1 and out.stdout == ""
+
+
+# ---------------------------------------------------------------- cmres
+
+# f_cm (MHz) by (tank, band, vtune): the lowest, 7010, at tank 2, band 7, vtune 0.2
+CM_POINTS = {(1, 0, 0.2): 7400.0, (1, 0, 1.0): 8300.0, (1, 7, 0.2): 7050.0, (1, 7, 1.0): 7900.0,
+             (2, 0, 0.2): 7390.0, (2, 0, 1.0): 8310.0, (2, 7, 0.2): 7010.0, (2, 7, 1.0): 7880.0}
+
+
+def cmres_log(points=None, fres=(2500.0, 2510.0), offset=1.1, osc=None, reverse=False, span=(2000, 30000)):
+    """cmres.sp's records: a cmres record a tank, band and vtune, the cmdiff record, and optionally the
+    transient check's cmosc record (f1_mhz, f_mhz, q_lag_deg)."""
+    points = CM_POINTS if points is None else points
+    lines = [f"cmres tank {t} band {b} vtune {v} fcm_mhz {f} zcm_ohm 120.5 flo_mhz {span[0]} fhi_mhz {span[1]}"
+             for (t, b, v), f in points.items()]
+    if reverse:
+        lines.reverse()
+    lines.append(f"cmdiff band 0 vtune 1.0 fres_i_mhz {fres[0]} fres_q_mhz {fres[1]} offset {offset} coil_k 0.6")
+    if osc is not None:
+        lines.append(f"cmosc band 0 vtune 1.0 c1 0 c2 0 f1_mhz {osc[0]} f_mhz {osc[1]} q_lag_deg {osc[2]}")
+    return "noise\n" + "\n".join(lines) + "\n"
+
+
+def test_cmres_known_answer():
+    f = figures.cmres(cmres_log())
+    assert f["fcm_mhz"] == 7010.0 and (f["fcm_tank"], f["fcm_band"], f["fcm_vtune_v"]) == (2, 7, 0.2)
+    assert (f["fcm_i_b0_mhz"], f["fcm_i_b7_mhz"], f["fcm_q_b0_mhz"], f["fcm_q_b7_mhz"]) == (7400, 7050, 7390, 7010)
+    assert f["fres_mhz"] == 2510.0 and f["fmax_mhz"] == pytest.approx(2761.0)
+    # f_cm over twice f_max: a factor of 2 or the offset left out shows
+    assert f["fcm_ratio"] == pytest.approx(7010.0 / 5522.0)
+    assert f["coil_k"] == 0.6 and "fosc_mhz" not in f
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_cmres_lowest_in_either_order(reverse):
+    pts = dict(CM_POINTS)
+    # the lowest moved to tank 1, band 0, vtune 1.0, and every tank-band's lowest at its other vtune
+    pts[(1, 0, 1.0)] = 6900.0
+    pts[(2, 7, 1.0)] = 6950.0
+    f = figures.cmres(cmres_log(pts, reverse=reverse))
+    assert f["fcm_mhz"] == 6900.0 and (f["fcm_tank"], f["fcm_band"], f["fcm_vtune_v"]) == (1, 0, 1.0)
+    assert f["fcm_i_b0_mhz"] == 6900.0 and f["fcm_q_b7_mhz"] == 6950.0
+
+
+@pytest.mark.parametrize("fres", [(2500.0, 2510.0), (2510.0, 2500.0)])
+def test_cmres_higher_tank_resonance_in_either_order(fres):
+    assert figures.cmres(cmres_log(fres=fres))["fres_mhz"] == 2510.0
+
+
+def test_cmres_missing_or_garbled_fails():
+    pts = dict(CM_POINTS)
+    del pts[(2, 7, 0.2)]
+    with pytest.raises(figures.BenchError, match="records"):
+        figures.cmres(cmres_log(pts))
+    # eight records, but one point twice and one missing
+    pts[(2, 7, 1.0)] = 7000.0
+    text = cmres_log(pts) + "cmres tank 2 band 7 vtune 1.0 fcm_mhz 7000 zcm_ohm 1 flo_mhz 2000 fhi_mhz 30000\n"
+    with pytest.raises(figures.BenchError, match="each once"):
+        figures.cmres(text)
+    with pytest.raises(figures.BenchError, match="not a number"):
+        figures.cmres(cmres_log().replace("fcm_mhz 7010.0", "fcm_mhz nan?"))
+    with pytest.raises(figures.BenchError, match="differential"):
+        figures.cmres("\n".join(line for line in cmres_log().splitlines() if not line.startswith("cmdiff")))
+    with pytest.raises(figures.BenchError, match="lacks"):
+        figures.cmres(cmres_log().replace(" coil_k 0.6", ""))
+
+
+def test_cmres_peak_on_the_sweep_end_fails():
+    with pytest.raises(figures.BenchError, match="sweep's end"):
+        figures.cmres(cmres_log(span=(2000, 8300)))
+    with pytest.raises(figures.BenchError, match="sweep's end"):
+        figures.cmres(cmres_log(span=(7010, 30000)))
+
+
+def test_cmres_transient_check():
+    f = figures.cmres(cmres_log(osc=(2700.4, 2700.0, 90.3)))
+    assert f["fosc_mhz"] == 2700.0 and f["fmax_over_fosc"] == pytest.approx(2761.0 / 2700.0)
+    # the estimate below the oscillation, an unsettled frequency or the other mode fails
+    with pytest.raises(figures.BenchError, match="below the oscillation"):
+        figures.cmres(cmres_log(osc=(2770.0, 2770.0, 90.3)))
+    with pytest.raises(figures.BenchError, match="not settled"):
+        figures.cmres(cmres_log(osc=(2701.5, 2700.0, 90.3)))
+    with pytest.raises(figures.BenchError, match="Q leads"):
+        figures.cmres(cmres_log(osc=(2700.0, 2700.0, 270.0)))

@@ -77,12 +77,13 @@ def test_tank_output_missing_or_garbled(env, monkeypatch, files, match):
 @pytest.mark.parametrize("files,match", [
     ({}, "not written"),
     ({"model_pairs_0.txt": "0 1 2 3 4\n1e-10 1 2 3 4\n"}, "holds"),
+    ({"model_pairs_0.txt": "0 1 2 3 4 5 6 7 8\n1e-10 1 2 3 4 5 6 7 8\n"}, "holds"),
     ({"model_pairs_0.txt": "garbled\n"}, "does not parse"),
 ])
 def test_pairs_output_missing_or_garbled(env, monkeypatch, files, match):
     stand_in(monkeypatch, env, files=files)
     with pytest.raises(spice.SimError, match=match):
-        pairs.measure(2.4e9)
+        pairs.measure(2.4e9, band=3, vtune=0.6, parallel=False)   # one run: the stand-in writes every file
 
 
 @pytest.mark.parametrize("files,match", [

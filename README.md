@@ -26,22 +26,41 @@ binary search in each Q polarity and take the midpoint, which removes the detect
 ## Results
 
 Two configurations sign the macro off, and CI runs both, whole:
-- `signoff/welquad.toml` (kind models) holds every row of the specification. The oscillator core
-  `wq_core` is drawn, so every one of these rows simulates its netlist extracted from the layout;
-  every other block (tanks, coils, bias, buffers, detector path, comparator) is a schematic.
+- `signoff/welquad.toml` (kind models) holds every row of the specification and the project's own.
+  The oscillator core `wq_core` is a [[cell]] with a layout, so signoff simulates its netlist
+  extracted from the drawing wherever a bench holds it; every other block (tanks, coils, bias,
+  buffers, detector path, comparator) is simulated from its schematic. By bench:
+  - the extracted core with schematic blocks: tune_2400, tune_2483, swing, startup, quad_error,
+    stress, tune_sequence, startup_sequence, cm_resonance, power_enabled, current_disabled,
+    phase_noise (stretch), function_typical and function_corners (the whole circuit with its
+    controller);
+  - schematic blocks alone, no core in the bench: bias_startup (biasup: wq_bias) and detector_sign,
+    detector_sign_mismatch (detsign: the buffers, detector path and comparator, driven like the tanks);
+  - the model: trim_model, trim_model_mismatch, model_agreement, trim_band (stretch) and trim_rails
+    come from command benches (model_trim, model_agree) that simulate the blocks, the extracted core
+    among them, at each corner and then solve the model; trim_dnl is model_trim's DC simulation of
+    the extracted core;
+  - logic and flow, no transistors: logic_bench and logic_reset (Icarus), flow_setup, flow_hold and
+    flow_violations (the kit's OpenROAD flow).
+
+  signoff's Status says "on the schematic" for a row whose bench holds any block simulated from its
+  schematic: every transistor-level row here, those on the extracted core too. The Netlist column,
+  which benches/readme_table.py adds from the run's record, says what each row simulated.
 - `signoff/wq_core.toml` (kind analog) holds the drawn core alone: zero DRC errors, an LVS match,
   and the row core_quad_error on the extracted core. wq_core is its only cell: the corequad deck
   includes the schematic blocks around the core (its tanks, coils, buffers and bias) itself, and
   signoff notes their devices as in no layout.
 
-The model's rows come from command benches (model_trim, model_agree) that simulate the project's own
-cells at each corner and then solve the model; the controller's rows from Icarus (logic) and the kit's
-OpenROAD flow (flow). The production test runs at mid-band, 2.440 GHz, on each corner's own band code
-and vtune (benches/channels.inc). Rows that are not met, and parts not built yet, are listed with their
+The production test runs at mid-band, 2.440 GHz, on each corner's own band code and vtune
+(benches/channels.inc). Rows that are not met, and parts not built yet, are listed with their
 reasons in `signoff/pending`. The datasheet (docs/datasheet.md) gives every row with its margin, the
 pins and modes, power by block and the main curves.
 
-### welquad (every row on the extracted core)
+The tables below are from the clean-clone CI run of commit 05ec77d, which came before the Netlist
+column and the cm_resonance row; its rows simulated the extracted core and the schematic blocks as
+listed above.
+
+### welquad
 
 <!-- results welquad: written by benches/readme_table.py from spec/table.md; do not edit -->
 From the clean-clone .ci/run of commit 05ec77d with an empty HOME, 2026-12-24 (make test 2579 s, exit 0).

@@ -127,6 +127,16 @@ From the clean-clone .ci/run of commit 05ec77d, 2026-12-24.
 | out_ip, out_in | out | CML, CM about vdd - 0.55 V | I, differential, into 150 fF a side |
 | out_qp, out_qn | out | CML | Q, differential; Q lags I by 90 deg |
 
+The coils (wq_ind, inside the macro: 5 nH differential, Q = 10 at 2.44 GHz, centre tap on vdd) are
+symmetric centre-tapped spirals whose halves must couple by k >= 0.35: the tanks' common mode (the
+halves to the centre tap against the tank nodes' capacitance to vss) then resonates at least 1.3 times
+above twice the highest oscillation frequency (row cm_resonance). The macro is signed off at k = 0.6.
+The least k is from the cmres bench at fast and at ff, 1.08 V, 85 C (`signoff sim signoff/welquad.toml
+cmres --corner fast --at coil_k=0.33,0.34,0.35`, and with `--at vdd=1.08 --at temp=85`, schematic,
+2026-12-24): 1.285, 1.299 and 1.313 at fast, 1.3005 at k = 0.35 at ff, 1.08 V, 85 C; with uncoupled
+halves (k = 0) 0.92 to 0.98 at the four corners, where the 2f ripple stressed a Gmc device past 1.5 V
+(docs/crossings.md, the uncoupled coil).
+
 The quadrature error is e = (the phase by which Q lags I) - 90 deg at the outputs (out_ip - out_in
 against out_qp - out_qn). With inv = 0, cmp = 1 means that e > 0 and that stage 1's code must go up.
 

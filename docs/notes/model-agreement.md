@@ -1,5 +1,9 @@
 # The model's trim step is about a quarter larger than the transistors'
 
+**Found since** (attempts 5 and 6 at the end): three causes, the pairs driven with the tanks' common
+mode held (the uncoupled coil put it on 2f), the pairs measured at one amplitude, and the buffers' one
+skew read at equal amplitudes. The "Cause" paragraph below is the record from before.
+
 **Seen.** model_agree (the model against the quad deck on transistors, seven points a corner at
 mid-band; `signoff sim signoff/welquad.toml model_agree`, tt with commit e7f12ff's bench, slow, fast and
 cold with commit ebcce6b's, 2026-12-24) misses the 0.5 deg row at every corner: diff_deg 1.189 at tt,
@@ -58,3 +62,14 @@ twice the Gmc pair's: the tank's loss drops out, so the step's excess lies in th
 driven by ideal sines against those in the oscillator (whose tank nodes ride a common-mode ripple at
 twice the frequency through the coils' halves). The row stays open (signoff/pending, model_agreement)
 with diff_deg 1.69 deg at cold as its figure.
+
+**Attempts after the third review** (design review, third review F1, F2, F5, F6).
+5. The coil's halves coupled (k = 0.6, docs/notes/coil-common-mode.md), and the pairs measured with the
+   tanks' common mode free and over unequal amplitudes (docs/notes/model-pairs-common-mode.md): the
+   step's excess went (codes 0, 8 and 15 within 0.17 deg at the tanks at tt), but at +-3 deg injected
+   the model then overshot the transistors by 0.3 deg at the tanks and 0.2 at the buffers: diff_deg
+   0.515 at tt (`signoff sim signoff/welquad.toml model_agree --corner tt`, 2026-12-24).
+6. The buffers' delay against each one's amplitude, read from fundamentals (model/buffers.py,
+   docs/notes/model-buffers-amplitude.md): diff_deg 0.171 at tt and 0.468 at cold (the same command at
+   tt and cold, pairs at 50 steps a period, 2026-12-24). The other corners and the final figures are
+   those of the model_agreement row in the README.
