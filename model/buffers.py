@@ -34,11 +34,14 @@ from model import spice
 AMPLITUDES = (0.4, 0.6, 0.8, 1.0, 1.2)   # peak differential at the buffer input (V): the tanks'
                                           # 0.43 to 0.89 V over corners and crossings, with room
 RATIOS = (0.75, 1.0, 1.33)    # the other buffer's amplitude over this one's: +-5 deg of tank mismatch
-                              # parts the tanks' amplitudes by up to about 30%
+                              # parts the tanks' amplitudes by about 30% (1.51 in mismatch samples, where
+                              # the end ratio's delay stands for the rest: it moves 0.1 deg over the grid)
 F_STEPS = (0.95, 1.05)        # frequencies, times the drive frequency: the band's ends lie within 3%
 FIRST = 45e-9                 # first segment: the bias from its operating point, the gate-bias loop
 SETTLE = 25e-9                # later segments: the gate bias (24.5 kohm x 218 fF = 5 ns) and the
                               # outputs' offset loop (about 10 ns) after each amplitude step
+STEP = 40e-9                  # the first segment of each amplitude (both buffers at it): the largest steps
+                              # (to 1.2 V) left 0.062 deg of drift after 25 ns in a mismatch sample at tt
 READ = 24                     # periods read at the end of each segment
 RAMP = 1e-9                   # amplitude steps
 PER_PERIOD = 20               # time steps a period (20 ps at 2.44 GHz)
@@ -111,14 +114,16 @@ class Buffers:
     d_q_f: np.ndarray
 
     def delay(self, d: np.ndarray, a: float, a_other: float) -> float:
-        """d at own amplitude a (linear between the grid's) and ratio a_other / a (quadratic in ln r)."""
+        """d at own amplitude a (linear between the grid's) and ratio a_other / a (quadratic in ln r; beyond
+        the grid's end ratios, the end ratio's value)."""
         amp, r = self.amplitude, a_other / a
         if not amp[0] - 1e-9 <= a <= amp[-1] + 1e-9:
             raise ValueError(f"buffers: amplitude {a:.3f} V outside the simulated {amp[0]}..{amp[-1]} V")
-        if not self.ratio[0] / 1.1 <= r <= self.ratio[-1] * 1.1:
-            raise ValueError(f"buffers: amplitude ratio {r:.3f} outside {self.ratio[0]}..{self.ratio[-1]} (10% beyond)")
+        if not 0.5 <= r <= 2.0:
+            raise ValueError(f"buffers: amplitude ratio {r:.3f} outside 0.5..2: not an oscillator's")
         col = np.array([np.interp(a, amp, row) for row in d])
-        return _lagrange(np.log(self.ratio), col, float(np.log(r)))
+        x = float(np.clip(np.log(r), np.log(self.ratio[0]), np.log(self.ratio[-1])))
+        return _lagrange(np.log(self.ratio), col, x)
 
     def _f_shift(self, d_f: np.ndarray, a: float, f: float) -> float:
         if not self.f[0] * 0.999 <= f <= self.f[-1] * 1.001:
@@ -153,7 +158,7 @@ def schedule(pts: list[tuple[float, float]]) -> tuple[list[tuple[float, float, f
     """Segments (t_end, A_I, A_Q) of one transient, and its stop time."""
     segs, t = [], 0.0
     for k, (ai, aq) in enumerate(pts):
-        t += FIRST if k == 0 else SETTLE
+        t += FIRST if k == 0 else STEP if ai == aq else SETTLE
         segs.append((t, ai, aq))
     return segs, t
 

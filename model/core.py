@@ -181,6 +181,9 @@ def _residual(x, p, code1, code2, dl1, dl2, vtune):
     return [r[0].real, r[0].imag, r[1].real, r[1].imag]
 
 
+RATIO_BEYOND = 1.05
+
+
 def solve(p: CornerParams, code1: int, code2: int, dl1: float = 0.0, dl2: float = 0.0,
           vtune: float = VTUNE, mode: str = "lag", guess: Solution | None = None) -> Solution:
     """Steady state in one mode ('lag': Q lags I; 'lead': Q leads I)."""
@@ -206,9 +209,11 @@ def solve(p: CornerParams, code1: int, code2: int, dl1: float = 0.0, dl2: float 
     if not amp[1] <= a <= amp[-1]:
         raise RuntimeError(f"solve: amplitude sqrt(A_1 A_2) = {a:.3f} V outside the pairs' measured "
                            f"{amp[1]}..{amp[-1]} V")
-    if not ratio[0] * (1 - 1e-9) <= r <= ratio[-1] * (1 + 1e-9):
+    # up to RATIO_BEYOND past the measured ratios the end ratio's currents stand (mismatch samples under
+    # +-5 deg reach 0.660 and 1.510 against 0.667 and 1.5 at tt); further out the solve is not trusted
+    if not ratio[0] / RATIO_BEYOND <= r <= ratio[-1] * RATIO_BEYOND:
         raise RuntimeError(f"solve: amplitude ratio A_1 / A_2 = {r:.3f} outside the pairs' measured "
-                           f"{ratio[0]:.3f}..{ratio[-1]:.3f}")
+                           f"{ratio[0]:.3f}..{ratio[-1]:.3f} and {RATIO_BEYOND - 1:.0%} beyond")
     theta2 = float(np.angle(np.exp(1j * x[1])))
     sol = Solution(x[0] * 1e10 / (2 * np.pi), theta2, float(np.degrees(-theta2) - 90.0), float(x[2]), float(x[3]))
     if (mode == "lag") != (theta2 < 0):

@@ -84,7 +84,9 @@ def test_delay_outside_the_grid_raises():
     with pytest.raises(ValueError):
         b.skew(0.3, 0.35, F)                # below the smallest amplitude
     with pytest.raises(ValueError):
-        b.skew(0.5, 1.0, F)                 # ratio 2
+        b.skew(0.45, 1.0, F)                # ratio 2.2
+    # beyond the grid's ratios (0.75 to 1.33) the end ratio's delay stands
+    assert b.delay(b.d_i, 0.8, 0.8 * 1.5) == pytest.approx(b.delay(b.d_i, 0.8, 0.8 * 1.33), abs=1e-9)
     with pytest.raises(ValueError):
         b.skew(0.8, 0.8, 1.2 * F)
 
