@@ -77,10 +77,10 @@ the model: their runs are in the section "The model, the controller's benches an
 
 | id | failing case | severity | fix, or reason for none | test or run | result |
 |---|---|---|---|---|---|
-| F1 | the model's trim step 18 to 22% too large: its pairs were driven with the tanks' common mode held, where the oscillator's tanks ride a 2f common-mode ripple | model_agreement missed | model/pairs.py drives each tank with one source across it, among both coils, tanks and buffers, so the common mode is free (docs/notes/model-pairs-common-mode.md) | tests/test_model_pairs.py (a known common-mode impedance gives its ripple within 10%, 2.2% off; the held deck fails); model_agree | codes 0, 8, 15 within 0.08 deg at tt and 0.31 at cold at the outputs (`signoff sim signoff/welquad.toml model_agree --corner tt` and `--corner cold`, 2026-12-24); CI: see the model_agreement row |
+| F1 | the model's trim step 18 to 22% too large: its pairs were driven with the tanks' common mode held, where the oscillator's tanks ride a 2f common-mode ripple | model_agreement missed | model/pairs.py drives each tank with one source across it, among both coils, tanks and buffers, so the common mode is free (docs/notes/model-pairs-common-mode.md) | tests/test_model_pairs.py (a known common-mode impedance gives its ripple within 10%, 2.2% off; the held deck fails); model_agree | diff_deg (all seven points, at the outputs) 0.171 at tt, 0.127 slow, 0.339 fast, 0.436 cold against 0.5 (`signoff sim signoff/welquad.toml model_agree --corner X --samples 0`, 2026-12-24, tree of commit 5d24a78; tt with the pairs at 50 steps a period, the others at 25); codes 0, 8, 15 within 0.30 deg |
 | F2 | wq_ind's halves uncoupled: the tanks' common mode resonated at 5.1 GHz, on 2f, and a Gmc device saw 1.586 V at fast, 85 C | stress missed | halves coupled by k = 0.6 (K element), each 2.5 nH / (1 + k); the datasheet asks k >= 0.35; row cm_resonance (docs/notes/coil-common-mode.md) | stress at fast, 85 C; cmres at every corner; quad's 2f ripple | stress 1.267 V (`signoff sim signoff/welquad.toml stress --corner fast --at temp=85`, 2026-12-24; 1.586 with `--at coil_k=0`); f_cm / 2 f_max 1.81 to 1.93 (0.92 to 0.98 at k = 0); ripple 1.9 to 2.4 mV at tt (14 to 46 at k = 0) |
 | F4 | stale head of layout/wq_core.py, an old layout picture with its legend on the pins, README status wording, channels not regenerated, channels.csv read in two places | documents | head and picture redrawn; README says which rows simulate the extracted core; make channels and make inject run again; model/core.py channels() is the one reader | reading; tests/test_channels.py | done (2026-12-24) |
-| F5 | the buffers turn the tanks' 12 to 17% amplitude difference under a coil error into 0.6 deg at the outputs; the model added one skew read at equal amplitudes | model_agreement missed | model/buffers.py: each buffer's delay on a grid of its own and the other's amplitude and of frequency, both modes, applied at the solve's amplitudes (docs/notes/model-buffers-amplitude.md) | tests/test_model_buffers.py; model_agree's injected points and band ends | +-3 deg at tt: model -3.82 and +3.08 against -3.67 and +2.96 at the outputs; band ends +0.13 and +0.17 deg off |
+| F5 | the buffers turn the tanks' 12 to 17% amplitude difference under a coil error into 0.6 deg at the outputs; the model added one skew read at equal amplitudes | model_agreement missed | model/buffers.py: each buffer's delay on a grid of its own and the other's amplitude and of frequency, both modes, applied at the solve's amplitudes (docs/notes/model-buffers-amplitude.md) | tests/test_model_buffers.py; model_agree's injected points and band ends | +-3 deg at the outputs, model against transistors: tt -3.82/+3.08 against -3.67/+2.96, cold -4.35/+3.27 against -3.92/+3.10; band ends within 0.34 deg at every corner (same runs as F1) |
 | F6 | the pairs measured at one amplitude: the tank error under a coil error 13 to 16% off | model_agreement missed | the pairs over A_1 / A_2 = 1/1.5 to 1.5 (five ratios, a cubic spline in ln ratio) | model_agree at the tanks | tanks within 0.31 deg at tt; the rest is the tanks' third harmonic, which moves their crossings (docs/notes/model-buffers-amplitude.md) |
 | G3 | coupling 2.5 nH halves without rescaling gives 7.5 nH at k = 0.5 | band lost | halves at 2.5 nH / (1 + k), same R | tests/test_coil.py | 5 nH and Q = 10 at k = 0 and 0.6, common mode 1.25 nH (1 - k) / (1 + k): 4 passed |
 | G4 | capacitance to vss at the tank nodes would pull the common-mode resonance back onto 2f | the ripple 5 to 7 times | none added; the resonance held >= 1.3 x 2 f_max by row cm_resonance | cmres at every corner | see the cm_resonance row |

@@ -31,4 +31,11 @@ crossing reading as 0.39 + 0.21 = 0.60 deg at +3 deg (transistors 0.600) and -0.
 fundamental, so it stays about 0.2 to 0.3 deg from the transistors' crossing reading at the tanks
 under a coil error; the outputs are what the row compares.
 
-**Result.** See docs/notes/model-agreement.md (attempt 6) and the model_agreement row.
+**Failure on the way: settling.** Segments of 12 ns left the readings moving 0.055 to 0.082 deg over
+4 periods (model_agree at cold and model_trim at tt, 2026-12-24), past the deck's 0.05 deg check; 25 ns
+passed at the four corners, but in the clean-clone run of commit 5d24a78 one tt mismatch sample moved
+0.062 deg right after the step to 1.2 V. *Fix:* 40 ns after each amplitude step, 25 ns after a change
+of the other buffer's amplitude.
+
+**Result.** model_agree diff_deg 0.171 tt, 0.127 slow, 0.339 fast, 0.436 cold (docs/review.md, F1 and
+F5; docs/notes/model-agreement.md, attempt 6).
