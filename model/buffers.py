@@ -47,6 +47,21 @@ RAMP = 1e-9                   # amplitude steps
 PER_PERIOD = 20               # time steps a period (20 ps at 2.44 GHz)
 DRIFT_MAX = 0.05              # deg: a reading that still moves more over 4 periods has not settled
 
+# The buffers' outputs as the macro loads them: 150 fF of the next stage and 10 fF of wire an output,
+# then the detector path (mux, mixer, filter, preamplifier with 5 fF an output, comparator with its clock
+# at clk). One text for this deck and model/detector.py's.
+OUTPUT_LOAD = """co1 out_ip 0 160f
+co2 out_in 0 160f
+co3 out_qp 0 160f
+co4 out_qn 0 160f
+xmux vdd 0 test_en inv out_ip out_in out_qp out_qn li_p li_n lq_p lq_n wq_mux
+xmix vdd 0 vcm vg li_p li_n lq_p lq_n dp dn wq_mix
+xlpf 0 dp dn fp fn wq_lpf
+xpre vdd 0 test_en fp fn pp pn nb_pre wq_pre
+cw1 pp 0 5f
+cw2 pn 0 5f
+xcmp vdd 0 clk pp pn cmpp cmpn test_en wq_comp"""
+
 DECK = """* driven buffers: each wq_buf's delay against its input amplitudes
 vdd vdd 0 {{vdd}}
 ven en 0 {{vdd}}
@@ -68,17 +83,7 @@ rqn sqn qn 100
 xbi vdd 0 ip in out_ip out_in nb_buf en wq_buf
 xbq vdd 0 qp qn out_qp out_qn nb_buf en wq_buf
 * the macro's load: 150 fF of the next stage and 10 fF of wire an output, then the detector path
-co1 out_ip 0 160f
-co2 out_in 0 160f
-co3 out_qp 0 160f
-co4 out_qn 0 160f
-xmux vdd 0 test_en inv out_ip out_in out_qp out_qn li_p li_n lq_p lq_n wq_mux
-xmix vdd 0 vcm vg li_p li_n lq_p lq_n dp dn wq_mix
-xlpf 0 dp dn fp fn wq_lpf
-xpre vdd 0 test_en fp fn pp pn nb_pre wq_pre
-cw1 pp 0 5f
-cw2 pn 0 5f
-xcmp vdd 0 clk pp pn cmpp cmpn test_en wq_comp
+{load}
 .control
 set wr_singlescale
 save v(ip) v(in) v(qp) v(qn) v(out_ip) v(out_in) v(out_qp) v(out_qn)
@@ -189,7 +194,7 @@ def _run(name: str, f: float, ten: int, pts: list[tuple[float, float]]) -> tuple
         p.append((tstop, p[-1][1]))
         pwl.append(" ".join(f"{t:.6e} {v:g}" for t, v in p))
     step = 1.0 / (PER_PERIOD * f)
-    deck = DECK.format(pai=pwl[0], paq=pwl[1], f=f, ten=ten, step=step, tstop=tstop, name=name)
+    deck = DECK.format(load=OUTPUT_LOAD, pai=pwl[0], paq=pwl[1], f=f, ten=ten, step=step, tstop=tstop, name=name)
     spice.run(f"buffers_{name}", deck, timeout=1200)
     d = spice.table(spice.env()[2] / f"model_buffers_{name}.txt", "buffers", 5, t_end=tstop)
     t, ui, uq, vi, vq = d.T

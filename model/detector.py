@@ -21,7 +21,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from model import spice
-from model.buffers import Buffers
+from model.buffers import OUTPUT_LOAD, Buffers
 
 E_DEG = 1.5               # phase step of the gain segments (deg)
 T_FIRST = 40e-9           # first segment (from the operating point)
@@ -52,17 +52,7 @@ rqp sqp tqp 300
 rqn sqn tqn 300
 xbi vdd 0 tip tin out_ip out_in nb_buf en wq_buf
 xbq vdd 0 tqp tqn out_qp out_qn nb_buf en wq_buf
-co1 out_ip 0 160f
-co2 out_in 0 160f
-co3 out_qp 0 160f
-co4 out_qn 0 160f
-xmux vdd 0 test_en inv out_ip out_in out_qp out_qn li_p li_n lq_p lq_n wq_mux
-xmix vdd 0 vcm vg li_p li_n lq_p lq_n dp dn wq_mix
-xlpf 0 dp dn fp fn wq_lpf
-xpre vdd 0 test_en fp fn pp pn nb_pre wq_pre
-cw1 pp 0 5f
-cw2 pn 0 5f
-xcmp vdd 0 clk pp pn cmpp cmpn test_en wq_comp
+{load}
 .control
 set wr_singlescale
 save v(pp) v(pn) v(fp) v(fn) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(tip) v(tin) v(tqp) v(tqn)
@@ -148,7 +138,7 @@ def measure(amp: float, f: float, step: float | None = None) -> Detector:
     pphi.append((tstop, pphi[-1][1]))
     pinv.append((tstop, pinv[-1][1]))
     pwl = lambda pts: " ".join(f"{t:.6e} {v:g}" for t, v in pts)
-    deck = DECK.format(pphi=pwl(pphi), pinv=pwl(pinv), amp2=amp / 2, f=f, step=step, tstop=tstop)
+    deck = DECK.format(load=OUTPUT_LOAD, pphi=pwl(pphi), pinv=pwl(pinv), amp2=amp / 2, f=f, step=step, tstop=tstop)
     spice.run("detector", deck, timeout=600)
     d = spice.table(spice.env()[2] / "model_detector.txt", "detector", 7, t_end=tstop)
     t, vc, vf, vi, vq, ui, uq = d.T
