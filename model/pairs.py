@@ -33,7 +33,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from model import spice
+from model import spice, tank
 
 AMPLITUDES = (0.05, 0.25, 0.4, 0.55, 0.7, 0.9, 1.2)   # a = sqrt(A_1 A_2), V peak differential
 RATIOS = tuple(1.5 ** (k / 2) for k in range(-2, 3))   # A_1 / A_2 from 1 / 1.5 to 1.5, even in ln: at tt the
@@ -71,16 +71,7 @@ cvt vtune 0 20p
 * the tank nodes' common-mode network as welquad has it: coils, tanks, buffers with their loads
 xli ip in vdd wq_ind
 xlq qp qn vdd wq_ind
-xt1 vdd 0 en ip in vtune vvar vsw b2 b1 b0 wq_tank
-xt2 vdd 0 en qp qn vtune vvar vsw b2 b1 b0 wq_tank
-xbi vdd 0 ip in oip oin nb_buf en wq_buf
-xbq vdd 0 qp qn oqp oqn nb_buf en wq_buf
-* each output: 150 fF of the macro's load and 10 fF of wire
-co1 oip 0 160f
-co2 oin 0 160f
-co3 oqp 0 160f
-co4 oqn 0 160f
-* control levels: amplitudes a1, a2 (V, peak differential), sense sg of Q (-1: lags, +1: leads)
+""" + tank.TANKS + """* control levels: amplitudes a1, a2 (V, peak differential), sense sg of Q (-1: lags, +1: leads)
 va1 a1 0 pwl({pa1})
 va2 a2 0 pwl({pa2})
 vsg sg 0 pwl({psg})

@@ -23,6 +23,19 @@ F_GRID = np.linspace(1.8e9, 3.2e9, 15)
 VTUNE = (0.2, 0.4, 0.6, 0.8, 1.0)
 DL_PROBE = 0.02
 
+# Both tanks with their buffers and the buffers' loads, as welquad wires them (tank nodes ip, in, qp, qn);
+# one text for this deck and model/pairs.py's.
+TANKS = """xt1 vdd 0 en ip in vtune vvar vsw b2 b1 b0 wq_tank
+xt2 vdd 0 en qp qn vtune vvar vsw b2 b1 b0 wq_tank
+xbi vdd 0 ip in oip oin nb_buf en wq_buf
+xbq vdd 0 qp qn oqp oqn nb_buf en wq_buf
+* each output: 150 fF of the macro's load and 10 fF of wire
+co1 oip 0 160f
+co2 oin 0 160f
+co3 oqp 0 160f
+co4 oqn 0 160f
+"""
+
 DECK = """* AC: tank admittance matrix against vtune, and the coil
 .param band={band}
 .subckt tankpair vdd ip in qp qn vtune b2 b1 b0
@@ -33,16 +46,7 @@ rip ip vdd 1e9
 rin in vdd 1e9
 rqp qp vdd 1e9
 rqn qn vdd 1e9
-xt1 vdd 0 en ip in vtune vvar vsw b2 b1 b0 wq_tank
-xt2 vdd 0 en qp qn vtune vvar vsw b2 b1 b0 wq_tank
-xbi vdd 0 ip in oip oin nb_buf en wq_buf
-xbq vdd 0 qp qn oqp oqn nb_buf en wq_buf
-* each output: 150 fF of the macro's load and 10 fF of wire
-co1 oip 0 160f
-co2 oin 0 160f
-co3 oqp 0 160f
-co4 oqn 0 160f
-.ends tankpair
+""" + TANKS + """.ends tankpair
 vdd vdd 0 {{vdd}}
 * pins as benches/pins.inc drives them, one set a copy
 vvt pvt 0 0.6
