@@ -1,7 +1,6 @@
 * wq_ind — lumped differential tank inductor (model, not drawn): 5 nH p to n, centre tap ct, Q = 10 at 2.44 GHz.
-* Halves coupled by coil_k, as a symmetric centre-tapped spiral's are; the macro needs k >= 0.35 (datasheet, pins).
-* dl: fractional error of the inductance (injected tank mismatch); the loss stays the nominal coil's.
-* k = 0.6, inside such spirals' 0.5 to 0.7: common-mode resonance about 10 GHz, 1.8 x 2 f_max (k = 0: about 5 GHz)
+* Halves coupled by coil_k (the macro needs k >= 0.35: datasheet, pins); dl: fractional inductance error.
+* k = 0.6, within such spirals' 0.5 to 0.7: common mode resonant near 10 GHz, 1.8 x 2 f_max (k = 0: 5 GHz)
 .param coil_k=0.6
 .subckt wq_ind p n ct dl=0 k={coil_k}
 * halves of 2.5 nH / (1 + k): differential 2 L_h (1 + k) = 5 nH for any k; common mode (both ends to ct)
