@@ -49,9 +49,12 @@ flow:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# the drawn core's sign-off (its DRC, LVS and corequad's runs, about 30 CPU-minutes) beside welquad's on
+# two more jobs, its printout after welquad's; each writes only its own build/signoff/NAME
 signoff:
-	@status=0; signoff run signoff/welquad.toml -j $(JOBS) || status=1; \
-	signoff run signoff/wq_core.toml -j $(JOBS) || status=1; exit $$status
+	@mkdir -p build; signoff run signoff/wq_core.toml -j 2 > build/signoff-wq_core.log 2>&1 & core=$$!; \
+	status=0; signoff run signoff/welquad.toml -j $(JOBS) || status=1; \
+	wait $$core || status=1; cat build/signoff-wq_core.log; exit $$status
 
 # the whole circuit at tt with its controller, and a plot of the outputs and the search
 demo: build

@@ -1,18 +1,18 @@
 #!/usr/bin/env python3
 """model_trim — the controller's search on the model, over injected tank mismatch (command bench).
 
-Rows trim_model and trim_model_mismatch (figure resid_deg), trim_dnl (trim_dnl_lsb) and
-trim_rails (rail_points). Runs at the corner and sample that signoff sets: the model's block
-simulations of the project's own cells (model/blocks.py: DC of the core's tails, AC of the tanks
-and the coil, a driven transient of the core, a transient of the detector chain), then:
+Rows trim_model and trim_model_mismatch (figure resid_deg) and trim_rails (rail_points); the
+trim law's DC (row trim_dnl) is its own bench, benches/trimdc.py, and shows here as a comment.
+Runs at the corner and sample that signoff sets: the model's block simulations of the project's
+own cells (model/blocks.py: DC of the core's tails, AC of the tanks and the coil, a driven transient
+of the core, transients of the buffers and the detector chain), then:
   - both modes at the pin codes: steady state, and the small-signal growth rate of each and their
     ratio (design review R3);
   - over injected errors from -5 to +5 deg (21 points, each converted to stage 1's coil error by
     the model's own solve at this corner), the controller's search (model/search.py) with the
     comparator's bit = [offset + slope * error > 0] in each Q polarity (the detector as measured);
     resid_deg = the worst |error after the search| at the macro outputs; rail_points = points
-    whose final pair of searches ended on a rail (sat);
-  - trim_dnl_lsb: the largest |step - mean step| of stage 1's tail current over codes 0..15 (LSB).
+    whose final pair of searches ended on a rail (sat).
 Not modelled: the comparator's own offset, noise, the oscillator's settling between decisions, the
 tanks' harmonics and their large-signal capacitance (model/pairs.py, model/tank.py).
 Exit 1 when a simulation fails or prints no value.
@@ -59,7 +59,7 @@ def modes(p, sol_lag) -> None:
 def main() -> int:
     t0 = time.process_time()
     print(f"# model_trim at {spice.corner_name()}")
-    p, det, sol = blocks.measure_all()
+    p, det, sol = blocks.measure_all(frequencies=False)
     blocks.save(spice.env()[2] / "model_params.npz", p, det)
     modes(p, sol)
     pts = production.sweep(p, det)
@@ -76,7 +76,6 @@ def main() -> int:
         f"{c},{det.out_deg(core.solve(p, c, core.CODE2_PIN, guess=sol)):.4f}\n" for c in range(16)))
     resid = max(abs(q.err_after_deg) for q in pts)
     print(f"resid_deg = {resid:.4f}")
-    print(f"trim_dnl_lsb = {p.trim.dnl_lsb():.4f}")
     print(f"rail_points = {sum(q.sat for q in pts)}")
     print(f"dl_3deg = {core.dl_for_error(p, 3.0):.6f}")
     sims = resource.getrusage(resource.RUSAGE_CHILDREN)

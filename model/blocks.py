@@ -31,7 +31,9 @@ def resonance(t: tank.Tanks, vtune: float = core.VTUNE) -> float:
     return brentq(im, t.f[0], t.f[-1])
 
 
-def measure_all(log=print) -> tuple[CornerParams, Detector, core.Solution]:
+def measure_all(log=print, frequencies: bool = True) -> tuple[CornerParams, Detector, core.Solution]:
+    """Every block simulation at the run's corner and sample. frequencies: the buffers' tables at the
+    band's ends too (model_agree's band points); model_trim reads the buffers at the drive frequency."""
     law = trim.measure()
     log(f"# trim (DC): LSB {law.lsb() * 1e6:.1f} uA, stage 1 {law.i1[0] * 1e3:.3f} to {law.i1[15] * 1e3:.3f} mA "
         f"(with its Gmc tail), DNL {law.dnl_lsb():.3f} LSB  [{spice.CPU.get('trim', 0):.1f} CPU-s]")
@@ -56,7 +58,7 @@ def measure_all(log=print) -> tuple[CornerParams, Detector, core.Solution]:
     t0 = time.time()
     with ThreadPoolExecutor(max_workers=1) as pool:          # the detector's transient beside the buffers'
         job = pool.submit(detector.measure, sol.A1, sol.f)
-        buf = buffers.measure(sol.f)
+        buf = buffers.measure(sol.f, frequencies)
         det = replace(job.result(), buffers=buf)
     one = list(buf.ratio).index(1.0)
     log(f"# buffers (transients, both modes): delay {buf.d_i[one, 0]:.2f} to {buf.d_i[one, -1]:.2f} deg over "
@@ -64,7 +66,7 @@ def measure_all(log=print) -> tuple[CornerParams, Detector, core.Solution]:
         f"d_Q - d_I {buf.skew(sol.A1, sol.A2, sol.f):+.3f} deg (test mode {buf.skew_test(sol.A1, sol.A2):+.3f})")
     log(f"# detector (transient): {det.slope[0] * 1e3:.2f} and {det.slope[1] * 1e3:.2f} mV/deg at the comparator, "
         f"offsets {det.offset[0] * 1e3:+.3f} and {det.offset[1] * 1e3:+.3f} mV (flips {det.flip_deg(0):+.3f} and "
-        f"{det.flip_deg(1):+.3f} deg), skew {det.skew_deg:+.3f} deg at equal amplitudes  [with the buffers' five "
+        f"{det.flip_deg(1):+.3f} deg), skew {det.skew_deg:+.3f} deg at equal amplitudes  [with the buffers' "
         f"transients at once: {time.time() - t0:.0f} s wall]")
     return p, det, sol
 

@@ -16,7 +16,9 @@ The delay depends on the buffer's own input amplitude and, through the shared bi
 mux, a little on the other buffer's: each is read on a grid of its own amplitude A and the ratio
 r = A_other / A (RATIOS), at the drive frequency, in the normal mode (test_en = 0: the macro's
 outputs) and in the test mode (test_en = 1: what the detector sees); and at equal amplitudes at
-frequencies F_STEPS about it (normal mode: the band's ends). The error at the outputs is then
+frequencies F_STEPS about it (normal mode: the band's ends). The amplitudes step by the grid's
+ratio (AMPLITUDES), so that a segment with the buffers at neighbouring amplitudes reads both: I at
+its own A_k with r = 4/3 and Q at A_(k+1) with r = 3/4. The error at the outputs is then
     e_out = e_tank + d_Q(A_2, A_1, f) - d_I(A_1, A_2, f)
 with A_1, A_2 the tanks' peak differential amplitudes of the model's solve (model/core.py), and
     d_n(A, A_o, f) = d_n(A, A_o, f_d) + d_n(A, A, f) - d_n(A, A, f_d).
@@ -31,17 +33,22 @@ import numpy as np
 
 from model import spice
 
-AMPLITUDES = (0.4, 0.6, 0.8, 1.0, 1.2)   # peak differential at the buffer input (V): the tanks'
-                                          # 0.43 to 0.89 V over corners and crossings, with room
-RATIOS = (0.75, 1.0, 1.33)    # the other buffer's amplitude over this one's: +-5 deg of tank mismatch
-                              # parts the tanks' amplitudes by about 30% (1.51 in mismatch samples, where
-                              # the end ratio's delay stands for the rest: it moves 0.1 deg over the grid)
+RATIO = 4 / 3                 # the grid's step: +-5 deg of tank mismatch parts the tanks' amplitudes by
+                              # about 30% (1.51 in mismatch samples, where the end ratio's delay stands for
+                              # the rest: it moves 0.1 deg over the grid)
+AMPLITUDES = tuple(0.28 * RATIO ** k for k in range(6))  # 0.28 to 1.18 V peak differential at the buffer
+                              # input: the tanks' 0.43 to 0.89 V over corners and crossings, with room below
+                              # for a weak stage (0.40 V at cold with a trim slice at half width); a top
+                              # point of 1.26 V still drifted 0.057 deg after 40 ns in a cold mismatch sample
+RATIOS = (1 / RATIO, 1.0, RATIO)   # the other buffer's amplitude over this one's
 F_STEPS = (0.95, 1.05)        # frequencies, times the drive frequency: the band's ends lie within 3%
 FIRST = 45e-9                 # first segment: the bias from its operating point, the gate-bias loop
 SETTLE = 25e-9                # later segments: the gate bias (24.5 kohm x 218 fF = 5 ns) and the
-                              # outputs' offset loop (about 10 ns) after each amplitude step
+                              # outputs' offset loop (about 10 ns) after each amplitude step; at 20 ns a
+                              # mismatch sample at tt still drifted 0.050 deg
 STEP = 40e-9                  # the first segment of each amplitude (both buffers at it): the largest steps
-                              # (to 1.2 V) left 0.062 deg of drift after 25 ns in a mismatch sample at tt
+                              # (to 1.2 V) left 0.062 deg of drift after 25 ns in a mismatch sample at tt;
+                              # at 30 ns the equal-amplitude tables moved 0.13 deg
 READ = 24                     # periods read at the end of each segment
 RAMP = 1e-9                   # amplitude steps
 PER_PERIOD = 20               # time steps a period (20 ps at 2.44 GHz)
@@ -119,18 +126,21 @@ class Buffers:
     d_q_f: np.ndarray
 
     def delay(self, d: np.ndarray, a: float, a_other: float) -> float:
-        """d at own amplitude a (linear between the grid's) and ratio a_other / a (quadratic in ln r; beyond
-        the grid's end ratios, the end ratio's value)."""
+        """d at own amplitude a (linear between the grid's; an end ratio's row, read at one amplitude fewer,
+        holds its last reading beyond it) and ratio a_other / a (quadratic in ln r; beyond the grid's end
+        ratios, the end ratio's value)."""
         amp, r = self.amplitude, a_other / a
         if not amp[0] - 1e-9 <= a <= amp[-1] + 1e-9:
-            raise ValueError(f"buffers: amplitude {a:.3f} V outside the simulated {amp[0]}..{amp[-1]} V")
+            raise ValueError(f"buffers: amplitude {a:.3f} V outside the simulated {amp[0]:.3f}..{amp[-1]:.3f} V")
         if not 0.5 <= r <= 2.0:
             raise ValueError(f"buffers: amplitude ratio {r:.3f} outside 0.5..2: not an oscillator's")
-        col = np.array([np.interp(a, amp, row) for row in d])
+        col = np.array([np.interp(a, amp[np.isfinite(row)], row[np.isfinite(row)]) for row in d])
         x = float(np.clip(np.log(r), np.log(self.ratio[0]), np.log(self.ratio[-1])))
         return _lagrange(np.log(self.ratio), col, x)
 
     def _f_shift(self, d_f: np.ndarray, a: float, f: float) -> float:
+        if len(self.f) == 1:          # measured at the drive frequency alone (measure(frequencies=False))
+            return 0.0
         if not self.f[0] * 0.999 <= f <= self.f[-1] * 1.001:
             raise ValueError(f"buffers: {f / 1e9:.4f} GHz outside the simulated {self.f[0] / 1e9:.4f}.."
                              f"{self.f[-1] / 1e9:.4f} GHz")
@@ -149,21 +159,25 @@ class Buffers:
 
 
 def grid() -> list[tuple[float, float]]:
-    """(A_I, A_Q) of the segments of a grid transient: at each amplitude A, both at A, then I at A with
-    Q at each other ratio, then Q at A with I at each other ratio."""
+    """(A_I, A_Q) of the segments of a grid transient: at each amplitude A_k both at A_k, then I at A_k
+    with Q at A_(k+1), then I at A_(k+1) with Q at A_k (the last amplitude: both at it only)."""
     pts = []
-    for a in AMPLITUDES:
+    for k, a in enumerate(AMPLITUDES):
         pts.append((a, a))
-        pts += [(a, a * r) for r in RATIOS if r != 1.0]
-        pts += [(a * r, a) for r in RATIOS if r != 1.0]
+        if k + 1 < len(AMPLITUDES):
+            b = AMPLITUDES[k + 1]
+            pts += [(a, b), (b, a)]
     return pts
 
 
 def schedule(pts: list[tuple[float, float]]) -> tuple[list[tuple[float, float, float]], float]:
-    """Segments (t_end, A_I, A_Q) of one transient, and its stop time."""
+    """Segments (t_end, A_I, A_Q) of one transient, and its stop time: STEP where both buffers are at one
+    amplitude or both have just moved (a mismatch sample at cold drifted 0.067 deg 25 ns after such a
+    swap), SETTLE where one has moved."""
     segs, t = [], 0.0
     for k, (ai, aq) in enumerate(pts):
-        t += FIRST if k == 0 else STEP if ai == aq else SETTLE
+        both = k > 0 and ai != pts[k - 1][0] and aq != pts[k - 1][1]
+        t += FIRST if k == 0 else STEP if ai == aq or both else SETTLE
         segs.append((t, ai, aq))
     return segs, t
 
@@ -210,26 +224,28 @@ def _run(name: str, f: float, ten: int, pts: list[tuple[float, float]]) -> tuple
 
 
 def _tables(di: np.ndarray, dq: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
-    """A grid transient's readings as d_I[ratio, A] and d_Q[ratio, A] (the order of grid())."""
-    n_other = len(RATIOS) - 1
-    per_a = 1 + 2 * n_other
-    ti = np.empty((len(RATIOS), len(AMPLITUDES)))
-    tq = np.empty_like(ti)
-    others = [r for r in RATIOS if r != 1.0]
+    """A grid transient's readings as d_I[ratio, A] and d_Q[ratio, A] (the order of grid()); NaN where the
+    grid has no such segment (r = 4/3 at the largest amplitude, 3/4 at the smallest)."""
+    lo, one, hi = (RATIOS.index(r) for r in RATIOS)
+    ti = np.full((len(RATIOS), len(AMPLITUDES)), np.nan)
+    tq = np.full_like(ti, np.nan)
     for k in range(len(AMPLITUDES)):
-        base = k * per_a
-        ti[RATIOS.index(1.0), k] = di[base]
-        tq[RATIOS.index(1.0), k] = dq[base]
-        for j, r in enumerate(others):
-            ti[RATIOS.index(r), k] = di[base + 1 + j]               # I at A, Q at A r
-            tq[RATIOS.index(r), k] = dq[base + 1 + n_other + j]     # Q at A, I at A r
+        base = 3 * k
+        ti[one, k], tq[one, k] = di[base], dq[base]
+        if k + 1 < len(AMPLITUDES):
+            ti[hi, k], tq[lo, k + 1] = di[base + 1], dq[base + 1]     # I at A_k, Q at A_(k+1)
+            ti[lo, k + 1], tq[hi, k] = di[base + 2], dq[base + 2]     # I at A_(k+1), Q at A_k
     return ti, tq
 
 
-def measure(f_d: float) -> Buffers:
+def measure(f_d: float, frequencies: bool = True) -> Buffers:
+    """The tables at f_d; without `frequencies`, at f_d alone (no F_STEPS transients): Buffers.skew then
+    reads every frequency as f_d, where both buffers move alike."""
     g = grid()
     eq = [(a, a) for a in AMPLITUDES]
-    jobs = [("normal", f_d, 0, g), ("test", f_d, 1, g)] + [(f"f{i}", f_d * k, 0, eq) for i, k in enumerate(F_STEPS)]
+    jobs = [("normal", f_d, 0, g), ("test", f_d, 1, g)]
+    if frequencies:
+        jobs += [(f"f{i}", f_d * k, 0, eq) for i, k in enumerate(F_STEPS)]
     with ThreadPoolExecutor(max_workers=len(jobs)) as pool:       # one ngspice process a job
         res = list(pool.map(lambda j: _run(*j), jobs))
     drift = max(r[2] for r in res)

@@ -36,12 +36,13 @@ import numpy as np
 from model import spice, tank
 
 AMPLITUDES = (0.05, 0.25, 0.4, 0.55, 0.7, 0.9, 1.2)   # a = sqrt(A_1 A_2), V peak differential
-RATIOS = tuple(1.5 ** (k / 2) for k in range(-2, 3))   # A_1 / A_2 from 1 / 1.5 to 1.5, even in ln: at tt the
-                                # model meets 0.78 and 1.29 at -5 and +5 deg injected, codes 8 and 7
+RATIOS = (1 / 1.7, 1.0, 1.7)   # A_1 / A_2, even in ln: at tt the model meets 0.78 and 1.29 at -5 and +5 deg
+                                # injected, codes 8 and 7, and mismatch samples 0.634 and 1.583 (1 / 1.5 to 1.5
+                                # left those runs without a figure)
 CODES = (0, 15)                 # one transient each, from its own operating point: a code change
                                 # moves the bias line, which takes tens of ns to settle
 STEP_SETTLE = 16                # periods of settling after a change of amplitude, of ratio, of Q's sense alone,
-SETTLE, FLIP, MEASURE = 4, 3, 3  # and the read window: a step of amplitude moves the tails' DC, whose drain
+SETTLE, FLIP, MEASURE = 4, 3, 2  # and the read window: a step of amplitude moves the tails' DC, whose drain
                                 # capacitance kicks the bias lines (about 9 mV on nb_gm from 0.05 to 0.7 V),
                                 # which recover in about 4 periods; a change of ratio moves the two stages'
                                 # tails oppositely on the shared lines, and settles in a few (see measure())
@@ -248,7 +249,10 @@ def measure(f_d: float, step: float | None = None, band: int | None = None, vtun
     longer, the windows 1 and 2 periods later than at these settings read every y within 0.05% and
     0.03 deg, and 0.09% and 0.05 deg, and move the model's errors at model_agree's points by at most
     0.003 deg. Between the grid's points (a of 0.63 and 0.8, ratios 0.87 and 1.15, measured), the
-    interpolation (model/core.py) reads every y within 0.13% and 0.07 deg."""
+    interpolation (model/core.py) reads every y within 0.13% and 0.07 deg. Grid (tt, 2026-12-25): against five
+    ratios from 1 / 1.5 to 1.5 and a 3-period window, these three and 2 periods moved model_trim's errors
+    after the search by at most 0.074 deg and the errors at codes 0, 4, 8, 12 and 15 and at +-3 deg
+    injected by at most 0.046 deg, for 42% less CPU (126 against 218 CPU-s)."""
     if band is None or vtune is None:
         from model.core import BAND, VTUNE      # model/core.py imports this module
         band, vtune = BAND if band is None else band, VTUNE if vtune is None else vtune

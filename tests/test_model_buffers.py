@@ -48,17 +48,29 @@ def test_tables_put_each_segment_in_its_place():
     di = np.array([100 * ai + 1000 * aq for ai, aq in pts])      # each reading names its amplitudes
     dq = np.array([100 * aq + 1000 * ai for ai, aq in pts])
     ti, tq = buffers._tables(di, dq)
-    for k, a in enumerate(buffers.AMPLITUDES):
+    amp = buffers.AMPLITUDES
+    for k, a in enumerate(amp):
         for j, r in enumerate(buffers.RATIOS):
-            # own amplitude a, the other's a r, for each buffer
-            assert ti[j, k] == pytest.approx(100 * a + 1000 * a * r)
-            assert tq[j, k] == pytest.approx(100 * a + 1000 * a * r)
+            # own amplitude a, the other's a r, for each buffer; none where the grid has no such segment
+            edge = (r > 1 and k == len(amp) - 1) or (r < 1 and k == 0)
+            for t in (ti, tq):
+                if edge:
+                    assert np.isnan(t[j, k])
+                else:
+                    assert t[j, k] == pytest.approx(100 * a + 1000 * a * r)
+
+
+def test_grid_steps_by_its_ratio():
+    amp = np.array(buffers.AMPLITUDES)
+    assert np.allclose(amp[1:] / amp[:-1], buffers.RATIO)
+    assert len(buffers.grid()) == 3 * len(amp) - 2
 
 
 def table(self_slope: float, cross_slope: float, q_extra: float = 0.0, f_slope: float = 0.0) -> Buffers:
     """d = 35 + self_slope (A - 0.8) + cross_slope (A_other - 0.8) (+ f_slope (f/f_d - 1)) deg."""
     amp, ratio = np.array(buffers.AMPLITUDES), np.array(buffers.RATIOS)
     d = np.array([[35 + self_slope * (a - 0.8) + cross_slope * (a * r - 0.8) for a in amp] for r in ratio])
+    d[0, 0] = d[-1, -1] = np.nan          # as measured: no segment there (buffers._tables)
     fs = np.array([0.95, 1.0, 1.05]) * F
     df = np.array([[35 + (self_slope + cross_slope) * (a - 0.8) + f_slope * (f / F - 1) for a in amp] for f in fs])
     return Buffers(F, amp, ratio, d, d + q_extra, d, d + q_extra, fs, df, df + q_extra)
@@ -82,11 +94,11 @@ def test_skew_adds_a_buffers_own_offset_and_its_frequency():
 def test_delay_outside_the_grid_raises():
     b = table(-7.0, 0.0)
     with pytest.raises(ValueError):
-        b.skew(0.3, 0.35, F)                # below the smallest amplitude
+        b.skew(0.25, 0.3, F)                # below the smallest amplitude
     with pytest.raises(ValueError):
         b.skew(0.45, 1.0, F)                # ratio 2.2
-    # beyond the grid's ratios (0.75 to 1.33) the end ratio's delay stands
-    assert b.delay(b.d_i, 0.8, 0.8 * 1.5) == pytest.approx(b.delay(b.d_i, 0.8, 0.8 * 1.33), abs=1e-9)
+    # beyond the grid's ratios (3/4 to 4/3) the end ratio's delay stands
+    assert b.delay(b.d_i, 0.8, 0.8 * 1.5) == pytest.approx(b.delay(b.d_i, 0.8, 0.8 * buffers.RATIO), abs=1e-9)
     with pytest.raises(ValueError):
         b.skew(0.8, 0.8, 1.2 * F)
 

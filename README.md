@@ -38,8 +38,8 @@ Two configurations sign the macro off, and CI runs both, whole:
     detector_sign_mismatch (detsign: the buffers, detector path and comparator, driven like the tanks);
   - the model: trim_model, trim_model_mismatch, model_agreement, trim_band (stretch) and trim_rails
     come from command benches (model_trim, model_agree) that simulate the blocks, the extracted core
-    among them, at each corner and then solve the model; trim_dnl is model_trim's DC simulation of
-    the extracted core;
+    among them, at each corner and then solve the model; trim_dnl is the DC simulation of the
+    extracted core's tails over the codes (trimdc);
   - logic and flow, no transistors: logic_bench and logic_reset (Icarus), flow_setup, flow_hold and
     flow_violations (the kit's OpenROAD flow).
 
@@ -126,6 +126,7 @@ bench has since moved to a 120 MHz bench clock, a larger kick and two settled wi
     make demo       # the whole circuit at tt with its controller (about 5 CPU-minutes); writes docs/plots/top_tt.png
     make test       # the controller's Icarus benches, the Python tests, the core's tank-net capacitances,
                     # then `signoff run` on signoff/welquad.toml and signoff/wq_core.toml, whole
+                    # and side by side (wq_core's printout after welquad's)
     make layout     # build/layout/wq_core.gds from layout/wq_core.py (kit PCells through KLayout, gdstk)
     make caps       # extracted capacitance of ip, in, qp, qn and the error it implies
     make crossings  # each block's bench at the crossings of the specification's ranges (outside CI;
