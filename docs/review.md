@@ -68,7 +68,7 @@ the model: their runs are in the section "The model, the controller's benches an
 | D6 | top injected tt's conversion at every corner | make inject: the model's coil error for +3 deg at each corner's mid-band point into benches/inject.inc (tt -3.64%, slow -3.59%, fast -3.60%, cold -4.00%), chosen in the deck by supply and temperature | top before the search (`signoff sim signoff/welquad.toml top -j 4`, commit e7f12ff, 2026-12-24): 2.995 deg at tt, 2.730 slow, 3.083 fast, 2.573 cold (the transistors' error moved 3.44, 3.10, 3.58 and 3.00 deg from their own -0.45 to -0.50 at codes 8 and 7) (docs/notes/inject-per-corner.md) |
 | D9 | the trim holds only near the vtune at which it was found; the production test ran at 2.48 GHz | the production test at mid-band: top and quad at each corner's 2.440 GHz point (make channels, benches/channels.inc; the model's production point from benches/channels.csv); the stretch row trim_band: after one mid-band trim the model's error at 2.400 and 2.4835 GHz, each on its band code with vtune retuned, over -5 to +5 deg | top at mid-band: after the search 0.405 deg tt, 0.506 slow, 0.358 fast, 0.364 cold (codes 14 and 7); transistors at tt, codes 11 and 7 with a coil error: 0.712 deg at 2.400 GHz, 0.797 at 2.44, 0.812 at 2.4835, so with each channel on its own band code the drift is about 0.1 deg, where band 3 alone over 0.2 to 1.0 V had moved it by 0.7 (docs/notes/production-midband.md); trim_band from the model 0.825 tt, 0.555 slow, 0.986 fast, 0.583 cold (`signoff sim ... model_agree`, 2026-12-24), met, but read through a model that misses model_agreement (below). No tank change was made: the first attempt at the cause is the band code per channel, which the radio's band calibration gives, with the controller's ports unchanged |
 | E1 | D9 as a binding row cannot close | trim_band is a stretch row of the project's own in signoff/welquad.toml; model_agree reads the band's ends on transistors after a +3 deg trim | band ends on transistors after the model's codes (12 and 7): 0.89 to 1.37 deg at the four corners, against 0.01 to 0.34 from the model; top's own search goes on to code 14, which the model's larger step stops short of (docs/notes/model-agreement.md) |
-| E3 | a half-width trim MSB cannot fail trim_model | the fault trim_msb_half (drawn and netlisted alike, `build = "make layout"`) aimed at the project's row trim_dnl from model_trim's DC of the drawn core; model_trim also counts rail points (row trim_rails) | on a patched copy (`make layout`, `signoff sim signoff/welquad.toml model_trim --corner tt`, 2026-12-24): trim_dnl 6.36 LSB against 0.5 (0.24 without the fault), trim_model 1.02 deg and 3 rail points; LVS of wq_core still matched (`signoff run signoff/wq_core.toml --only drc,lvs` on the copy) |
+| E3 | a half-width trim MSB cannot fail trim_model | the fault trim_msb_half (drawn and netlisted alike, `build = "make layout"`) aimed at the project's row trim_dnl, the DC of the drawn core's tails (bench trimdc since model_trim stopped on the fault before its figure, docs/notes/model-trim-fault-range.md); model_trim also counts rail points (row trim_rails) | on a patched copy (`make layout`, `signoff sim signoff/welquad.toml model_trim --corner tt`, 2026-12-24): trim_dnl 6.36 LSB against 0.5 (0.24 without the fault), trim_model 1.02 deg and 3 rail points; LVS of wq_core still matched (`signoff run signoff/wq_core.toml --only drc,lvs` on the copy). With trimdc (`signoff sim signoff/welquad.toml trimdc` on the patched copy, 2026-12-25): 6.47 to 7.13 LSB over the four corners, 0.041 and 0.097 without the fault at tt and cold |
 | B11 | the model's trim step is 18 to 22% larger than the transistors' | model_agree: seven transistor points a corner against the model (codes 0, 8, 15; +-3 deg; the band's ends) | diff_deg 1.189 tt, 1.494 slow, 1.187 fast, 1.694 cold against 0.5: unmet, on the pending list; cause not found, four attempts recorded (docs/notes/model-agreement.md) |
 | B12 | the mux's I path without the cross gates that match its load to Q's | the fault mux_no_crossbar (a patch of spice/wq_mux.spice) aimed at detector_sign | on a patched copy (`signoff sim signoff/welquad.toml detsign --corner tt,cold --samples 0`, 2026-12-24): the residue at the outputs moved from 0.017 deg to -0.70 at tt and -1.10 at cold, where the decision at -1 deg comes out wrong: caught at cold |
 
@@ -81,6 +81,6 @@ the model: their runs are in the section "The model, the controller's benches an
 | F2 | wq_ind's halves uncoupled: the tanks' common mode resonated at 5.1 GHz, on 2f, and a Gmc device saw 1.586 V at fast, 85 C | stress missed | halves coupled by k = 0.6 (K element), each 2.5 nH / (1 + k); the datasheet asks k >= 0.35; row cm_resonance (docs/notes/coil-common-mode.md) | stress at fast, 85 C; cmres at every corner; quad's 2f ripple | stress 1.267 V (`signoff sim signoff/welquad.toml stress --corner fast --at temp=85`, 2026-12-24; 1.586 with `--at coil_k=0`); f_cm / 2 f_max 1.81 to 1.93 (0.92 to 0.98 at k = 0); ripple 1.9 to 2.4 mV at tt (14 to 46 at k = 0) |
 | F4 | stale head of layout/wq_core.py, an old layout picture with its legend on the pins, README status wording, channels not regenerated, channels.csv read in two places | documents | head and picture redrawn; README says which rows simulate the extracted core; make channels and make inject run again; model/core.py channels() is the one reader | reading; tests/test_channels.py | done (2026-12-24) |
 | F5 | the buffers turn the tanks' 12 to 17% amplitude difference under a coil error into 0.6 deg at the outputs; the model added one skew read at equal amplitudes | model_agreement missed | model/buffers.py: each buffer's delay on a grid of its own and the other's amplitude and of frequency, both modes, applied at the solve's amplitudes (docs/notes/model-buffers-amplitude.md) | tests/test_model_buffers.py; model_agree's injected points and band ends | +-3 deg at the outputs, model against transistors: tt -3.82/+3.08 against -3.67/+2.96, cold -4.35/+3.27 against -3.92/+3.10; band ends within 0.34 deg at every corner (same runs as F1) |
-| F6 | the pairs measured at one amplitude: the tank error under a coil error 13 to 16% off | model_agreement missed | the pairs over A_1 / A_2 = 1/1.5 to 1.5 (five ratios, a cubic spline in ln ratio) | model_agree at the tanks | tanks within 0.31 deg at tt; the rest is the tanks' third harmonic, which moves their crossings (docs/notes/model-buffers-amplitude.md) |
+| F6 | the pairs measured at one amplitude: the tank error under a coil error 13 to 16% off | model_agreement missed | the pairs over A_1 / A_2 = 1/1.5 to 1.5 (five ratios, a cubic spline in ln ratio); for the CI's time, three ratios from 1/1.7 to 1.7 (docs/notes/model-run-time.md) | model_agree at the tanks | tanks within 0.31 deg at tt; the rest is the tanks' third harmonic, which moves their crossings (docs/notes/model-buffers-amplitude.md) |
 | G3 | coupling 2.5 nH halves without rescaling gives 7.5 nH at k = 0.5 | band lost | halves at 2.5 nH / (1 + k), same R | tests/test_coil.py | 5 nH and Q = 10 at k = 0 and 0.6, common mode 1.25 nH (1 - k) / (1 + k): 4 passed |
 | G4 | capacitance to vss at the tank nodes would pull the common-mode resonance back onto 2f | the ripple 5 to 7 times | none added; the resonance held >= 1.3 x 2 f_max by row cm_resonance | cmres at every corner | see the cm_resonance row |

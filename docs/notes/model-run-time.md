@@ -14,13 +14,17 @@ the other at 0.75 and 1.33 times), 705 ns a transient, in both modes and at two 
 every run; and row trim_dnl read from the end of model_trim.
 
 **Fix.** Each cut measured against the grid it replaces, on one corner's record:
-- model/pairs.py: three ratios (1 / 1.7, 1 and 1.7, even in ln ratio: wider than before, since
-  mismatch samples reach 0.634 and 1.583) and a 2-period window. A driven run at tt (2026-12-25)
-  took 126 CPU-s against 218, and moved model_trim's errors after the search by at most 0.074 deg
-  and the model's errors at codes 0, 4, 8, 12 and 15 and at -3 and +3 deg injected by at most
-  0.046 deg. Fewer amplitudes were tried on the record and not taken: without 0.55 V the errors
-  moved 0.038 deg, without 0.55 and 0.9 V 0.129 deg. A code-15 transient at ratio 1 alone, its
-  step carried to the other ratios, moved them 0.09 to 0.18 deg: not taken.
+- model/pairs.py: a 2-period window (was 3), and five ratios from 1 / 1.7 to 1.7 (was 1 / 1.5 to 1.5:
+  mismatch samples reach 0.634 and 1.583). Three ratios were tried first: 126 CPU-s against 218 at tt,
+  errors after the search within 0.074 deg and the errors at codes 0, 4, 8, 12 and 15 and at -3 and
+  +3 deg within 0.046 deg of five ratios; but in the clean-clone `.ci/run` of commit 5db9575
+  (2026-12-25) model_agree missed at cold, 0.516 deg against 0.5 (inj_m3). On that run's cold record
+  the production-band points were solved again with new pair tables: three ratios -0.518 deg at
+  inj_m3, five ratios from 1 / 1.7 with 2 periods -0.454 (198 CPU-s), five from 1 / 1.5 with 3
+  periods, the old grid, -0.421 (208 CPU-s). Kept: five from 1 / 1.7 with 2 periods. Fewer
+  amplitudes were tried on the tt record and not taken: without 0.55 V the errors moved 0.038 deg,
+  without 0.55 and 0.9 V 0.129 deg; a code-15 transient at ratio 1 alone, its step carried to the
+  other ratios, moved them 0.09 to 0.18 deg.
 - model/buffers.py: the amplitudes step by the ratio grid's own 4/3 from 0.28 to 1.18 V, so that a
   segment with the two buffers at neighbouring amplitudes reads both (I at A_k with the other at
   4/3, Q at A_(k+1) with the other at 3/4): 16 segments and 570 ns a transient against 25 and 705
