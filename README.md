@@ -56,54 +56,56 @@ The production test runs at mid-band, 2.440 GHz, on each corner's own band code 
 reasons in `signoff/pending`. The datasheet (docs/datasheet.md) gives every row with its margin, the
 pins and modes, power by block and the main curves.
 
-The tables below are from the clean-clone CI run of commit 05ec77d, which came before the Netlist
-column and the cm_resonance row; its rows simulated the extracted core and the schematic blocks as
-listed above.
+The tables below are from the clean-clone CI run of commit b17deb8 (2026-12-25): signoff's verdict
+for welquad was SIGNOFF OPEN, every row met except trim_model_mismatch, which stands in
+`signoff/pending` with its samples; wq_core SIGNOFF PASS. The Netlist column says what each row
+simulated.
 
 ### welquad
 
 <!-- results welquad: written by benches/readme_table.py from spec/table.md; do not edit -->
-From the clean-clone .ci/run of commit 05ec77d with an empty HOME, 2026-12-24 (make test 2579 s, exit 0).
+From the clean-clone .ci/run of commit b17deb8 with an empty HOME, 2026-12-25 (make test 4334 s, exit 0).
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| 2.400 GHz inside some band code's tuning range (vtune 0.2 to 1.0 V, middle trim), margin | at least 0 | 29.18 | MHz | fast | 29.18 | 39.11 | met on the schematic |
-| 2.4835 GHz inside some band code's tuning range (vtune 0.2 to 1.0 V, middle trim), margin | at least 0 | 24.33 | MHz | fast | 24.33 | 56.5 | met on the schematic |
-| Tank swing, peak differential, each stage | at least 600 | 657.47 | mV | slow | 657.47 | 657.47 | met on the schematic |
-| Enable to 90% of final amplitude | at most 150 | 46.857 | ns | cold | 24.851 | 46.857 | met on the schematic |
-| Supply-ramp and enable cases after which the bias reference is not within 10% of its final current 1 us later | at most 0 | 0 | cases | tt | 0 | 0 | met on the schematic |
-| Quadrature error before trim (middle trim codes), under fixed-seed mismatch, every corner | at most 3 | 2.0497 | deg | cold sample 8 | 0.014253 | 2.0497 | met on the schematic |
-| Worst quadrature error left by the controller's search over injected tank mismatch of -5 to +5 deg (model, detector gain and offset from block simulation) | at most 1 | 0.6951 | deg | tt | 0.5659 | 0.6951 | met on the schematic |
-| The same, with detector gain and offset from fixed-seed mismatch samples, at typical and cold | at most 1 | 0.8133 | deg | tt sample 2 | 0.391 | 0.8133 | met on the schematic |
-| Model against transistors, quadrature error, worst point | at most 0.5 | 1.6738 | deg | cold | 1.1325 | 1.6738 | missed on the schematic |
-| Wrong sign decisions on +1 and -1 deg of error, midpoint of the two Q polarities (schematic) | at most 0 | 0 | decisions | tt | 0 | 0 | met on the schematic |
-| The same, under fixed-seed mismatch, at typical and cold (schematic) | at most 0 | 0 | decisions | tt sample 1 | 0 | 0 | met on the schematic |
-| Supply draw, enabled, every block on (test mode running) | at most 18 | 16.238 | mW | tt | 16.238 | 16.238 | met on the schematic |
-| Supply current, disabled, at 85 C | at most 2 | 1.2434 | uA | fast temp=85 | 0.036431 | 1.2434 | met on the schematic |
-| Phase noise at 1 MHz offset, estimated from tank Q and device noise from .noise | at most -110 | -108.45 | dBc/Hz | cold | -109.82 | -108.45 | missed on the schematic (stretch) |
-| Whole circuit with its controller: quadrature error after the trim search | at most 1 | 0.59787 | deg | tt | 0.59787 | 0.59787 | met on the schematic |
-| Whole circuit with its controller: quadrature error after the trim search, every corner | at most 1 | 0.59787 | deg | tt | 0.52466 | 0.59787 | met on the schematic |
-| Controller's self-checking bench around the model | at most 0 | 0 | failures | tt | 0 | 0 | met |
-| Controller outputs unknown after reset, in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
-| Controller, routed: worst setup slack over the slow and fast corners, 5% derate | at least 0 | 18.954 | ns | tt | 18.954 | 18.954 | met |
-| Controller, routed: worst hold slack over the slow and fast corners, 5% derate | at least 0 | 0.1031 | ns | tt | 0.1031 | 0.1031 | met |
-| Controller, routed: detailed-routing DRC and antenna violations | at most 0 | 0 | violations | tt | 0 | 0 | met |
-| Error after one mid-band production trim, at 2.400 and 2.4835 GHz, over injected errors of -5 to +5 deg (model) | at most 1 | 0.8324 | deg | tt | 0.6369 | 0.8324 | met on the schematic (stretch) |
-| Largest voltage across any two terminals of a core or buffer device over a cycle | at most 1.5 | 1.5858 | V | fast temp=85 | 1.0708 | 1.5858 | missed on the schematic |
-| Tune points (band code, vtune) at which Q leads I | at most 0 | 0 | points | tt | 0 | 0 | met on the schematic |
-| Start-up seeds after which Q leads I | at most 0 | 0 | seeds | tt | 0 | 0 | met on the schematic |
-| Largest step error of stage 1's Gm tail current over codes 0..15 (\|step - mean step\|), DC of the drawn core | at most 0.5 | 0.0966 | LSB | cold | 0.0404 | 0.0966 | met on the schematic |
-| Injected-mismatch points of model_trim (-5..+5 deg) whose final pair of searches ended on a rail | at most 0 | 0 | points | tt | 0 | 0 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| 2.400 GHz inside some band code's tuning range (vtune 0.2 to 1.0 V, middle trim), margin | at least 0 | 32.19 | MHz | fast | 32.19 | 45.17 | met on the schematic | wq_core extracted, other blocks schematic |
+| 2.4835 GHz inside some band code's tuning range (vtune 0.2 to 1.0 V, middle trim), margin | at least 0 | 31.26 | MHz | fast | 31.26 | 59.35 | met on the schematic | wq_core extracted, other blocks schematic |
+| Tank swing, peak differential, each stage | at least 600 | 657.33 | mV | slow | 657.33 | 657.33 | met on the schematic | wq_core extracted, other blocks schematic |
+| Enable to 90% of final amplitude | at most 150 | 46.853 | ns | cold | 24.855 | 46.853 | met on the schematic | wq_core extracted, other blocks schematic |
+| Supply-ramp and enable cases after which the bias reference is not within 10% of its final current 1 us later | at most 0 | 0 | cases | tt | 0 | 0 | met on the schematic | schematic blocks |
+| Quadrature error before trim (middle trim codes), under fixed-seed mismatch, every corner | at most 3 | 2.2386 | deg | cold sample 8 | 0.022886 | 2.2386 | met on the schematic | wq_core extracted, other blocks schematic |
+| Worst quadrature error left by the controller's search over injected tank mismatch of -5 to +5 deg (model, detector gain and offset from block simulation) | at most 1 | 0.9864 | deg | slow | 0.7788 | 0.9864 | met on the schematic | model_trim: wq_core extracted, other blocks schematic |
+| The same, with detector gain and offset from fixed-seed mismatch samples, at typical and cold | at most 1 | 1.6504 | deg | cold sample 1 | 0.4715 | 1.6504 | missed on the schematic | model_trim: wq_core extracted, other blocks schematic |
+| Model against transistors, quadrature error, worst point | at most 0.5 | 0.4913 | deg | cold | 0.1493 | 0.4913 | met on the schematic | model_agree: wq_core extracted, other blocks schematic |
+| Wrong sign decisions on +1 and -1 deg of error, midpoint of the two Q polarities (schematic) | at most 0 | 0 | decisions | tt | 0 | 0 | met on the schematic | schematic blocks |
+| The same, under fixed-seed mismatch, at typical and cold (schematic) | at most 0 | 0 | decisions | tt sample 1 | 0 | 0 | met on the schematic | schematic blocks |
+| Supply draw, enabled, every block on (test mode running) | at most 18 | 16.242 | mW | tt | 16.242 | 16.242 | met on the schematic | wq_core extracted, other blocks schematic |
+| Supply current, disabled, at 85 C | at most 2 | 1.2434 | uA | fast temp=85 | 0.036431 | 1.2434 | met on the schematic | wq_core extracted, other blocks schematic |
+| Phase noise at 1 MHz offset, estimated from tank Q and device noise from .noise | at most -110 | -108.55 | dBc/Hz | slow | -110.48 | -108.55 | missed on the schematic (stretch) | wq_core extracted, other blocks schematic |
+| Whole circuit with its controller: quadrature error after the trim search | at most 1 | 0.027575 | deg | tt | 0.027575 | 0.027575 | met on the schematic | wq_core extracted, other blocks schematic |
+| Whole circuit with its controller: quadrature error after the trim search, every corner | at most 1 | 0.15661 | deg | slow | 0.027575 | 0.15661 | met on the schematic | wq_core extracted, other blocks schematic |
+| Controller's self-checking bench around the model | at most 0 | 0 | failures | tt | 0 | 0 | met | logic, Icarus |
+| Controller outputs unknown after reset, in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met | logic, Icarus |
+| Controller, routed: worst setup slack over the slow and fast corners, 5% derate | at least 0 | 18.954 | ns | tt | 18.954 | 18.954 | met | flow, OpenROAD |
+| Controller, routed: worst hold slack over the slow and fast corners, 5% derate | at least 0 | 0.1031 | ns | tt | 0.1031 | 0.1031 | met | flow, OpenROAD |
+| Controller, routed: detailed-routing DRC and antenna violations | at most 0 | 0 | violations | tt | 0 | 0 | met | flow, OpenROAD |
+| Error after one mid-band production trim, at 2.400 and 2.4835 GHz, over injected errors of -5 to +5 deg (model) | at most 1 | 1.1015 | deg | slow | 0.7823 | 1.1015 | missed on the schematic (stretch) | model_agree: wq_core extracted, other blocks schematic |
+| Largest voltage across any two terminals of a core or buffer device over a cycle | at most 1.5 | 1.2674 | V | fast temp=85 | 1.0143 | 1.2674 | met on the schematic | wq_core extracted, other blocks schematic |
+| Tune points (band code, vtune) at which Q leads I | at most 0 | 0 | points | tt | 0 | 0 | met on the schematic | wq_core extracted, other blocks schematic |
+| Start-up seeds after which Q leads I | at most 0 | 0 | seeds | tt | 0 | 0 | met on the schematic | wq_core extracted, other blocks schematic |
+| Largest step error of stage 1's Gm tail current over codes 0..15 (\|step - mean step\|), DC of the drawn core | at most 0.5 | 0.0966 | LSB | cold | 0.0404 | 0.0966 | met on the schematic | trimdc: wq_core extracted, other blocks schematic |
+| Injected-mismatch points of model_trim (-5..+5 deg) whose final pair of searches ended on a rail | at most 0 | 0 | points | tt | 0 | 0 | met on the schematic | model_trim: wq_core extracted, other blocks schematic |
+| Tanks' common-mode resonance over twice the highest oscillation frequency (AC at the operating point) | at least 1.3 | 1.8107 | x | fast | 1.8107 | 1.9286 | met on the schematic | wq_core extracted, other blocks schematic |
 <!-- end of results welquad -->
 
 ### wq_core (the drawn core alone)
 
 <!-- results wq_core: written by benches/readme_table.py from spec/table.md; do not edit -->
-From the clean-clone .ci/run of commit 05ec77d with an empty HOME, 2026-12-24 (make test 2579 s, exit 0).
+From the clean-clone .ci/run of commit b17deb8 with an empty HOME, 2026-12-25 (make test 4334 s, exit 0).
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Quadrature error of the drawn core at the tanks before trim (middle trim codes), every corner and under fixed-seed mismatch | at most 3 | 0.70847 | deg | cold sample 4 | 0.059882 | 0.70847 | met |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| Quadrature error of the drawn core at the tanks before trim (middle trim codes), every corner and under fixed-seed mismatch | at most 3 | 0.77843 | deg | cold sample 4 | 0.076858 | 0.77843 | met | wq_core extracted |
 <!-- end of results wq_core -->
 
 ![The drawn core wq_core: stage 1 left, stage 2 its mirror image, the tank pins and the shielded coupling bus on top metal](docs/plots/wq_core_layout.png)

@@ -65,47 +65,48 @@ were not built at the run's commit; signoff/pending lists what is still open, wi
 ### welquad
 
 <!-- datasheet rows-welquad: written by benches/datasheet.py; do not edit -->
-From the clean-clone .ci/run of commit 05ec77d, 2026-12-24.
+From the clean-clone .ci/run of commit b17deb8, 2026-12-25.
 
 | Row | Limit | Worst | Unit | Where | Margin | Runs | From | Status |
 |---|---|---|---|---|---|---|---|---|
-| 2.400 GHz inside some band code's tuning range (vtune 0.2 to 1.0 V, middle trim), margin | at least 0 | 29.18 | MHz | fast | 29.18 | 4 | extracted core, other blocks schematic | met on the schematic |
-| 2.4835 GHz inside some band code's tuning range (vtune 0.2 to 1.0 V, middle trim), margin | at least 0 | 24.33 | MHz | fast | 24.33 | 4 | extracted core, other blocks schematic | met on the schematic |
-| Tank swing, peak differential, each stage | at least 600 | 657.47 | mV | slow | 57.47 | 1 | extracted core, other blocks schematic | met on the schematic |
-| Enable to 90% of final amplitude | at most 150 | 46.857 | ns | cold | 103.1 | 4 | extracted core, other blocks schematic | met on the schematic |
+| 2.400 GHz inside some band code's tuning range (vtune 0.2 to 1.0 V, middle trim), margin | at least 0 | 32.19 | MHz | fast | 32.19 | 4 | extracted core, other blocks schematic | met on the schematic |
+| 2.4835 GHz inside some band code's tuning range (vtune 0.2 to 1.0 V, middle trim), margin | at least 0 | 31.26 | MHz | fast | 31.26 | 4 | extracted core, other blocks schematic | met on the schematic |
+| Tank swing, peak differential, each stage | at least 600 | 657.33 | mV | slow | 57.33 | 1 | extracted core, other blocks schematic | met on the schematic |
+| Enable to 90% of final amplitude | at most 150 | 46.853 | ns | cold | 103.1 | 4 | extracted core, other blocks schematic | met on the schematic |
 | Supply-ramp and enable cases after which the bias reference is not within 10% of its final current 1 us later | at most 0 | 0 | cases | tt | 0 | 4 | schematic | met on the schematic |
-| Quadrature error before trim (middle trim codes), under fixed-seed mismatch, every corner | at most 3 | 2.0497 | deg | cold sample 8 | 0.9503 | 40 | extracted core, other blocks schematic | met on the schematic |
-| Worst quadrature error left by the controller's search over injected tank mismatch of -5 to +5 deg (model, detector gain and offset from block simulation) | at most 1 | 0.6951 | deg | tt | 0.3049 | 4 | model | met on the schematic |
-| The same, with detector gain and offset from fixed-seed mismatch samples, at typical and cold | at most 1 | 0.8133 | deg | tt sample 2 | 0.1867 | 20 | model | met on the schematic |
-| Model against transistors, quadrature error, worst point | at most 0.5 | 1.6738 | deg | cold | -1.174 | 4 | model | missed on the schematic |
+| Quadrature error before trim (middle trim codes), under fixed-seed mismatch, every corner | at most 3 | 2.2386 | deg | cold sample 8 | 0.7614 | 40 | extracted core, other blocks schematic | met on the schematic |
+| Worst quadrature error left by the controller's search over injected tank mismatch of -5 to +5 deg (model, detector gain and offset from block simulation) | at most 1 | 0.9864 | deg | slow | 0.0136 | 4 | model | met on the schematic |
+| The same, with detector gain and offset from fixed-seed mismatch samples, at typical and cold | at most 1 | 1.6504 | deg | cold sample 1 | -0.6504 | 20 | model | missed on the schematic |
+| Model against transistors, quadrature error, worst point | at most 0.5 | 0.4913 | deg | cold | 0.0087 | 4 | model | met on the schematic |
 | Wrong sign decisions on +1 and -1 deg of error, midpoint of the two Q polarities (schematic) | at most 0 | 0 | decisions | tt | 0 | 4 | schematic | met on the schematic |
 | The same, under fixed-seed mismatch, at typical and cold (schematic) | at most 0 | 0 | decisions | tt sample 1 | 0 | 20 | schematic | met on the schematic |
-| Supply draw, enabled, every block on (test mode running) | at most 18 | 16.238 | mW | tt | 1.762 | 1 | extracted core, other blocks schematic | met on the schematic |
+| Supply draw, enabled, every block on (test mode running) | at most 18 | 16.242 | mW | tt | 1.758 | 1 | extracted core, other blocks schematic | met on the schematic |
 | Supply current, disabled, at 85 C | at most 2 | 1.2434 | uA | fast temp=85 | 0.7566 | 4 | extracted core, other blocks schematic | met on the schematic |
-| Phase noise at 1 MHz offset, estimated from tank Q and device noise from .noise | at most -110 | -108.45 | dBc/Hz | cold | -1.55 | 4 | extracted core, other blocks schematic | missed on the schematic (stretch); a stretch row: gates nothing |
-| Whole circuit with its controller: quadrature error after the trim search | at most 1 | 0.59787 | deg | tt | 0.4021 | 1 | extracted core, other blocks schematic | met on the schematic |
-| Whole circuit with its controller: quadrature error after the trim search, every corner | at most 1 | 0.59787 | deg | tt | 0.4021 | 4 | extracted core, other blocks schematic | met on the schematic |
+| Phase noise at 1 MHz offset, estimated from tank Q and device noise from .noise | at most -110 | -108.55 | dBc/Hz | slow | -1.45 | 4 | extracted core, other blocks schematic | missed on the schematic (stretch); a stretch row: gates nothing |
+| Whole circuit with its controller: quadrature error after the trim search | at most 1 | 0.027575 | deg | tt | 0.9724 | 1 | extracted core, other blocks schematic | met on the schematic |
+| Whole circuit with its controller: quadrature error after the trim search, every corner | at most 1 | 0.15661 | deg | slow | 0.8434 | 4 | extracted core, other blocks schematic | met on the schematic |
 | Controller's self-checking bench around the model | at most 0 | 0 | failures | tt | 0 | 1 | logic simulation (Icarus) | met |
 | Controller outputs unknown after reset, in Icarus | at most 0 | 0 | outputs | tt | 0 | 1 | logic simulation (Icarus) | met |
 | Controller, routed: worst setup slack over the slow and fast corners, 5% derate | at least 0 | 18.954 | ns | tt | 18.95 | 1 | routed controller (flow) | met |
 | Controller, routed: worst hold slack over the slow and fast corners, 5% derate | at least 0 | 0.1031 | ns | tt | 0.1031 | 1 | routed controller (flow) | met |
 | Controller, routed: detailed-routing DRC and antenna violations | at most 0 | 0 | violations | tt | 0 | 1 | routed controller (flow) | met |
-| Error after one mid-band production trim, at 2.400 and 2.4835 GHz, over injected errors of -5 to +5 deg (model) | at most 1 | 0.8324 | deg | tt | 0.1676 | 4 | model | met on the schematic (stretch); a stretch row: gates nothing |
-| Largest voltage across any two terminals of a core or buffer device over a cycle | at most 1.5 | 1.5858 | V | fast temp=85 | -0.0858 | 12 | extracted core, other blocks schematic | missed on the schematic |
+| Error after one mid-band production trim, at 2.400 and 2.4835 GHz, over injected errors of -5 to +5 deg (model) | at most 1 | 1.1015 | deg | slow | -0.1015 | 4 | model | missed on the schematic (stretch); a stretch row: gates nothing |
+| Largest voltage across any two terminals of a core or buffer device over a cycle | at most 1.5 | 1.2674 | V | fast temp=85 | 0.2326 | 12 | extracted core, other blocks schematic | met on the schematic |
 | Tune points (band code, vtune) at which Q leads I | at most 0 | 0 | points | tt | 0 | 4 | extracted core, other blocks schematic | met on the schematic |
 | Start-up seeds after which Q leads I | at most 0 | 0 | seeds | tt | 0 | 4 | extracted core, other blocks schematic | met on the schematic |
-| Largest step error of stage 1's Gm tail current over codes 0..15 (\|step - mean step\|), DC of the drawn core | at most 0.5 | 0.0966 | LSB | cold | 0.4034 | 4 | model | met on the schematic |
+| Largest step error of stage 1's Gm tail current over codes 0..15 (\|step - mean step\|), DC of the drawn core | at most 0.5 | 0.0966 | LSB | cold | 0.4034 | 4 | extracted core, other blocks schematic | met on the schematic |
 | Injected-mismatch points of model_trim (-5..+5 deg) whose final pair of searches ended on a rail | at most 0 | 0 | points | tt | 0 | 4 | model | met on the schematic |
+| Tanks' common-mode resonance over twice the highest oscillation frequency (AC at the operating point) | at least 1.3 | 1.8107 | x | fast | 0.5107 | 4 | extracted core, other blocks schematic | met on the schematic |
 <!-- end of datasheet rows-welquad -->
 
 ### wq_core, the drawn core alone (DRC, LVS and its extracted netlist's row)
 
 <!-- datasheet rows-wq_core: written by benches/datasheet.py; do not edit -->
-From the clean-clone .ci/run of commit 05ec77d, 2026-12-24.
+From the clean-clone .ci/run of commit b17deb8, 2026-12-25.
 
 | Row | Limit | Worst | Unit | Where | Margin | Runs | From | Status |
 |---|---|---|---|---|---|---|---|---|
-| Quadrature error of the drawn core at the tanks before trim (middle trim codes), every corner and under fixed-seed mismatch | at most 3 | 0.70847 | deg | cold sample 4 | 2.292 | 40 | extracted core, other blocks schematic | met |
+| Quadrature error of the drawn core at the tanks before trim (middle trim codes), every corner and under fixed-seed mismatch | at most 3 | 0.77843 | deg | cold sample 4 | 2.222 | 40 | extracted core, other blocks schematic | met |
 <!-- end of datasheet rows-wq_core -->
 
 ## 3. Pins and modes

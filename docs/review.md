@@ -39,7 +39,7 @@ the model: their runs are in the section "The model, the controller's benches an
 | D2 | benches read before the oscillator settled | each bench reads two windows and benches/figures.py fails a record whose windows differ by more than 0.05 deg, 2% of amplitude or 1 MHz (corequad too); tests/test_figures.py | Old windows against settled (quad at codes 8/7 with the coil error): tt -0.011 deg, slow -0.191, cold +0.100, and +0.254 at cold, codes 13/7; tune's old window at slow read up to 4.35 MHz high (`signoff sim ... quad|tune --corner C --samples 0`, deck of commit 4e7f021, 2026-12-23; docs/notes/settled-windows.md). In the sign-off every record settled: every quad, detsign, startup and top record settled except tune at tt, fast and cold (band 0 at 0.2 V moved 1.7 to 2.8 MHz between its windows from 20 and 30 ns) and top's readings before the search at slow (1.23 then 1.29 deg from 30 and 44 ns) (`.ci/run` on a clean clone, commit d98285e, 2026-12-23). Fixed: tune reads from 60 and 70 ns (band 0 and band 7 at 0.2 V and 1.0 V then moved 0.3 MHz at most at tt, fast, cold and slow; experiment copy of the deck with those points, 2026-12-23; docs/notes/tune-window.md), top reads before the search from 50 and 64 ns. Later the cause was found in the vtune pin (B6): with 20 pF at the pin tune reads from 20 and 30 ns. Later, for the CI time (D7), each window pair was moved to where the runs showed the figure settled, the check unchanged: quad 40 and 48 ns (its outputs follow the buffers' offset loop for about 10 ns after the tanks: windows from 26 and 36 ns failed at cold sample 8), corequad 24 and 34 ns with 20 crossing pairs averaged (one pair at 10 ps scattered 0.06 deg and failed slow sample 6 in CI), tune two back-to-back 8-period windows from 15 ns, startup 70 and 80 ns, top 24 and 38 ns; every record settled in `.ci/run` on a clean clone, commit 4108383, 2026-12-24. Then the reading's first crossing was found extrapolated by ngspice's meas (a count from rise=1 after td; docs/notes/meas-first-crossing.md): every count now starts at the second crossing after a window's start, and quad reads 20-cycle windows from 38 and 47 ns at a 10 ps step, all 40 records settled (at most 0.024 deg apart; `signoff sim signoff/welquad.toml quad -j 7`, 2026-12-24) |
 | D3 | a behavioural source between wq_lpf and wq_pre in the sign-off deck | benches/detsign.sp wires the filter to the preamplifier; tests/test_detsign.py writes its own copy (build/tests/detsign_planted.sp) with the planted source and runs it through its own configuration that includes the project's; test_planted_copy_only_in_the_copy checks the deck | `grep -n "bofs\|fpo" benches/*.sp`: nothing. tests/test_detsign.py, 9 passed, 168 s, the two planted orders at once (`python3 -m pytest -q tests/test_detsign.py`, 2026-12-23) |
 | D5 | top read 0.35 to 0.6 deg below quad on the same state | cause: top drove the band pins from ideal sources, quad through 1 kohm, and the band pins feed the bank gates of both tanks; both benches now include benches/pins.inc, and top reads two settled windows before and after the search (docs/notes/top-quad-agreement.md) | top and quad at the same codes, schematic core (`signoff sim ... top|quad --corner C --samples 0`, quad with `--at c1=K --at c2=7 --at dli=-0.026631`, deck of commit a1fd0ab, 2026-12-23): tt before 2.658 against 2.681 deg, after 0.441 against 0.474 (codes 12, 7); cold before 2.788 against 2.816, after 0.120 against 0.129 (codes 13, 7): every pair within 0.04 deg. The pin coupling itself is a finding of the circuit (B1 below). With the readings fixed (counts from the second crossing after a window's start, top's windows before from 22 and 31 ns; docs/notes/top-quad-agreement.md): top before 1.814 deg at tt and 1.836 at cold against quad's 1.816 and 1.839 at codes 8, 7 (-0.002 and -0.003 deg; `signoff sim signoff/welquad.toml top --samples 0 -j 4`, 2026-12-24) |
-| D7 | CI's time | top: 100 MHz bench clock with the controller's own SETTLE = 3 (30 ns a trial; the phase settles within 0.03 deg in 12 to 14 ns), 261 s at tt and 287 s at cold (docs/notes/top-run-time.md); detsign: bias settled from the operating point, 2 clocks a decision over +-4 deg, 6 decisions a polarity: 193 s a run at tt and cold against 440 s (same flips within the new 0.125 deg resolution, gain 3.38 against 3.41 mV/deg at tt; `signoff sim signoff/welquad.toml detsign --corner tt|cold --samples 0`, commit 7c96c9a, 2026-12-23); pytest's planted detsign runs at once ; on the drawn core, cut again: detsign one clock a decision from a 60 ns first probe (570 ns a run, was 1101; same flips at tt, cold and two cold samples), quad two 12-cycle windows from 40 and 48 ns (54 ns), corequad 20-pair windows from 24 and 34 ns (44 ns), startup windows from 70 and 80 ns (90 ns a record), tune two 8-period windows from 15 ns (24 ns a point), swing's search at 10 ps from a 0.25 V kick, top a 2.5 mA kick, readings from 24 and 38 ns, a 120 MHz bench clock with SETTLE = 3 (25 ns a trial; 360 ns a run) (docs/notes/corequad-reading.md, detsign-run-time.md, tune-swing-run-time.md, top-run-time.md) | make test took 4579 s (76 min) (`.ci/run` on a clean clone, commit d98285e, 2026-12-23): the sign-off of welquad 4385 s, pytest 173 s; longest runs tune 1730 s, swing 1774 s (time-out), startup 1010 s, top 833 s (on the extracted core, against 261 to 287 s on the schematic), detsign 361 s; quad's 40 runs 8055 CPU-s and detsign's 24 runs 7287. Over the 50 minutes planned (pending `ci_budget`). After the drawn core: 6359 s in the CI run of commit c8178ea (CPU-s over the runs 43 339 for welquad, 4257 for corequad); after the cuts 4020 s (67 min), exit 0 (`.ci/run` on a clean clone with an empty HOME, commit 4108383, 2026-12-24): welquad's runs 27 921 CPU-s, corequad's 2085, longest startup 1137 s, tune 1430, swing 1336, top 598, detsign 301; pytest 319 s beside the sign-off. Still over the 50 minutes, top over 7 minutes a run and pytest over 3 (pending `ci_budget`). Then: quad at a 10 ps step with 20-cycle windows from 38 and 47 ns once the first-crossing reading was fixed (40 runs 2295 CPU-s alone on the machine, against 5424 at 5 ps in the CI run of commit b8093c9), top's windows before from 22 and 31 ns and after from 8 and 17 ns after done (about 340 ns a run); tried and not taken: detsign at 25 and 30 ps (its step control rejected the longer steps: 27 841 points at 30 ps against 28 721 at 20), tune at 10 ps (25% faster, but its frequency read up to 0.07% off), start-up windows before 70 ns (cold seed 1's amplitude still fell 3% from 60 to 80 ns), reltol 2e-3 and 5e-3 (the same iterations a point). Result: make test took 2202 s (37 min), exit 0, alone on the machine (`.ci/run` on a clean clone with an empty HOME, commit 35a9629, 2026-12-24): longest runs tune 809 s, swing 744, startup 616, top 411 (6.9 minutes) and detsign 161 s; CPU-s over the runs 14 437 for welquad (detsign 3382, tune 3109, quad 2226, startup 2197, top 1559) and 1624 for corequad; pytest 144 s beside the sign-off. Within the 50 minutes, top and detsign within 7 minutes a run, pytest within 3. With the model's benches, the flow and the four faults: make test 2255 s (38 min, under the 60 planned for everything), exit 0 (`.ci/run` on a clean clone with an empty HOME, commit f590983, 2026-12-24): model_trim's 24 runs 1727 CPU-s, model_agree's 4 runs 1533 (398 s the longest), the flow 92 s, the faults 208 s; the clean-clone .ci/run of commit 05ec77d (empty HOME, 2026-12-24): make test 2579 s (43 min, under 60), model_trim's 24 runs 1958 s, model_agree's 4 runs 1757 s (459 s the longest), tune 2180 s over 4 runs (572 s the longest), the flow 89 s |
+| D7 | CI's time | top: 100 MHz bench clock with the controller's own SETTLE = 3 (30 ns a trial; the phase settles within 0.03 deg in 12 to 14 ns), 261 s at tt and 287 s at cold (docs/notes/top-run-time.md); detsign: bias settled from the operating point, 2 clocks a decision over +-4 deg, 6 decisions a polarity: 193 s a run at tt and cold against 440 s (same flips within the new 0.125 deg resolution, gain 3.38 against 3.41 mV/deg at tt; `signoff sim signoff/welquad.toml detsign --corner tt|cold --samples 0`, commit 7c96c9a, 2026-12-23); pytest's planted detsign runs at once ; on the drawn core, cut again: detsign one clock a decision from a 60 ns first probe (570 ns a run, was 1101; same flips at tt, cold and two cold samples), quad two 12-cycle windows from 40 and 48 ns (54 ns), corequad 20-pair windows from 24 and 34 ns (44 ns), startup windows from 70 and 80 ns (90 ns a record), tune two 8-period windows from 15 ns (24 ns a point), swing's search at 10 ps from a 0.25 V kick, top a 2.5 mA kick, readings from 24 and 38 ns, a 120 MHz bench clock with SETTLE = 3 (25 ns a trial; 360 ns a run) (docs/notes/corequad-reading.md, detsign-run-time.md, tune-swing-run-time.md, top-run-time.md) | make test took 4579 s (76 min) (`.ci/run` on a clean clone, commit d98285e, 2026-12-23): the sign-off of welquad 4385 s, pytest 173 s; longest runs tune 1730 s, swing 1774 s (time-out), startup 1010 s, top 833 s (on the extracted core, against 261 to 287 s on the schematic), detsign 361 s; quad's 40 runs 8055 CPU-s and detsign's 24 runs 7287. Over the 50 minutes planned (pending `ci_budget`). After the drawn core: 6359 s in the CI run of commit c8178ea (CPU-s over the runs 43 339 for welquad, 4257 for corequad); after the cuts 4020 s (67 min), exit 0 (`.ci/run` on a clean clone with an empty HOME, commit 4108383, 2026-12-24): welquad's runs 27 921 CPU-s, corequad's 2085, longest startup 1137 s, tune 1430, swing 1336, top 598, detsign 301; pytest 319 s beside the sign-off. Still over the 50 minutes, top over 7 minutes a run and pytest over 3 (pending `ci_budget`). Then: quad at a 10 ps step with 20-cycle windows from 38 and 47 ns once the first-crossing reading was fixed (40 runs 2295 CPU-s alone on the machine, against 5424 at 5 ps in the CI run of commit b8093c9), top's windows before from 22 and 31 ns and after from 8 and 17 ns after done (about 340 ns a run); tried and not taken: detsign at 25 and 30 ps (its step control rejected the longer steps: 27 841 points at 30 ps against 28 721 at 20), tune at 10 ps (25% faster, but its frequency read up to 0.07% off), start-up windows before 70 ns (cold seed 1's amplitude still fell 3% from 60 to 80 ns), reltol 2e-3 and 5e-3 (the same iterations a point). Result: make test took 2202 s (37 min), exit 0, alone on the machine (`.ci/run` on a clean clone with an empty HOME, commit 35a9629, 2026-12-24): longest runs tune 809 s, swing 744, startup 616, top 411 (6.9 minutes) and detsign 161 s; CPU-s over the runs 14 437 for welquad (detsign 3382, tune 3109, quad 2226, startup 2197, top 1559) and 1624 for corequad; pytest 144 s beside the sign-off. Within the 50 minutes, top and detsign within 7 minutes a run, pytest within 3. With the model's benches, the flow and the four faults: make test 2255 s (38 min, under the 60 planned for everything), exit 0 (`.ci/run` on a clean clone with an empty HOME, commit f590983, 2026-12-24): model_trim's 24 runs 1727 CPU-s, model_agree's 4 runs 1533 (398 s the longest), the flow 92 s, the faults 208 s; the clean-clone .ci/run of commit 05ec77d (empty HOME, 2026-12-24): make test 2579 s (43 min, under 60), model_trim's 24 runs 1958 s, model_agree's 4 runs 1757 s (459 s the longest), tune 2180 s over 4 runs (572 s the longest), the flow 89 s. With the pairs over unequal amplitudes in the common-mode network and the buffers' table: 5524 s (92 min, commit 1ea4418); after the model's grids were cut, trim_dnl moved to its own DC bench and wq_core's sign-off ran beside welquad's: 4483 s (commit 5db9575) and 4334 s (72 min), exit 0 (clean-clone .ci/run of commit b17deb8, empty HOME, 2026-12-25): model_trim's 24 runs 11 129 s, detsign 3826, tune 3502, model_agree 3410; over the 50 minutes (pending `ci_budget`, docs/notes/model-run-time.md) |
 | D8 | drawing makes an I/Q capacitance difference | symmetric mirrored core; coupling bus on TopMetal2, each line between two vss shields (two I-Q neighbours coupled the tanks by 5 fF and moved the error 0.5 deg in a first drawing); `make caps` prints the four tank nets' extracted capacitance in CI | C_ip 39.08, C_in 37.26, C_qp 37.58, C_qn 38.18 fF; I - Q a side 0.288 fF (0.016% of 1.85 pF), implied -0.018 deg; coupling between the tanks 0.045 fF (`make caps` in `.ci/run` on a clean clone, commit d98285e, 2026-12-23). Redrawn in wider fingers (B4): C_ip 35.37, C_in 33.64, C_qp 34.02, C_qn 34.42 fF, I - Q a side 0.289 fF, implied -0.0181 deg, coupling 0.046 fF (`make caps`, commit d3376ba, 2026-12-23). The quad bench at tt moved from 0.314 deg (schematic core) to 0.280 deg (extracted; `signoff sim signoff/welquad.toml quad --corner tt --samples 0`, commit d98285e, 2026-12-23); core_quad_error on the extracted core: corequad on the extracted core at tt 0.80 deg with a first drawing and, with the shielded bus, 0.25 deg at cold (`signoff sim signoff/wq_core.toml corequad --corner cold --samples 0`, commit d98285e, 2026-12-23); the row over its samples at every corner has not run: in the whole run above make test stopped after the welquad sign-off failed, before signoff/wq_core.toml (make test now runs both) |
 | E2 | mismatch samples ran at tt alone | the locked rows now sample quad_error and core_quad_error at every corner, detector_sign_mismatch at tt and cold | quad_error sampled at every corner: 0.06 to 3.75 deg; three cold samples over 3 deg (3.75, 3.51, 3.12), worst tt 2.28, slow 2.68, fast 2.42 (`.ci/run` on a clean clone, commit d98285e, 2026-12-23): a miss, on the pending list. detector_sign_mismatch at cold: 0 wrong over 10 samples, residue at the outputs -0.15 to +0.24 deg (`signoff sim signoff/welquad.toml detsign --corner cold`, commit 7c96c9a, 2026-12-23) and in the whole run |
 | E4 | a configured cell with no layout makes a kind-analog row unmet | wq_core is the only cell of signoff/wq_core.toml; benches/corequad.sp includes wq_tank, wq_ind, wq_buf and wq_bias itself (their devices are in no layout) | signoff/wq_core.toml: drc and lvs pass (`signoff run signoff/wq_core.toml --only drc,lvs`, commit d98285e, 2026-12-23), the planted layout fault fails lvs (the faults check of the same configuration, layout branch, 2026-12-23); its whole run is not recorded yet |

@@ -41,3 +41,9 @@ every run; and row trim_dnl read from the end of model_trim.
   0.011 deg at tt (record of commit 1ea4418). model_agree, whose band points lie 1.7% off, keeps them.
 - Row trim_dnl reads benches/trimdc.py, a few CPU-seconds a corner, so the fault needs no transient.
 - make test runs wq_core's sign-off beside welquad's on two more jobs.
+
+**Result.** Clean-clone `.ci/run` with an empty HOME: 4483 s at commit 5db9575 (three pair ratios;
+model_agreement 0.516 deg at cold, missed) and 4334 s (72 minutes), exit 0, at commit b17deb8 (five
+ratios; model_agreement 0.491 at cold, met), 2026-12-25. model_trim's 24 runs summed 11 129 s of wall
+clock with the machine full (523 s the longest), model_agree's 4 runs 3410 s, the faults 319 s. Still
+over the 50 minutes: pending `ci_budget`.

@@ -5,7 +5,10 @@ model_trim --corner tt,cold`, working tree after commit 1ea4418, 2026-12-25): re
 five samples over the row's 1 deg: sample 7 1.499, sample 5 1.074, sample 10 1.018, sample 1 1.003,
 sample 2 1.000; 0.799 at tt without mismatch. Samples 1, 5 and 7 end on a rail at the sweep's far
 end: their own error at the pin codes (+1.40, +1.62 and -4.18 deg at the tanks; sample 7's tanks
-differ by 936 against 894 fF) adds to the injected -5..+5 deg.
+differ by 936 against 894 fF) adds to the injected -5..+5 deg. In the clean-clone `.ci/run` of commit
+b17deb8 (pairs at five ratios, 2026-12-25): 0.47 to 1.65 deg over the twenty samples, over 1 deg at cold
+sample 1 (1.650, on rail 15 from +4 deg: its tanks 889 against 904 fF), tt samples 7 (1.348), 5
+(1.046) and 1 (1.011), every one on a rail.
 
 **Cause.** Two, both in the trim as designed, not in the model:
 - Reach. From the pin codes 8/7, code1 spans 8 LSB down and 7 up, and one rail move takes code2 by
