@@ -37,18 +37,15 @@ RATIO = 4 / 3                 # the grid's step: +-5 deg of tank mismatch parts 
                               # about 30% (1.51 in mismatch samples, where the end ratio's delay stands for
                               # the rest: it moves 0.1 deg over the grid)
 AMPLITUDES = tuple(0.28 * RATIO ** k for k in range(6))  # 0.28 to 1.18 V peak differential at the buffer
-                              # input: the tanks' 0.43 to 0.89 V over corners and crossings, with room below
-                              # for a weak stage (0.40 V at cold with a trim slice at half width); a top
-                              # point of 1.26 V still drifted 0.057 deg after 40 ns in a cold mismatch sample
+                              # input: the tanks' 0.43 to 0.89 V over corners and crossings, room below for
+                              # a weak stage; above about 1.2 V the buffers settle too slowly
 RATIOS = (1 / RATIO, 1.0, RATIO)   # the other buffer's amplitude over this one's
 F_STEPS = (0.95, 1.05)        # frequencies, times the drive frequency: the band's ends lie within 3%
 FIRST = 45e-9                 # first segment: the bias from its operating point, the gate-bias loop
 SETTLE = 25e-9                # later segments: the gate bias (24.5 kohm x 218 fF = 5 ns) and the
-                              # outputs' offset loop (about 10 ns) after each amplitude step; at 20 ns a
-                              # mismatch sample at tt still drifted 0.050 deg
+                              # outputs' offset loop (about 10 ns) after each amplitude step
 STEP = 40e-9                  # the first segment of each amplitude (both buffers at it): the largest steps
-                              # (to 1.2 V) left 0.062 deg of drift after 25 ns in a mismatch sample at tt;
-                              # at 30 ns the equal-amplitude tables moved 0.13 deg
+                              # (to 1.2 V) left 0.062 deg of drift after 25 ns in a mismatch sample at tt
 READ = 24                     # periods read at the end of each segment
 RAMP = 1e-9                   # amplitude steps
 PER_PERIOD = 20               # time steps a period (20 ps at 2.44 GHz)
@@ -172,8 +169,7 @@ def grid() -> list[tuple[float, float]]:
 
 def schedule(pts: list[tuple[float, float]]) -> tuple[list[tuple[float, float, float]], float]:
     """Segments (t_end, A_I, A_Q) of one transient, and its stop time: STEP where both buffers are at one
-    amplitude or both have just moved (a mismatch sample at cold drifted 0.067 deg 25 ns after such a
-    swap), SETTLE where one has moved."""
+    amplitude or both have just moved, SETTLE where one has moved."""
     segs, t = [], 0.0
     for k, (ai, aq) in enumerate(pts):
         both = k > 0 and ai != pts[k - 1][0] and aq != pts[k - 1][1]

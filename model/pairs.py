@@ -36,10 +36,8 @@ import numpy as np
 from model import spice, tank
 
 AMPLITUDES = (0.05, 0.25, 0.4, 0.55, 0.7, 0.9, 1.2)   # a = sqrt(A_1 A_2), V peak differential
-RATIOS = tuple(1.7 ** (k / 2) for k in range(-2, 3))   # A_1 / A_2 from 1 / 1.7 to 1.7, even in ln: at tt the
-                                # model meets 0.78 and 1.29 at -5 and +5 deg injected, codes 8 and 7, and mismatch
-                                # samples 0.634 and 1.583 (1 / 1.5 to 1.5 left those runs without a figure); three
-                                # ratios moved model_agree's worst point at cold 0.06 deg further off
+RATIOS = tuple(1.7 ** (k / 2) for k in range(-2, 3))   # A_1 / A_2 from 1 / 1.7 to 1.7, even in ln: the
+                                # sweep's 0.78 to 1.29 at tt and the mismatch samples' 0.63 to 1.58
 CODES = (0, 15)                 # one transient each, from its own operating point: a code change
                                 # moves the bias line, which takes tens of ns to settle
 STEP_SETTLE = 16                # periods of settling after a change of amplitude, of ratio, of Q's sense alone,
@@ -250,11 +248,8 @@ def measure(f_d: float, step: float | None = None, band: int | None = None, vtun
     longer, the windows 1 and 2 periods later than at these settings read every y within 0.05% and
     0.03 deg, and 0.09% and 0.05 deg, and move the model's errors at model_agree's points by at most
     0.003 deg. Between the grid's points (a of 0.63 and 0.8, ratios 0.87 and 1.15, measured), the
-    interpolation (model/core.py) reads every y within 0.13% and 0.07 deg. Grid (2026-12-25): a 2-period
-    window and five ratios from 1 / 1.7 to 1.7 against 3 periods and 1 / 1.5 to 1.5 moved the model's errors
-    at model_agree's production-band points at cold by 0.03 to 0.04 deg (worst -0.454 against -0.421 deg
-    off the transistors; 198 against 208 CPU-s); three ratios from 1 / 1.7 to 1.7 (126 CPU-s) gave -0.518
-    and were not kept (docs/notes/model-run-time.md)."""
+    interpolation (model/core.py) reads every y within 0.13% and 0.07 deg. The ratios' span and the 2-period
+    window: docs/notes/model-run-time.md."""
     if band is None or vtune is None:
         from model.core import BAND, VTUNE      # model/core.py imports this module
         band, vtune = BAND if band is None else band, VTUNE if vtune is None else vtune

@@ -8,7 +8,9 @@ end: their own error at the pin codes (+1.40, +1.62 and -4.18 deg at the tanks; 
 differ by 936 against 894 fF) adds to the injected -5..+5 deg. In the clean-clone `.ci/run` of commit
 b17deb8 (pairs at five ratios, 2026-12-25): 0.47 to 1.65 deg over the twenty samples, over 1 deg at cold
 sample 1 (1.650, on rail 15 from +4 deg: its tanks 889 against 904 fF), tt samples 7 (1.348), 5
-(1.046) and 1 (1.011), every one on a rail.
+(1.046) and 1 (1.011), every one on a rail. Cold sample 1's own error is small (+0.47 deg at the
+tanks), but at cold a code moves less: 8.95 deg from code 0 to 15 on transistors against 9.84 at tt
+(model_agree in the same run).
 
 **Cause.** Two, both in the trim as designed, not in the model:
 - Reach. From the pin codes 8/7, code1 spans 8 LSB down and 7 up, and one rail move takes code2 by
