@@ -20,10 +20,15 @@ Engineering, 2013, section 2).
 - 2.400 to 2.4835 GHz from eight band codes and vtune 0.2 to 1.0 V at every corner, 1.08 to 1.32 V,
   -40 to 85 C.
 - Quadrature error at most 1 deg after the trim search (the whole circuit with its controller, on
-  transistors, every sign-off corner); at most 3 deg before trim under mismatch.
+  transistors, every sign-off corner, with a coil error injected for +3 deg); at most 3 deg before
+  trim under mismatch. With the detector's gain and offset from fixed-seed mismatch samples, the model's
+  search leaves more than 1 deg in some samples: 1.650 deg at worst, four of twenty samples over
+  1 deg (row trim_model_mismatch, missed; clean-clone .ci/run of commit b17deb8, 2026-12-25).
 - CML outputs out_ip/out_in and out_qp/out_qn into 150 fF a side.
-- Constant-gm bias with start-up and a fast charge of the bias lines: 90% of the amplitude within
-  150 ns of enable.
+- Constant-gm bias with start-up and a fast charge of the current-bias lines (nb_gm, nb_gmc,
+  nb_buf): 90% of the amplitude within 150 ns of enable. vvar, the varactors' gate bias, has no fast
+  charge, so the frequency is not settled 150 ns after enable: it lies above its final value until
+  vvar settles.
 - Production test mode: an analog test mux that can invert Q, a passive double-balanced mixer, an RC
   filter, a preamplifier and a StrongARM comparator. A SystemVerilog controller (rtl/wq_ctrl.sv)
   finds stage 1's trim code by a binary search in each Q polarity and takes the midpoint, which
@@ -206,8 +211,12 @@ Tuning curves of every band code, middle trim codes, the extracted core: frequen
 ![Quadrature error against stage 1's trim code at tt](plots/ds_quad_code.png)
 
 <!-- datasheet curve-quad: written by benches/datasheet.py; do not edit -->
-Quadrature error at the outputs against stage 1's trim code, stage 2 at 7 (the production test's pin code), at quad.sp's band code and vtune (2433 to 2453 MHz over the codes), tt, no mismatch, no injected error: 3.59 deg at code 0 to -3.80 deg at code 15, -0.492 deg a code on average, each step from -0.393 to -0.613 deg. The sign-off's benches/quad.sp: `signoff sim benches/curves.toml quad --corner tt --at c1=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 --at c2=7 --samples 0 -j 6 --out build/curves/quad`, commit ebcce6b, 2026-12-24. The model's series from its quad_vs_code.csv.
+Quadrature error at the outputs against stage 1's trim code, stage 2 at 7 (the production test's pin code), at quad.sp's band code and vtune (2430 to 2456 MHz over the codes), tt, no mismatch, no injected error: 4.84 deg at code 0 to -5.00 deg at code 15, -0.656 deg a code on average, each step from -0.642 to -0.671 deg. The sign-off's benches/quad.sp: `signoff sim benches/curves.toml quad --corner tt --at c1=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 --at c2=7 --samples 0 -j 6 --out build/curves/quad`, commit c3b4aea, 2026-12-25. The model's series from its quad_vs_code.csv.
 <!-- end of datasheet curve-quad -->
+
+The model's series in this plot is the quad_vs_code.csv of `signoff sim signoff/welquad.toml model_trim
+--corner tt --samples 0 -j 1 --out build/curves/model_tt`, commit c3b4aea, 2026-12-25; it lies within
+0.12 deg of the transistors at every code.
 
 ### Error after trim
 

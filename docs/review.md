@@ -84,3 +84,9 @@ the model: their runs are in the section "The model, the controller's benches an
 | F6 | the pairs measured at one amplitude: the tank error under a coil error 13 to 16% off | model_agreement missed | the pairs over A_1 / A_2 = 1/1.5 to 1.5 (five ratios, a cubic spline in ln ratio); for the CI's time, three ratios from 1/1.7 to 1.7 (docs/notes/model-run-time.md) | model_agree at the tanks | tanks within 0.31 deg at tt; the rest is the tanks' third harmonic, which moves their crossings (docs/notes/model-buffers-amplitude.md) |
 | G3 | coupling 2.5 nH halves without rescaling gives 7.5 nH at k = 0.5 | band lost | halves at 2.5 nH / (1 + k), same R | tests/test_coil.py | 5 nH and Q = 10 at k = 0 and 0.6, common mode 1.25 nH (1 - k) / (1 + k): 4 passed |
 | G4 | capacitance to vss at the tank nodes would pull the common-mode resonance back onto 2f | the ripple 5 to 7 times | none added; the resonance held >= 1.3 x 2 f_max by row cm_resonance | cmres at every corner | see the cm_resonance row |
+
+## Review of the datasheet
+
+| id | failing case | severity | fix, or reason for none | test or run | result |
+|---|---|---|---|---|---|
+| H1 | datasheet outran the design: trim curve from the uncoupled coil, vvar's fast charge claimed, trim_model_mismatch's miss unstated, stress row misnamed | documents | curve redrawn; bullets, row name corrected | make curve-quad, tt, commit c3b4aea | -0.656 deg a code (was -0.492) |
