@@ -123,19 +123,21 @@ curve-%:
 
 # docs/datasheet.md's tables, power table and curves (docs/plots/ds_*.png) from a sign-off run's records
 # (RUN, CORE_RUN), the curves (CURVES) and the model's series (MODEL, optional: the model_trim bench's run
-# folder at tt, where it writes after_trim.csv and quad_vs_code.csv); RUN_NOTE and CORE_NOTE name
-# the runs in the text. Fails when a record it needs is missing or unparsed.
+# folder at tt, where it writes after_trim.csv and quad_vs_code.csv); RUN_NOTE, CORE_NOTE and
+# MODEL_NOTE name the runs in the text. Fails when a record it needs is missing or unparsed.
 RUN ?= build/signoff/welquad
 CORE_RUN ?= build/signoff/wq_core
 CURVES ?= build/curves
 MODEL ?= $(RUN)/spec/model_trim/tt
 RUN_NOTE ?=
 CORE_NOTE ?=
+MODEL_NOTE ?=
 
 # the notes reach the script through the environment, never through the shell's parsing of the recipe
 # (a note's backquotes or dollar signs stay text)
 datasheet: export DATASHEET_RUN_NOTE = $(RUN_NOTE)
 datasheet: export DATASHEET_CORE_NOTE = $(CORE_NOTE)
+datasheet: export DATASHEET_MODEL_NOTE = $(MODEL_NOTE)
 datasheet:
 	$(PYTHON) benches/datasheet.py all --run $(RUN) --core $(CORE_RUN) --curves $(CURVES) --model $(MODEL)
 

@@ -5,7 +5,8 @@ records and the curve runs of benches/curves.toml (`make datasheet`).
     datasheet.py table RUN [--config C] [--describe TEXT] [--doc D] [--block NAME]
         the rows of one configuration's run: RUN/spec/table.md and RUN/spec/values.csv, with each row's
         margin and what its figure comes from (model, logic, schematic or extracted core)
-    datasheet.py all --run RUN --core CORE_RUN --curves CURVES [--model M] [--describe T] [--core-describe T]
+    datasheet.py all --run RUN --core CORE_RUN --curves CURVES [--model M] [--model-note T] [--describe T]
+                     [--core-describe T]
         both tables, the power by block, and every curve with its caption
 
 Each block sits between `<!-- datasheet NAME: ... -->` and `<!-- end of datasheet NAME -->` in the doc.
@@ -18,7 +19,8 @@ error (exit 1), listed on stderr.
 The model's series are optional, from the model_trim bench's run folder at tt (M, by default
 RUN/spec/model_trim/tt): M/quad_vs_code.csv (columns code1,err_deg: the model's error against stage 1's
 code with stage 2 at its pin code, tt, no mismatch) and M/after_trim.csv (inject_deg,resid_deg: the error left by the
-controller's search over injected tank mismatch). When a file is absent the script prints a note, the
+controller's search over injected tank mismatch); the model note (T) names the run that wrote them, and
+without it the captions name the folder. When a file is absent the script prints a note, the
 curve is drawn without the series (or, for the after-trim curve, not drawn) and its caption says so.
 """
 from __future__ import annotations
@@ -356,7 +358,7 @@ def plot_tune(curves: Path, run: Path, plots: Path) -> str:
             + (f". Marked: {'; '.join(extra)}" if extra else ". Every point settled, Q lagging I") + ".")
 
 
-def plot_quad(curves: Path, model: Path, plots: Path) -> str:
+def plot_quad(curves: Path, model: Path, plots: Path, model_note: str | None = None) -> str:
     plt = plt_setup()
     folder, note = curve_run(curves, "quad")
     logs = swept(folder, "tt", "c1", QUAD_CODES, f"_c2_{float(QUAD_CODE2):.1f}")
@@ -387,11 +389,11 @@ def plot_quad(curves: Path, model: Path, plots: Path) -> str:
             f"{errs[0]:.2f} deg at code 0 to {errs[-1]:.2f} deg at code 15, {lsb:.3f} deg a code on average, each "
             f"step from {min(steps, key=abs):.3f} to {max(steps, key=abs):.3f} deg. "
             f"The sign-off's benches/quad.sp: {note}. "
-            + ("The model's series from its quad_vs_code.csv." if series else
+            + (f"The model's series: the quad_vs_code.csv of {model_note or model}." if series else
                "The model's series is not drawn: the model has not written its quad_vs_code.csv."))
 
 
-def plot_after_trim(model: Path, plots: Path) -> str:
+def plot_after_trim(model: Path, plots: Path, model_note: str | None = None) -> str:
     series = read_model(model / "after_trim.csv", ("inject_deg", "resid_deg"))
     if not series:
         return ("The error left by the controller's search against injected tank mismatch of -5 to +5 deg is the "
@@ -408,7 +410,8 @@ def plot_after_trim(model: Path, plots: Path) -> str:
     save(fig, plots / "ds_after_trim.png")
     return ("![The error left by the controller's search against injected tank mismatch (model)](plots/ds_after_trim.png)"
             "\n\nError left by the controller's search against injected tank mismatch, at tt (the model, rows "
-            f"trim_model and trim_model_mismatch), from the model's {model / 'after_trim.csv'}.")
+            f"trim_model and trim_model_mismatch), from the model's "
+            + (f"after_trim.csv of {model_note}." if model_note else f"{model / 'after_trim.csv'}."))
 
 
 def plot_det(curves: Path, plots: Path) -> str:
@@ -576,8 +579,8 @@ def run_all(a) -> list[str]:
                                              a.core_describe or default_describe(core))),
         ("power", lambda: power_block(run, curves)),
         ("curve-tune", lambda: plot_tune(curves, run, plots)),
-        ("curve-quad", lambda: plot_quad(curves, model, plots)),
-        ("curve-after-trim", lambda: plot_after_trim(model, plots)),
+        ("curve-quad", lambda: plot_quad(curves, model, plots, a.model_note)),
+        ("curve-after-trim", lambda: plot_after_trim(model, plots, a.model_note)),
         ("curve-detector", lambda: plot_det(curves, plots)),
         ("curve-startup", lambda: plot_startup(curves, run, plots)),
         ("curve-swing", lambda: plot_swing(run, a.describe or default_describe(run), plots)),
@@ -605,6 +608,7 @@ def main(argv: list[str]) -> int:
     al.add_argument("--core", default="build/signoff/wq_core")
     al.add_argument("--curves", default="build/curves")
     al.add_argument("--model", help="the model_trim bench's run folder at tt (default: RUN/spec/model_trim/tt)")
+    al.add_argument("--model-note", help="the run that wrote the model's series (command, commit, date)")
     al.add_argument("--describe")
     al.add_argument("--core-describe")
     al.add_argument("--doc", default=str(ROOT / "docs" / "datasheet.md"))
@@ -621,9 +625,11 @@ def main(argv: list[str]) -> int:
             return 1
         print(f"datasheet: wrote the rows of {run.name} into {a.doc}")
         return 0
-    # make datasheet passes its notes in the environment (DATASHEET_RUN_NOTE, DATASHEET_CORE_NOTE)
+    # make datasheet passes its notes in the environment (DATASHEET_RUN_NOTE, DATASHEET_CORE_NOTE,
+    # DATASHEET_MODEL_NOTE)
     a.describe = a.describe or os.environ.get("DATASHEET_RUN_NOTE") or None
     a.core_describe = a.core_describe or os.environ.get("DATASHEET_CORE_NOTE") or None
+    a.model_note = a.model_note or os.environ.get("DATASHEET_MODEL_NOTE") or None
     failures = run_all(a)
     for f in failures:
         print(f"datasheet: {f}", file=sys.stderr)

@@ -134,7 +134,10 @@ def test_quad_curve_model_series_optional(tmp_path, capsys):
     model.mkdir()
     (model / "quad_vs_code.csv").write_text("code1,err_deg\n" + "".join(f"{c},{e + 0.1}\n" for c, e in enumerate(errs)))
     caption = datasheet.plot_quad(curves, model, plots)
-    assert "note:" not in capsys.readouterr().out and "model's series from" in caption
+    assert "note:" not in capsys.readouterr().out and f"the quad_vs_code.csv of {model}." in caption
+    # the model's run, when named, stands in the caption in place of its folder
+    caption = datasheet.plot_quad(curves, model, plots, "`signoff sim ... model_trim`, commit abc")
+    assert "the quad_vs_code.csv of `signoff sim ... model_trim`, commit abc." in caption and str(model) not in caption
     (model / "quad_vs_code.csv").write_text("code,err\n0,1\n")
     with pytest.raises(datasheet.Missing):
         datasheet.plot_quad(curves, model, plots)
@@ -146,6 +149,8 @@ def test_after_trim_absent_is_said(tmp_path, capsys):
     (tmp_path / "after_trim.csv").write_text("inject_deg,resid_deg\n-5,0.4\n0,-0.2\n5,0.6\n")
     caption = datasheet.plot_after_trim(tmp_path, tmp_path)
     assert "plots/ds_after_trim.png" in caption and (tmp_path / "ds_after_trim.png").is_file()
+    caption = datasheet.plot_after_trim(tmp_path, tmp_path, "a named run")
+    assert caption.endswith("after_trim.csv of a named run.")
 
 
 def test_quad_curve_missing_or_failed_run_fails(tmp_path):

@@ -22,8 +22,7 @@ Engineering, 2013, section 2).
 - Quadrature error at most 1 deg after the trim search (the whole circuit with its controller, on
   transistors, every sign-off corner, with a coil error injected for +3 deg); at most 3 deg before
   trim under mismatch. With the detector's gain and offset from fixed-seed mismatch samples, the model's
-  search leaves more than 1 deg in some samples: 1.650 deg at worst, four of twenty samples over
-  1 deg (row trim_model_mismatch, missed; clean-clone .ci/run of commit b17deb8, 2026-12-25).
+  search leaves more than 1 deg in some samples (row trim_model_mismatch, missed; section 2).
 - CML outputs out_ip/out_in and out_qp/out_qn into 150 fF a side.
 - Constant-gm bias with start-up and a fast charge of the current-bias lines (nb_gm, nb_gmc,
   nb_buf): 90% of the amplitude within 150 ns of enable. vvar, the varactors' gate bias, has no fast
@@ -211,12 +210,8 @@ Tuning curves of every band code, middle trim codes, the extracted core: frequen
 ![Quadrature error against stage 1's trim code at tt](plots/ds_quad_code.png)
 
 <!-- datasheet curve-quad: written by benches/datasheet.py; do not edit -->
-Quadrature error at the outputs against stage 1's trim code, stage 2 at 7 (the production test's pin code), at quad.sp's band code and vtune (2430 to 2456 MHz over the codes), tt, no mismatch, no injected error: 4.84 deg at code 0 to -5.00 deg at code 15, -0.656 deg a code on average, each step from -0.642 to -0.671 deg. The sign-off's benches/quad.sp: `signoff sim benches/curves.toml quad --corner tt --at c1=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 --at c2=7 --samples 0 -j 6 --out build/curves/quad`, commit c3b4aea, 2026-12-25. The model's series from its quad_vs_code.csv.
+Quadrature error at the outputs against stage 1's trim code, stage 2 at 7 (the production test's pin code), at quad.sp's band code and vtune (2430 to 2456 MHz over the codes), tt, no mismatch, no injected error: 4.84 deg at code 0 to -5.00 deg at code 15, -0.656 deg a code on average, each step from -0.642 to -0.671 deg. The sign-off's benches/quad.sp: `signoff sim benches/curves.toml quad --corner tt --at c1=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 --at c2=7 --samples 0 -j 6 --out build/curves/quad`, commit c3b4aea, 2026-12-25. The model's series: the quad_vs_code.csv of `signoff sim signoff/welquad.toml model_trim --corner tt --samples 0 -j 1 --out build/curves/model_tt`, commit c3b4aea, 2026-12-25.
 <!-- end of datasheet curve-quad -->
-
-The model's series in this plot is the quad_vs_code.csv of `signoff sim signoff/welquad.toml model_trim
---corner tt --samples 0 -j 1 --out build/curves/model_tt`, commit c3b4aea, 2026-12-25; it lies within
-0.12 deg of the transistors at every code.
 
 ### Error after trim
 
